@@ -3,12 +3,13 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pielo_gm pielo_cmfb pielo_sub pielo_bias
 NETLISTS := $(CELLS:%=build/%.spice)
+BARE := $(CELLS:%=build/bare/%.spice)
 
 .PHONY: all deps netlist test pytest signoff split-plot clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(BARE)
 
 # xschem needs its user folder, and an undo store in memory when several run at once
 build/%.spice: xschem/%.sch
@@ -16,6 +17,14 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* line"; rm -f $@; exit 1; }
+
+# Bare copies for LVS: the estimated wire capacitors carry spice_ignore on ::bare
+build/bare/%.spice: xschem/%.sch
+	@mkdir -p build/bare $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set ::bare true' \
+		-o build/bare -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* line"; rm -f $@; exit 1; }
+	@! grep -qiE '^[clrvie]' $@ || { echo "$@: ideal element left in the bare netlist"; rm -f $@; exit 1; }
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -412,82 +412,82 @@ C {devices/lab_pin.sym} 860 3200 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 860 3170 0 1 {name=l176 lab=vss}
 T {pcg low for a clean wake} 800 3218 0 0 0.18 0.18 {}
 T {wire load estimate} 0 3380 0 0 0.4 0.4 {}
-C {devices/capa.sym} 120 3470 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 120 3470 0 0 {name=CW1 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 120 3440 0 1 {name=l177 lab=d1}
 C {devices/lab_pin.sym} 120 3500 0 1 {name=l178 lab=vss}
-C {devices/capa.sym} 300 3470 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 300 3470 0 0 {name=CW2 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 300 3440 0 1 {name=l179 lab=d2}
 C {devices/lab_pin.sym} 300 3500 0 1 {name=l180 lab=vss}
-C {devices/capa.sym} 480 3470 0 0 {name=CW3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 480 3470 0 0 {name=CW3 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 480 3440 0 1 {name=l181 lab=g1}
 C {devices/lab_pin.sym} 480 3500 0 1 {name=l182 lab=vss}
-C {devices/capa.sym} 660 3470 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 660 3470 0 0 {name=CW4 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 660 3440 0 1 {name=l183 lab=ka}
 C {devices/lab_pin.sym} 660 3500 0 1 {name=l184 lab=vss}
-C {devices/capa.sym} 840 3470 0 0 {name=CW5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 840 3470 0 0 {name=CW5 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 840 3440 0 1 {name=l185 lab=nbias}
 C {devices/lab_pin.sym} 840 3500 0 1 {name=l186 lab=vss}
-C {devices/capa.sym} 1020 3470 0 0 {name=CW6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1020 3470 0 0 {name=CW6 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1020 3440 0 1 {name=l187 lab=nbr}
 C {devices/lab_pin.sym} 1020 3500 0 1 {name=l188 lab=vss}
-C {devices/capa.sym} 1200 3470 0 0 {name=CW7 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1200 3470 0 0 {name=CW7 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 3440 0 1 {name=l189 lab=ng}
 C {devices/lab_pin.sym} 1200 3500 0 1 {name=l190 lab=vss}
-C {devices/capa.sym} 1380 3470 0 0 {name=CW8 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1380 3470 0 0 {name=CW8 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1380 3440 0 1 {name=l191 lab=p1}
 C {devices/lab_pin.sym} 1380 3500 0 1 {name=l192 lab=vss}
-C {devices/capa.sym} 1560 3470 0 0 {name=CW9 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1560 3470 0 0 {name=CW9 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1560 3440 0 1 {name=l193 lab=p2}
 C {devices/lab_pin.sym} 1560 3500 0 1 {name=l194 lab=vss}
-C {devices/capa.sym} 1740 3470 0 0 {name=CW10 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1740 3470 0 0 {name=CW10 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1740 3440 0 1 {name=l195 lab=pb}
 C {devices/lab_pin.sym} 1740 3500 0 1 {name=l196 lab=vss}
-C {devices/capa.sym} 120 3600 0 0 {name=CW11 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 120 3600 0 0 {name=CW11 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 120 3570 0 1 {name=l197 lab=pcas}
 C {devices/lab_pin.sym} 120 3630 0 1 {name=l198 lab=vss}
-C {devices/capa.sym} 300 3600 0 0 {name=CW12 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 300 3600 0 0 {name=CW12 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 300 3570 0 1 {name=l199 lab=pcg}
 C {devices/lab_pin.sym} 300 3630 0 1 {name=l200 lab=vss}
-C {devices/capa.sym} 480 3600 0 0 {name=CW13 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 480 3600 0 0 {name=CW13 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 480 3570 0 1 {name=l201 lab=pd}
 C {devices/lab_pin.sym} 480 3630 0 1 {name=l202 lab=vss}
-C {devices/capa.sym} 660 3600 0 0 {name=CW14 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 660 3600 0 0 {name=CW14 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 660 3570 0 1 {name=l203 lab=pdb}
 C {devices/lab_pin.sym} 660 3630 0 1 {name=l204 lab=vss}
-C {devices/capa.sym} 840 3600 0 0 {name=CW15 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 840 3600 0 0 {name=CW15 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 840 3570 0 1 {name=l205 lab=pg}
 C {devices/lab_pin.sym} 840 3630 0 1 {name=l206 lab=vss}
-C {devices/capa.sym} 1020 3600 0 0 {name=CW16 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1020 3600 0 0 {name=CW16 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1020 3570 0 1 {name=l207 lab=pr}
 C {devices/lab_pin.sym} 1020 3630 0 1 {name=l208 lab=vss}
-C {devices/capa.sym} 1200 3600 0 0 {name=CW17 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1200 3600 0 0 {name=CW17 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 3570 0 1 {name=l209 lab=pv}
 C {devices/lab_pin.sym} 1200 3630 0 1 {name=l210 lab=vss}
-C {devices/capa.sym} 1380 3600 0 0 {name=CW18 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1380 3600 0 0 {name=CW18 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1380 3570 0 1 {name=l211 lab=py}
 C {devices/lab_pin.sym} 1380 3630 0 1 {name=l212 lab=vss}
-C {devices/capa.sym} 1560 3600 0 0 {name=CW19 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1560 3600 0 0 {name=CW19 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1560 3570 0 1 {name=l213 lab=rs}
 C {devices/lab_pin.sym} 1560 3630 0 1 {name=l214 lab=vss}
-C {devices/capa.sym} 1740 3600 0 0 {name=CW20 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1740 3600 0 0 {name=CW20 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1740 3570 0 1 {name=l215 lab=su}
 C {devices/lab_pin.sym} 1740 3630 0 1 {name=l216 lab=vss}
-C {devices/capa.sym} 120 3730 0 0 {name=CW21 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 120 3730 0 0 {name=CW21 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 120 3700 0 1 {name=l217 lab=vbc}
 C {devices/lab_pin.sym} 120 3760 0 1 {name=l218 lab=vss}
-C {devices/capa.sym} 300 3730 0 0 {name=CW22 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 300 3730 0 0 {name=CW22 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 300 3700 0 1 {name=l219 lab=vcm}
 C {devices/lab_pin.sym} 300 3760 0 1 {name=l220 lab=vss}
-C {devices/capa.sym} 480 3730 0 0 {name=CW23 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 480 3730 0 0 {name=CW23 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 480 3700 0 1 {name=l221 lab=vdd}
 C {devices/lab_pin.sym} 480 3760 0 1 {name=l222 lab=vss}
-C {devices/capa.sym} 660 3730 0 0 {name=CW24 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 660 3730 0 0 {name=CW24 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 660 3700 0 1 {name=l223 lab=vddm}
 C {devices/lab_pin.sym} 660 3760 0 1 {name=l224 lab=vss}
-C {devices/capa.sym} 840 3730 0 0 {name=CW25 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 840 3730 0 0 {name=CW25 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 840 3700 0 1 {name=l225 lab=vt}
 C {devices/lab_pin.sym} 840 3760 0 1 {name=l226 lab=vss}
-C {devices/capa.sym} 1020 3730 0 0 {name=CW26 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1020 3730 0 0 {name=CW26 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1020 3700 0 1 {name=l227 lab=vtd}
 C {devices/lab_pin.sym} 1020 3760 0 1 {name=l228 lab=vss}
 T {ncas: the vcm chain with the input device's Vds added} 80 3880 0 0 0.3 0.3 {}
@@ -538,18 +538,18 @@ C {devices/lab_pin.sym} 1900 4000 0 0 {name=l619 lab=nbr}
 C {devices/lab_pin.sym} 1940 4030 0 1 {name=l620 lab=vss}
 C {devices/lab_pin.sym} 1940 4000 0 1 {name=l621 lab=vss}
 T {as MNT} 1880 4048 0 0 0.18 0.18 {}
-C {devices/capa.sym} 120 4300 0 0 {name=CW40 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 120 4300 0 0 {name=CW40 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 120 4270 0 1 {name=l630 lab=ncas}
 C {devices/lab_pin.sym} 120 4330 0 1 {name=l631 lab=vss}
-C {devices/capa.sym} 300 4300 0 0 {name=CW41 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 300 4300 0 0 {name=CW41 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 300 4270 0 1 {name=l632 lab=pk}
 C {devices/lab_pin.sym} 300 4330 0 1 {name=l633 lab=vss}
-C {devices/capa.sym} 480 4300 0 0 {name=CW42 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 480 4300 0 0 {name=CW42 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 480 4270 0 1 {name=l634 lab=vk}
 C {devices/lab_pin.sym} 480 4330 0 1 {name=l635 lab=vss}
-C {devices/capa.sym} 660 4300 0 0 {name=CW43 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 660 4300 0 0 {name=CW43 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 660 4270 0 1 {name=l636 lab=vk2}
 C {devices/lab_pin.sym} 660 4330 0 1 {name=l637 lab=vss}
-C {devices/capa.sym} 840 4300 0 0 {name=CW44 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 840 4300 0 0 {name=CW44 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 840 4270 0 1 {name=l638 lab=vkt}
 C {devices/lab_pin.sym} 840 4330 0 1 {name=l639 lab=vss}

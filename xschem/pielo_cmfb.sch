@@ -158,33 +158,33 @@ N 920 60 1020 60 {lab=vss}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l46 lab=vss}
 T {two reference units, 17 uA} 1075 40 0 0 0.25 0.25 {}
 T {estimated wire loads} -960 200 0 0 0.4 0.4 {}
-C {devices/capa.sym} -900 320 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -900 320 0 0 {name=Cw1 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -900 290 0 1 {name=l47 lab=outp}
 C {devices/lab_pin.sym} -900 350 0 1 {name=l48 lab=vss}
-C {devices/capa.sym} -790 320 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -790 320 0 0 {name=Cw2 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -790 290 0 1 {name=l49 lab=outn}
 C {devices/lab_pin.sym} -790 350 0 1 {name=l50 lab=vss}
-C {devices/capa.sym} -680 320 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -680 320 0 0 {name=Cw3 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -680 290 0 1 {name=l51 lab=sa1}
 C {devices/lab_pin.sym} -680 350 0 1 {name=l52 lab=vss}
-C {devices/capa.sym} -570 320 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -570 320 0 0 {name=Cw4 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -570 290 0 1 {name=l53 lab=sa2}
 C {devices/lab_pin.sym} -570 350 0 1 {name=l54 lab=vss}
-C {devices/capa.sym} -460 320 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -460 320 0 0 {name=Cw5 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -460 290 0 1 {name=l55 lab=sb1}
 C {devices/lab_pin.sym} -460 350 0 1 {name=l56 lab=vss}
-C {devices/capa.sym} -350 320 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -350 320 0 0 {name=Cw6 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -350 290 0 1 {name=l57 lab=sb2}
 C {devices/lab_pin.sym} -350 350 0 1 {name=l58 lab=vss}
-C {devices/capa.sym} -240 320 0 0 {name=Cw7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -240 320 0 0 {name=Cw7 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -240 290 0 1 {name=l59 lab=xd}
 C {devices/lab_pin.sym} -240 350 0 1 {name=l60 lab=vss}
-C {devices/capa.sym} -130 320 0 0 {name=Cw8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -130 320 0 0 {name=Cw8 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -130 290 0 1 {name=l61 lab=cmc}
 C {devices/lab_pin.sym} -130 350 0 1 {name=l62 lab=vss}
-C {devices/capa.sym} -20 320 0 0 {name=Cw9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -20 320 0 0 {name=Cw9 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -20 290 0 1 {name=l63 lab=nbias}
 C {devices/lab_pin.sym} -20 350 0 1 {name=l64 lab=vss}
-C {devices/capa.sym} 90 320 0 0 {name=Cw10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 90 320 0 0 {name=Cw10 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 90 290 0 1 {name=l65 lab=pcas}
 C {devices/lab_pin.sym} 90 350 0 1 {name=l66 lab=vss}

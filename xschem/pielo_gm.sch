@@ -238,57 +238,57 @@ C {devices/lab_pin.sym} 820 360 0 1 {name=l63 lab=vss}
 T {85 uA, vdsat 0.13 V
 under 0.23 V of headroom} 875 340 0 0 0.25 0.25 {}
 T {estimated wire loads} -760 480 0 0 0.4 0.4 {}
-C {devices/capa.sym} -700 600 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -700 600 0 0 {name=Cw1 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -700 570 0 1 {name=l64 lab=outp}
 C {devices/lab_pin.sym} -700 630 0 1 {name=l65 lab=vss}
-C {devices/capa.sym} -590 600 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -590 600 0 0 {name=Cw2 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -590 570 0 1 {name=l66 lab=outn}
 C {devices/lab_pin.sym} -590 630 0 1 {name=l67 lab=vss}
-C {devices/capa.sym} -480 600 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -480 600 0 0 {name=Cw3 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -480 570 0 1 {name=l68 lab=s1}
 C {devices/lab_pin.sym} -480 630 0 1 {name=l69 lab=vss}
-C {devices/capa.sym} -370 600 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -370 600 0 0 {name=Cw4 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -370 570 0 1 {name=l70 lab=s2}
 C {devices/lab_pin.sym} -370 630 0 1 {name=l71 lab=vss}
-C {devices/capa.sym} -260 600 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -260 600 0 0 {name=Cw5 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -260 570 0 1 {name=l72 lab=r3}
 C {devices/lab_pin.sym} -260 630 0 1 {name=l73 lab=vss}
-C {devices/capa.sym} -150 600 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -150 600 0 0 {name=Cw6 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -150 570 0 1 {name=l74 lab=r2}
 C {devices/lab_pin.sym} -150 630 0 1 {name=l75 lab=vss}
-C {devices/capa.sym} -40 600 0 0 {name=Cw7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -40 600 0 0 {name=Cw7 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -40 570 0 1 {name=l76 lab=r1}
 C {devices/lab_pin.sym} -40 630 0 1 {name=l77 lab=vss}
-C {devices/capa.sym} 70 600 0 0 {name=Cw8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 70 600 0 0 {name=Cw8 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 70 570 0 1 {name=l78 lab=r0}
 C {devices/lab_pin.sym} 70 630 0 1 {name=l79 lab=vss}
-C {devices/capa.sym} 180 600 0 0 {name=Cw9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 180 600 0 0 {name=Cw9 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 180 570 0 1 {name=l80 lab=x1}
 C {devices/lab_pin.sym} 180 630 0 1 {name=l81 lab=vss}
-C {devices/capa.sym} 290 600 0 0 {name=Cw10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 290 600 0 0 {name=Cw10 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 290 570 0 1 {name=l82 lab=x2}
 C {devices/lab_pin.sym} 290 630 0 1 {name=l83 lab=vss}
-C {devices/capa.sym} 400 600 0 0 {name=Cw11 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 400 600 0 0 {name=Cw11 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 400 570 0 1 {name=l84 lab=cmc}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l85 lab=vss}
-C {devices/capa.sym} 510 600 0 0 {name=Cw12 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 510 600 0 0 {name=Cw12 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 510 570 0 1 {name=l86 lab=nbias}
 C {devices/lab_pin.sym} 510 630 0 1 {name=l87 lab=vss}
-C {devices/capa.sym} 620 600 0 0 {name=Cw13 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 620 600 0 0 {name=Cw13 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l88 lab=pcas}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l89 lab=vss}
-C {devices/capa.sym} 730 600 0 0 {name=Cw14 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 730 600 0 0 {name=Cw14 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 730 570 0 1 {name=l90 lab=inp}
 C {devices/lab_pin.sym} 730 630 0 1 {name=l91 lab=vss}
-C {devices/capa.sym} 840 600 0 0 {name=Cw15 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 840 600 0 0 {name=Cw15 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 840 570 0 1 {name=l92 lab=inn}
 C {devices/lab_pin.sym} 840 630 0 1 {name=l93 lab=vss}
-C {devices/capa.sym} 950 600 0 0 {name=Cw16 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 950 600 0 0 {name=Cw16 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 950 570 0 1 {name=l210 lab=d1}
 C {devices/lab_pin.sym} 950 630 0 1 {name=l211 lab=vss}
-C {devices/capa.sym} 1060 600 0 0 {name=Cw17 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1060 600 0 0 {name=Cw17 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1060 570 0 1 {name=l212 lab=d2}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l213 lab=vss}
-C {devices/capa.sym} 1170 600 0 0 {name=Cw18 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1170 600 0 0 {name=Cw18 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1170 570 0 1 {name=l214 lab=ncas}
 C {devices/lab_pin.sym} 1170 630 0 1 {name=l215 lab=vss}

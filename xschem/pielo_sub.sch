@@ -220,61 +220,61 @@ C {devices/lab_pin.sym} 600 370 0 1 {name=l86 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l87 sig_type=std_logic lab=hin}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {as RL1} 720 360 0 0 0.2 0.2 {}
-C {devices/capa.sym} -400 1300 0 0 {name=CW1 m=1 value=40f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -400 1300 0 0 {name=CW1 spice_ignore="tcleval($::bare)" m=1 value=40f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -400 1270 0 1 {name=l89 sig_type=std_logic lab=hip}
 C {devices/lab_pin.sym} -400 1330 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -280 1300 0 0 {name=CW2 m=1 value=40f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -280 1300 0 0 {name=CW2 spice_ignore="tcleval($::bare)" m=1 value=40f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -280 1270 0 1 {name=l91 sig_type=std_logic lab=hin}
 C {devices/lab_pin.sym} -280 1330 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -160 1300 0 0 {name=CW3 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -160 1300 0 0 {name=CW3 spice_ignore="tcleval($::bare)" m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -160 1270 0 1 {name=l93 sig_type=std_logic lab=app}
 C {devices/lab_pin.sym} -160 1330 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -40 1300 0 0 {name=CW4 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -40 1300 0 0 {name=CW4 spice_ignore="tcleval($::bare)" m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -40 1270 0 1 {name=l95 sig_type=std_logic lab=apn}
 C {devices/lab_pin.sym} -40 1330 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 80 1300 0 0 {name=CW5 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 80 1300 0 0 {name=CW5 spice_ignore="tcleval($::bare)" m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 80 1270 0 1 {name=l97 sig_type=std_logic lab=lop}
 C {devices/lab_pin.sym} 80 1330 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 200 1300 0 0 {name=CW6 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 200 1300 0 0 {name=CW6 spice_ignore="tcleval($::bare)" m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 200 1270 0 1 {name=l99 sig_type=std_logic lab=lon}
 C {devices/lab_pin.sym} 200 1330 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 320 1300 0 0 {name=CW7 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 320 1300 0 0 {name=CW7 spice_ignore="tcleval($::bare)" m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 320 1270 0 1 {name=l101 sig_type=std_logic lab=sa1}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 440 1300 0 0 {name=CW8 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 440 1300 0 0 {name=CW8 spice_ignore="tcleval($::bare)" m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 440 1270 0 1 {name=l103 sig_type=std_logic lab=sa2}
 C {devices/lab_pin.sym} 440 1330 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 560 1300 0 0 {name=CW9 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 560 1300 0 0 {name=CW9 spice_ignore="tcleval($::bare)" m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 560 1270 0 1 {name=l105 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 560 1330 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 680 1300 0 0 {name=CW10 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 680 1300 0 0 {name=CW10 spice_ignore="tcleval($::bare)" m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 680 1270 0 1 {name=l107 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 680 1330 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -400 1460 0 0 {name=CW11 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -400 1460 0 0 {name=CW11 spice_ignore="tcleval($::bare)" m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -400 1430 0 1 {name=l109 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} -400 1490 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -280 1460 0 0 {name=CW12 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -280 1460 0 0 {name=CW12 spice_ignore="tcleval($::bare)" m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -280 1430 0 1 {name=l111 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} -280 1490 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -160 1460 0 0 {name=CW13 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -160 1460 0 0 {name=CW13 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -160 1430 0 1 {name=l113 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} -160 1490 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -40 1460 0 0 {name=CW14 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -40 1460 0 0 {name=CW14 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -40 1430 0 1 {name=l115 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} -40 1490 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 80 1460 0 0 {name=CW15 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 80 1460 0 0 {name=CW15 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 80 1430 0 1 {name=l117 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 80 1490 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 200 1460 0 0 {name=CW16 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 200 1460 0 0 {name=CW16 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 200 1430 0 1 {name=l119 sig_type=std_logic lab=pr}
 C {devices/lab_pin.sym} 200 1490 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 320 1460 0 0 {name=CW17 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 320 1460 0 0 {name=CW17 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l121 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 320 1490 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 440 1460 0 0 {name=CW18 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 440 1460 0 0 {name=CW18 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 440 1430 0 1 {name=l123 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 440 1490 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 560 1460 0 0 {name=CW19 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 560 1460 0 0 {name=CW19 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 560 1430 0 1 {name=l125 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 560 1490 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {Estimated wire loads} -400 1220 0 0 0.3 0.3 {}
@@ -312,21 +312,21 @@ C {devices/lab_pin.sym} 1820 1730 0 1 {name=l314 sig_type=std_logic lab=db2}
 C {devices/lab_pin.sym} 1820 1700 0 1 {name=l315 sig_type=std_logic lab=vss}
 T {NMOS cascodes on ncas, as MA1: no Miller capacitance on the inputs,
 no kickback of the high band into the low band} 0 1600 0 0 0.3 0.3 {}
-C {devices/capa.sym} 2200 1300 0 0 {name=CW20 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2200 1300 0 0 {name=CW20 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2200 1270 0 1 {name=l330 sig_type=std_logic lab=da1}
 C {devices/lab_pin.sym} 2200 1330 0 1 {name=l331 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2300 1300 0 0 {name=CW21 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2300 1300 0 0 {name=CW21 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2300 1270 0 1 {name=l332 sig_type=std_logic lab=da2}
 C {devices/lab_pin.sym} 2300 1330 0 1 {name=l333 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2400 1300 0 0 {name=CW22 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2400 1300 0 0 {name=CW22 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2400 1270 0 1 {name=l334 sig_type=std_logic lab=db1}
 C {devices/lab_pin.sym} 2400 1330 0 1 {name=l335 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2500 1300 0 0 {name=CW23 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2500 1300 0 0 {name=CW23 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2500 1270 0 1 {name=l336 sig_type=std_logic lab=db2}
 C {devices/lab_pin.sym} 2500 1330 0 1 {name=l337 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2600 1300 0 0 {name=CW24 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2600 1300 0 0 {name=CW24 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2600 1270 0 1 {name=l338 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 2600 1330 0 1 {name=l339 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2700 1300 0 0 {name=CW25 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2700 1300 0 0 {name=CW25 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2700 1270 0 1 {name=l340 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2700 1330 0 1 {name=l341 sig_type=std_logic lab=vss}
