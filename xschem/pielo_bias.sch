@@ -12,7 +12,7 @@ C {devices/opin.sym} 0 -140 0 0 {name=p5 lab=pcas}
 C {devices/opin.sym} 60 -130 0 0 {name=p7 lab=ncas}
 C {devices/opin.sym} 0 -120 0 0 {name=p6 lab=vcm}
 T {pd header and inverter} 0 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 90 0 0 {name=MH W=40 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 120 90 0 0 {name=MH W=80 L=0.5 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -20,7 +20,8 @@ C {devices/lab_pin.sym} 140 60 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 100 90 0 0 {name=l2 lab=pd}
 C {devices/lab_pin.sym} 140 120 0 1 {name=l3 lab=vddm}
 C {devices/lab_pin.sym} 140 90 0 1 {name=l4 lab=vdd}
-T {pd header, 25 mV drop at ss cold} 80 138 0 0 0.18 0.18 {}
+T {pd header, wide so that the mirror units
+keep their margin at 1.62 V} 80 138 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 90 0 0 {name=MIP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -40,7 +41,7 @@ C {devices/lab_pin.sym} 860 120 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 860 90 0 1 {name=l12 lab=vss}
 T {pd inverter} 800 138 0 0 0.18 0.18 {}
 T {constant-gm core} 0 300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 390 0 0 {name=MP1 W=2 L=1 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 390 0 0 {name=MP1 W=12 L=1 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -49,7 +50,7 @@ C {devices/lab_pin.sym} 100 390 0 0 {name=l14 lab=pg}
 C {devices/lab_pin.sym} 140 420 0 1 {name=l15 lab=p1}
 C {devices/lab_pin.sym} 140 390 0 1 {name=l16 lab=vdd}
 T {five units, 21.25 uA} 80 438 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 390 0 0 {name=MP1C W=8 L=0.5 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 390 0 0 {name=MP1C W=32 L=0.5 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,7 +59,7 @@ C {devices/lab_pin.sym} 460 390 0 0 {name=l18 lab=pcg}
 C {devices/lab_pin.sym} 500 420 0 1 {name=l19 lab=vbc}
 C {devices/lab_pin.sym} 500 390 0 1 {name=l20 lab=vdd}
 T {wide, low Vov cascode} 440 438 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 390 0 0 {name=MP2 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 390 0 0 {name=MP2 W=12 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -67,7 +68,7 @@ C {devices/lab_pin.sym} 820 390 0 0 {name=l22 lab=pg}
 C {devices/lab_pin.sym} 860 420 0 1 {name=l23 lab=p2}
 C {devices/lab_pin.sym} 860 390 0 1 {name=l24 lab=vdd}
 T {one unit, 4.25 uA} 800 438 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 390 0 0 {name=MP2C W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 390 0 0 {name=MP2C W=32 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -75,7 +76,8 @@ C {devices/lab_pin.sym} 1220 360 0 1 {name=l25 lab=p2}
 C {devices/lab_pin.sym} 1180 390 0 0 {name=l26 lab=pcg}
 C {devices/lab_pin.sym} 1220 420 0 1 {name=l27 lab=pg}
 C {devices/lab_pin.sym} 1220 390 0 1 {name=l28 lab=vdd}
-T {wide-swing diode cascode} 1160 438 0 0 0.18 0.18 {}
+T {wide-swing diode cascode, low vdsat so it
+stays saturated at ff, 85 C (lvt Vt near 0.28 V)} 1160 438 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 390 0 0 {name=RB W=0.69 L=25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1560 360 0 1 {name=l29 lab=vbc}
 C {devices/lab_pin.sym} 1560 420 0 1 {name=l30 lab=ng}
@@ -123,7 +125,7 @@ C {devices/lab_pin.sym} 1560 610 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 1540 580 0 0 {name=l50 lab=vss}
 T {8.5 uA in a W=4 probe at tt} 1520 628 0 0 0.18 0.18 {}
 T {cascode gate} 0 790 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 880 0 0 {name=MPG W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 880 0 0 {name=MPG W=9 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -131,8 +133,9 @@ C {devices/lab_pin.sym} 140 850 0 1 {name=l51 lab=vddm}
 C {devices/lab_pin.sym} 100 880 0 0 {name=l52 lab=pcg}
 C {devices/lab_pin.sym} 140 910 0 1 {name=l53 lab=g1}
 C {devices/lab_pin.sym} 140 880 0 1 {name=l54 lab=vdd}
-T {twice the mirror L, mirror Vsd near vdsat + 0.07 V} 80 928 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 880 0 0 {name=MPGC W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {sets pcg: mirror units and MP2C share the
+lvt Vt between them, split near evenly} 80 928 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 880 0 0 {name=MPGC W=32 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -140,7 +143,7 @@ C {devices/lab_pin.sym} 500 850 0 1 {name=l55 lab=g1}
 C {devices/lab_pin.sym} 460 880 0 0 {name=l56 lab=pcg}
 C {devices/lab_pin.sym} 500 910 0 1 {name=l57 lab=pcg}
 C {devices/lab_pin.sym} 500 880 0 1 {name=l58 lab=vdd}
-T {replica of the mirror cascodes} 440 928 0 0 0.18 0.18 {}
+T {wide, so pcg sits high enough for MP2C} 440 928 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 880 0 0 {name=MNG W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -151,7 +154,7 @@ C {devices/lab_pin.sym} 860 910 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 860 880 0 1 {name=l62 lab=vss}
 T {one unit, 4.25 uA} 800 928 0 0 0.18 0.18 {}
 T {nbias} 0 1090 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1180 0 0 {name=MPB W=2 L=1 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1180 0 0 {name=MPB W=12 L=1 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -160,7 +163,7 @@ C {devices/lab_pin.sym} 100 1180 0 0 {name=l64 lab=pg}
 C {devices/lab_pin.sym} 140 1210 0 1 {name=l65 lab=pb}
 C {devices/lab_pin.sym} 140 1180 0 1 {name=l66 lab=vdd}
 T {ten units, 42.5 uA} 80 1228 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1180 0 0 {name=MPBC W=8 L=0.5 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1180 0 0 {name=MPBC W=16 L=0.5 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -207,7 +210,7 @@ C {devices/lab_pin.sym} 860 1510 0 1 {name=l85 lab=nbias}
 C {devices/lab_pin.sym} 860 1480 0 1 {name=l86 lab=vss}
 T {slew follower from vddm} 800 1528 0 0 0.18 0.18 {}
 T {local nbias copy} 0 1690 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1780 0 0 {name=MPR W=2 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1780 0 0 {name=MPR W=12 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -216,7 +219,7 @@ C {devices/lab_pin.sym} 100 1780 0 0 {name=l88 lab=pg}
 C {devices/lab_pin.sym} 140 1810 0 1 {name=l89 lab=pr}
 C {devices/lab_pin.sym} 140 1780 0 1 {name=l90 lab=vdd}
 T {two units, 8.5 uA} 80 1828 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1780 0 0 {name=MPRC W=8 L=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1780 0 0 {name=MPRC W=16 L=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -235,7 +238,7 @@ C {devices/lab_pin.sym} 860 1810 0 1 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 860 1780 0 1 {name=l98 lab=vss}
 T {light copy of nbias, reference diode} 800 1828 0 0 0.18 0.18 {}
 T {vcm replica} 0 1990 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 2080 0 0 {name=MPV W=2 L=1 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 2080 0 0 {name=MPV W=12 L=1 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -245,7 +248,7 @@ C {devices/lab_pin.sym} 140 2110 0 1 {name=l101 lab=pv}
 C {devices/lab_pin.sym} 140 2080 0 1 {name=l102 lab=vdd}
 T {twelve units, 51 uA: vcm recovers
 fast from the inputs kicked at wake-up} 80 2128 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 2080 0 0 {name=MPVC W=8 L=0.5 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 2080 0 0 {name=MPVC W=16 L=0.5 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -263,11 +266,12 @@ C {devices/lab_pin.sym} 820 2080 0 0 {name=l108 lab=vcm}
 C {devices/lab_pin.sym} 860 2110 0 1 {name=l109 lab=vt}
 C {devices/lab_pin.sym} 860 2080 0 1 {name=l110 lab=vss}
 T {input replica at 3.54 uA/um} 800 2128 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2080 0 0 {name=RV W=1.41 L=47.55 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 1200 2080 0 0 {name=RV W=1.41 L=60 model=res_high_po spiceprefix=X mult=4}
 C {devices/lab_pin.sym} 1200 2050 0 1 {name=l111 lab=vt}
 C {devices/lab_pin.sym} 1200 2110 0 1 {name=l112 lab=vtd}
 C {devices/lab_pin.sym} 1180 2080 0 0 {name=l113 lab=vss}
-T {margin above the saturation edge} 1160 2128 0 0 0.18 0.18 {}
+T {margin above the saturation edge, raised for
+the subtractor tails at ss, -40 C} 1160 2128 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 2080 0 0 {name=MNT W=9 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -278,12 +282,12 @@ C {devices/lab_pin.sym} 1580 2110 0 1 {name=l116 lab=vss}
 C {devices/lab_pin.sym} 1580 2080 0 1 {name=l117 lab=vss}
 T {tail replica 1.5x wide, at its saturation edge} 1520 2128 0 0 0.18 0.18 {}
 T {pcas replica} 0 2290 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 120 2380 0 0 {name=RP W=1.41 L=40.75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 120 2380 0 0 {name=RP W=1.41 L=26.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 120 2350 0 1 {name=l118 lab=vdd}
 C {devices/lab_pin.sym} 120 2410 0 1 {name=l119 lab=py}
 C {devices/lab_pin.sym} 100 2380 0 0 {name=l120 lab=vss}
-T {load Vsd near vdsat + 0.1 V} 80 2428 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 2380 0 0 {name=MPC W=6 L=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
+T {load Vsd near vdsat + 0.1 V: 0.28 V at tt} 80 2428 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 2380 0 0 {name=MPC W=13 L=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -291,7 +295,7 @@ C {devices/lab_pin.sym} 500 2350 0 1 {name=l121 lab=py}
 C {devices/lab_pin.sym} 460 2380 0 0 {name=l122 lab=pcas}
 C {devices/lab_pin.sym} 500 2410 0 1 {name=l123 lab=pcas}
 C {devices/lab_pin.sym} 500 2380 0 1 {name=l124 lab=vdd}
-T {two cascode fingers at their density} 440 2428 0 0 0.18 0.18 {}
+T {two cascode units at the cells' cascode density} 440 2428 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2380 0 0 {name=MNC W=4 L=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -491,25 +495,26 @@ C {devices/capa.sym} 1020 3730 0 0 {name=CW26 spice_ignore="tcleval($::bare)" m=
 C {devices/lab_pin.sym} 1020 3700 0 1 {name=l227 lab=vtd}
 C {devices/lab_pin.sym} 1020 3760 0 1 {name=l228 lab=vss}
 T {ncas: the vcm chain with the input device's Vds added} 80 3880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 4000 0 0 {name=MPK W=2 L=1 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 4000 0 0 {name=MPK W=12 L=1 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 140 3970 0 1 {name=l600 lab=vdd}
+C {devices/lab_pin.sym} 140 3970 0 1 {name=l600 lab=vddm}
 C {devices/lab_pin.sym} 100 4000 0 0 {name=l601 lab=pg}
-C {devices/lab_pin.sym} 140 4030 0 1 {name=l602 lab=pk}
+C {devices/lab_pin.sym} 140 4030 0 1 {name=l602 lab=ncas}
 C {devices/lab_pin.sym} 140 4000 0 1 {name=l603 lab=vdd}
-T {six units, 25.5 uA, from vdd: on in power-down,
-so ncas sits at vdd and the cascodes conduct at release} 80 4048 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 4000 0 0 {name=MPKC W=8 L=0.5 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X
+T {six units, 27 uA, no cascode: ncas is too
+high for two PMOS at 1.62 V} 80 4048 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 4000 0 0 {name=MD9 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 3970 0 1 {name=l604 lab=pk}
-C {devices/lab_pin.sym} 460 4000 0 0 {name=l605 lab=pcg}
+C {devices/lab_pin.sym} 500 3970 0 1 {name=l604 lab=vdd}
+C {devices/lab_pin.sym} 460 4000 0 0 {name=l605 lab=pdb}
 C {devices/lab_pin.sym} 500 4030 0 1 {name=l606 lab=ncas}
 C {devices/lab_pin.sym} 500 4000 0 1 {name=l607 lab=vdd}
-T {as MPVC} 440 4048 0 0 0.18 0.18 {}
+T {ncas to vdd in power-down, so the
+cascodes conduct at release} 440 4048 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 4000 0 0 {name=MNK W=3.6 L=0.5 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -524,11 +529,12 @@ C {devices/lab_pin.sym} 1200 3970 0 1 {name=l612 lab=vk}
 C {devices/lab_pin.sym} 1200 4030 0 1 {name=l613 lab=vk2}
 C {devices/lab_pin.sym} 1180 4000 0 0 {name=l614 lab=vss}
 T {as RV} 1160 4048 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 4000 0 0 {name=RK2 W=1.41 L=90.7 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 1560 4000 0 0 {name=RK2 W=1.41 L=80 model=res_high_po spiceprefix=X mult=2}
 C {devices/lab_pin.sym} 1560 3970 0 1 {name=l615 lab=vk2}
 C {devices/lab_pin.sym} 1560 4030 0 1 {name=l616 lab=vkt}
 C {devices/lab_pin.sym} 1540 4000 0 0 {name=l617 lab=vss}
-T {20.9 kohm, 0.28 V: input Vds} 1520 4048 0 0 0.18 0.18 {}
+T {ncas near vcm + 0.3 V, the input pair's
+and its cascode's margins split evenly} 1520 4048 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 4000 0 0 {name=MNTK W=9 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -541,9 +547,6 @@ T {as MNT} 1880 4048 0 0 0.18 0.18 {}
 C {devices/capa.sym} 120 4300 0 0 {name=CW40 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 120 4270 0 1 {name=l630 lab=ncas}
 C {devices/lab_pin.sym} 120 4330 0 1 {name=l631 lab=vss}
-C {devices/capa.sym} 300 4300 0 0 {name=CW41 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 4270 0 1 {name=l632 lab=pk}
-C {devices/lab_pin.sym} 300 4330 0 1 {name=l633 lab=vss}
 C {devices/capa.sym} 480 4300 0 0 {name=CW42 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 480 4270 0 1 {name=l634 lab=vk}
 C {devices/lab_pin.sym} 480 4330 0 1 {name=l635 lab=vss}

@@ -13,7 +13,7 @@ C {devices/opin.sym} -1300 -630 0 0 {name=p6 lab=cmc}
 C {devices/ipin.sym} -1300 -600 0 0 {name=p7 lab=nbias}
 C {devices/ipin.sym} -1300 -570 0 0 {name=p8 lab=pcas}
 T {mirror master of the cell loads} -60 -800 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -680 0 0 {name=D W=2.1 L=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -680 0 0 {name=D W=6.7 L=0.35 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -25,8 +25,8 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l3 lab=xd}
 N 20 -680 120 -680 {lab=vdd}
 C {devices/lab_pin.sym} 120 -680 0 1 {name=l4 lab=vdd}
 T {two units at the density of the
-load slaves; 32 uA keeps the cmc pole high} 175 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=DC W=4.5 L=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
+load slaves (regular-Vt, L=0.35)} 175 -700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=DC W=9 L=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -37,8 +37,8 @@ N 20 -470 20 -450 {lab=cmc}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l7 lab=cmc}
 N 20 -500 120 -500 {lab=vdd}
 C {devices/lab_pin.sym} 120 -500 0 1 {name=l8 lab=vdd}
-T {cascode on pcas matches
-the slaves' Vsd} 175 -520 0 0 0.25 0.25 {}
+T {cascode on pcas at the cells'
+cascode density, matches the slaves' Vsd} 175 -520 0 0 0.25 0.25 {}
 T {pair a, outp against vcm} -960 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -300 0 0 {name=A1 W=4 L=1 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -19,7 +19,7 @@ C {devices/ipin.sym} -1100 -480 0 0 {name=p11 lab=t2}
 C {devices/ipin.sym} -1100 -450 0 0 {name=p12 lab=t1}
 C {devices/ipin.sym} -1100 -420 0 0 {name=p13 lab=t0}
 T {loads and cascodes} -760 -800 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -680 0 0 {name=P1 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -700 -680 0 0 {name=P1 W=36 L=0.35 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,9 +30,10 @@ N -680 -650 -680 -630 {lab=x1}
 C {devices/lab_pin.sym} -680 -630 0 1 {name=l3 lab=x1}
 N -680 -680 -580 -680 {lab=vdd}
 C {devices/lab_pin.sym} -580 -680 0 1 {name=l4 lab=vdd}
-T {CM load on cmc, short L
-keeps the cmc pole high} -525 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -680 0 0 {name=P2 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {regular-Vt, so the cmfb diode master
+keeps its cascode saturated at ff, 85 C; wide
+and short for vdsat near 0.2 V at 118 uA} -525 -700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -680 0 0 {name=P2 W=36 L=0.35 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -43,9 +44,10 @@ N 720 -650 720 -630 {lab=x2}
 C {devices/lab_pin.sym} 720 -630 0 1 {name=l7 lab=x2}
 N 720 -680 820 -680 {lab=vdd}
 C {devices/lab_pin.sym} 820 -680 0 1 {name=l8 lab=vdd}
-T {CM load on cmc, short L
-keeps the cmc pole high} 875 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -500 0 0 {name=C1 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {regular-Vt, so the cmfb diode master
+keeps its cascode saturated at ff, 85 C; wide
+and short for vdsat near 0.2 V at 118 uA} 875 -700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -500 0 0 {name=C1 W=48 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -56,9 +58,9 @@ N -680 -470 -680 -450 {lab=outn}
 C {devices/lab_pin.sym} -680 -450 0 1 {name=l11 lab=outn}
 N -680 -500 -580 -500 {lab=vdd}
 C {devices/lab_pin.sym} -580 -500 0 1 {name=l12 lab=vdd}
-T {cascode on pcas, load Vsd
-near vdsat + 0.1 V} -525 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=C2 W=24 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {cascode on pcas, 1.8 uA/um:
+vdsat 0.24 V at ff, 85 C} -525 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=C2 W=48 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -69,8 +71,8 @@ N 720 -470 720 -450 {lab=outp}
 C {devices/lab_pin.sym} 720 -450 0 1 {name=l15 lab=outp}
 N 720 -500 820 -500 {lab=vdd}
 C {devices/lab_pin.sym} 820 -500 0 1 {name=l16 lab=vdd}
-T {cascode on pcas, load Vsd
-near vdsat + 0.1 V} 875 -520 0 0 0.25 0.25 {}
+T {cascode on pcas, 1.8 uA/um:
+vdsat 0.24 V at ff, 85 C} 875 -520 0 0 0.25 0.25 {}
 T {input pair, inp drives outn} -760 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -300 0 0 {name=M1 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -83,8 +85,8 @@ N -680 -270 -680 -250 {lab=s1}
 C {devices/lab_pin.sym} -680 -250 0 1 {name=l19 lab=s1}
 N -680 -300 -580 -300 {lab=vss}
 C {devices/lab_pin.sym} -580 -300 0 1 {name=l20 lab=vss}
-T {gm 1.28 mS at 85 uA
-gm*Rs/2 near 1} -525 -320 0 0 0.25 0.25 {}
+T {gm 1.4 mS at 85 uA,
+gm*Rs/2 1.4 at code 1000} -525 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=M2 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -96,8 +98,8 @@ N 720 -270 720 -250 {lab=s2}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l23 lab=s2}
 N 720 -300 820 -300 {lab=vss}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l24 lab=vss}
-T {gm 1.28 mS at 85 uA
-gm*Rs/2 near 1} 875 -320 0 0 0.25 0.25 {}
+T {gm 1.4 mS at 85 uA,
+gm*Rs/2 1.4 at code 1000} 875 -320 0 0 0.25 0.25 {}
 T {NMOS cascodes} -1040 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -300 0 0 {name=K1 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -122,42 +124,43 @@ C {devices/lab_pin.sym} 1060 -300 0 1 {name=l207 lab=vss}
 T {cell gain over 100,
 input Vds 0.25 V} 960 -230 0 0 0.25 0.25 {}
 T {degeneration chain s1 to s2, a high bit shorts its segment} -760 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=RF W=8 L=3.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=RF W=6 L=16.23 model=res_high_po spiceprefix=X mult=1}
 N -700 -110 -700 -130 {lab=r3}
 C {devices/lab_pin.sym} -700 -130 0 1 {name=l25 lab=r3}
 N -700 -50 -700 -30 {lab=s1}
 C {devices/lab_pin.sym} -700 -30 0 1 {name=l26 lab=s1}
 C {devices/lab_pin.sym} -720 -80 0 0 {name=l27 lab=vss}
-T {fixed part of Rs} -590 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R3 W=4 L=12.9 model=res_high_po spiceprefix=X mult=1}
+T {fixed part of Rs, 947 ohm: with the four
+switches, gm*Rs/2 near 0.8 at code 1111} -590 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R3 W=6 L=17.97 model=res_high_po spiceprefix=X mult=1}
 N -350 -110 -350 -130 {lab=r2}
 C {devices/lab_pin.sym} -350 -130 0 1 {name=l28 lab=r2}
 N -350 -50 -350 -30 {lab=r3}
 C {devices/lab_pin.sym} -350 -30 0 1 {name=l29 lab=r3}
 C {devices/lab_pin.sym} -370 -80 0 0 {name=l30 lab=vss}
-T {msb, 8 lsb} -240 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R2 W=4 L=6.1 model=res_high_po spiceprefix=X mult=1}
+T {msb, 8 lsb plus Ron} -240 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R2 W=6 L=8.89 model=res_high_po spiceprefix=X mult=1}
 N 0 -110 0 -130 {lab=r1}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l31 lab=r1}
 N 0 -50 0 -30 {lab=r2}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l32 lab=r2}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l33 lab=vss}
-T {4 lsb} 110 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R1 W=4 L=2.65 model=res_high_po spiceprefix=X mult=1}
+T {4 lsb plus Ron} 110 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R1 W=6 L=4.36 model=res_high_po spiceprefix=X mult=1}
 N 350 -110 350 -130 {lab=r0}
 C {devices/lab_pin.sym} 350 -130 0 1 {name=l34 lab=r0}
 N 350 -50 350 -30 {lab=r1}
 C {devices/lab_pin.sym} 350 -30 0 1 {name=l35 lab=r1}
 C {devices/lab_pin.sym} 330 -80 0 0 {name=l36 lab=vss}
-T {2 lsb} 460 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R0 W=4 L=0.85 model=res_high_po spiceprefix=X mult=1}
+T {2 lsb plus Ron} 460 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R0 W=6 L=2.0 model=res_high_po spiceprefix=X mult=1}
 N 700 -110 700 -130 {lab=s2}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l37 lab=s2}
 N 700 -50 700 -30 {lab=r0}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l38 lab=r0}
 C {devices/lab_pin.sym} 680 -80 0 0 {name=l39 lab=vss}
-T {lsb 4.9% of 1/Gm
-with the switch Ron} 810 -100 0 0 0.25 0.25 {}
+T {lsb 128 ohm plus Ron: fc steps
+of 2.9 to 5.1% from code 0000 to 1111} 810 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -370 100 0 0 {name=S3 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -169,7 +172,7 @@ N -350 130 -350 150 {lab=r2}
 C {devices/lab_pin.sym} -350 150 0 1 {name=l42 lab=r2}
 N -350 100 -250 100 {lab=vss}
 C {devices/lab_pin.sym} -250 100 0 1 {name=l43 lab=vss}
-T {Ron about 51 ohm
+T {Ron about 38 ohm
 at tt} -195 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 100 0 0 {name=S2 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -182,7 +185,7 @@ N 0 130 0 150 {lab=r1}
 C {devices/lab_pin.sym} 0 150 0 1 {name=l46 lab=r1}
 N 0 100 100 100 {lab=vss}
 C {devices/lab_pin.sym} 100 100 0 1 {name=l47 lab=vss}
-T {Ron about 51 ohm
+T {Ron about 38 ohm
 at tt} 155 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 330 100 0 0 {name=S1 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -195,7 +198,7 @@ N 350 130 350 150 {lab=r0}
 C {devices/lab_pin.sym} 350 150 0 1 {name=l50 lab=r0}
 N 350 100 450 100 {lab=vss}
 C {devices/lab_pin.sym} 450 100 0 1 {name=l51 lab=vss}
-T {Ron about 51 ohm
+T {Ron about 38 ohm
 at tt} 505 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 100 0 0 {name=S0 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,7 +211,7 @@ N 700 130 700 150 {lab=s2}
 C {devices/lab_pin.sym} 700 150 0 1 {name=l54 lab=s2}
 N 700 100 800 100 {lab=vss}
 C {devices/lab_pin.sym} 800 100 0 1 {name=l55 lab=vss}
-T {Ron about 51 ohm
+T {Ron about 38 ohm
 at tt} 855 80 0 0 0.25 0.25 {}
 T {tails} -760 240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 360 0 0 {name=T1 W=40 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X

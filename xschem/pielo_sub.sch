@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1780 800 0 0 {name=l30 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 800 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {as MTA1} 1940 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPF1 W=16.8 L=2 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPF1 W=19 L=1 nf=1 mult=12 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,10 +98,9 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l34 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l35 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {Fixed source. W=16.8 L=2 m=12: 12 units of MPD, at half the
-cmc density for Vsd margin at ss; L=2 holds the ratio
-through the Vsd step between pd and xp at ff} 140 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPC1 W=2.1 L=0.5 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X
+T {Fixed source. W=19 L=1 m=12: 12 units of MPD,
+regular-Vt with vdsat near 0.19 V at ff, 85 C} 140 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPC1 W=6.5 L=0.35 nf=1 mult=10 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -109,9 +108,10 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l38 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l39 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {CM part. W=2.1 L=0.5 m=10: the cmfb diode unit;
-ten units hold the CM within 20 mV under mismatch} 740 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MK1 W=104 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {CM part. W=6.5 L=0.35 m=10: the cmfb diode unit,
+regular-Vt as the cell loads; ten units hold the CM
+within 20 mV under mismatch} 740 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MK1 W=156 L=0.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,9 +119,9 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l41 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l42 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l43 sig_type=std_logic lab=hip}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {Cascode. W=104 L=0.5 nf=8: 3.6 uA/um, the density of
-the gm cell and cmfb cascodes} 140 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPF2 W=16.8 L=2 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X
+T {Cascode. W=156 L=0.5 nf=12: 2.2 uA/um, near the
+density of the gm cell and cmfb cascodes} 140 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPF2 W=19 L=1 nf=1 mult=12 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l46 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l47 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {as MPF1} 1340 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MPC2 W=2.1 L=0.5 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MPC2 W=6.5 L=0.35 nf=1 mult=10 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l50 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l51 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {as MPC1} 1940 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MK2 W=104 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MK2 W=156 L=0.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l54 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l55 sig_type=std_logic lab=hin}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {as MK1} 1340 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 0 {name=MPD W=16.7 L=2 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MPD W=19 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -156,9 +156,8 @@ C {devices/lab_pin.sym} 2520 -30 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l58 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l59 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2520 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {Local diode. W=16.7 L=2 m=3: three MPF units, made 0.6% narrow
-to cancel the cmfb offset (-8 mV) at tt} 2640 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=MPDC W=4.5 L=0.5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X
+T {Local diode. W=19 L=1 m=3: three MPF units} 2640 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=MPDC W=24 L=0.5 nf=2 mult=3 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,8 +165,8 @@ C {devices/lab_pin.sym} 2520 170 0 1 {name=l61 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2480 200 0 0 {name=l62 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 2520 230 0 1 {name=l63 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2520 200 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {W=4.5 L=0.5 m=3: the cmfb diode cascode at its density,
-so pd tracks xp} 2640 160 0 0 0.2 0.2 {}
+T {W=24 L=0.5 m=3: the diode's cascode at the
+cascode density, so pd tracks xp} 2640 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 600 0 0 {name=MR1 W=4.1 L=0.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
