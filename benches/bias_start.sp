@@ -5,7 +5,7 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd} 14u {vdd})
 
 vsp sp vcm 0
 vsn sn vcm 0
-vpd pd 0 0
+vpd pd_drive 0 0
 
 .control
 set wr_singlescale

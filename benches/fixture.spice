@@ -10,11 +10,18 @@
 
 xdut inp inn lop lon hip hin vcm t3 t2 t1 t0 pd vdd 0 pielo_bank
 
-* trim pins, static CMOS levels
-vt3 t3 0 {vdd*code3}
-vt2 t2 0 {vdd*code2}
-vt1 t1 0 {vdd*code1}
-vt0 t0 0 {vdd*code0}
+* pd and trim pins, each driven through 1 kohm like a static CMOS output
+* Each deck sets the pd level on pd_drive and moves it with edges of tedge.
+.param tedge=2n
+rpd pd_drive pd 1k
+vt3 t3_drive 0 {vdd*code3}
+vt2 t2_drive 0 {vdd*code2}
+vt1 t1_drive 0 {vdd*code1}
+vt0 t0_drive 0 {vdd*code0}
+rt3 t3_drive t3 1k
+rt2 t2_drive t2 1k
+rt1 t1_drive t1 1k
+rt0 t0_drive t0 1k
 
 * 25 ohm a leg; the deck's sources sp and sn ride on vcm
 rsp sp inp 25

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 
 vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
-vpd pd 0 0
+vpd pd_drive 0 0
 
 .control
 set wr_singlescale

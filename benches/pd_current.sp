@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 
 vsp sp vcm 0
 vsn sn vcm 0
-vpd pd 0 pwl(0 0 300n 0 301n {vdd})
+vpd pd_drive 0 pwl(0 0 300n 0 {300n+tedge} {vdd})
 
 .control
 set wr_singlescale

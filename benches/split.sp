@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 .param f0=1e6 f1=100e6 tchirp=2e-6 amp=0.05
 bsp sp vcm v = time < tchirp ? amp*sin(2*pi*(f0*time + 0.5*(f1-f0)/tchirp*time*time)) : 0
 bsn sn vcm v = time < tchirp ? -amp*sin(2*pi*(f0*time + 0.5*(f1-f0)/tchirp*time*time)) : 0
-vpd pd 0 0
+vpd pd_drive 0 0
 
 .control
 set wr_singlescale

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 
 vsp sp vcm 0
 vsn sn vcm 0
-vpd pd 0 0
+vpd pd_drive 0 0
 
 .control
 set wr_singlescale

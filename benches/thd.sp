@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 .param ftone=5e6 amp=0.05
 vsp sp vcm dc 0 sin(0 {amp} {ftone})
 vsn sn vcm dc 0 sin(0 {-amp} {ftone})
-vpd pd 0 0
+vpd pd_drive 0 0
 
 .control
 set wr_singlescale

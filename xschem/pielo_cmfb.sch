@@ -13,19 +13,20 @@ C {devices/opin.sym} -1300 -630 0 0 {name=p6 lab=cmc}
 C {devices/ipin.sym} -1300 -600 0 0 {name=p7 lab=nbias}
 C {devices/ipin.sym} -1300 -570 0 0 {name=p8 lab=pcas}
 T {mirror master of the cell loads} -60 -800 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -680 0 0 {name=D W=6.7 L=0.35 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -680 0 0 {name=D W=6.5 L=0.35 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 20 -710 20 -730 {lab=vdd}
-C {devices/lab_pin.sym} 20 -730 0 1 {name=l1 lab=vdd}
+N 20 -710 20 -730 {lab=sd}
+C {devices/lab_pin.sym} 20 -730 0 1 {name=l1 lab=sd}
 C {devices/lab_pin.sym} -20 -680 0 0 {name=l2 lab=cmc}
 N 20 -650 20 -630 {lab=xd}
 C {devices/lab_pin.sym} 20 -630 0 1 {name=l3 lab=xd}
 N 20 -680 120 -680 {lab=vdd}
 C {devices/lab_pin.sym} 120 -680 0 1 {name=l4 lab=vdd}
-T {two units at the density of the
-load slaves (regular-Vt, L=0.35)} 175 -700 0 0 0.25 0.25 {}
+T {two units at the density of the load slaves
+(regular-Vt, L=0.35), 3% narrow to cancel
+the CM offset at tt} 175 -700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=DC W=9 L=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -44,8 +45,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -300 0 0 {name=A1 W=4 L=1 nf=1 mult=2 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N -880 -330 -880 -350 {lab=vdd}
-C {devices/lab_pin.sym} -880 -350 0 1 {name=l9 lab=vdd}
+N -880 -330 -880 -350 {lab=cmx}
+C {devices/lab_pin.sym} -880 -350 0 1 {name=l9 lab=cmx}
 C {devices/lab_pin.sym} -920 -300 0 0 {name=l10 lab=outp}
 N -880 -270 -880 -250 {lab=sa1}
 C {devices/lab_pin.sym} -880 -250 0 1 {name=l11 lab=sa1}
@@ -116,8 +117,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -300 0 0 {name=B1 W=4 L=1 nf=1 mult=2 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 920 -330 920 -350 {lab=vdd}
-C {devices/lab_pin.sym} 920 -350 0 1 {name=l32 lab=vdd}
+N 920 -330 920 -350 {lab=cmx}
+C {devices/lab_pin.sym} 920 -350 0 1 {name=l32 lab=cmx}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l33 lab=outn}
 N 920 -270 920 -250 {lab=sb1}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l34 lab=sb1}
@@ -188,3 +189,44 @@ C {devices/lab_pin.sym} -20 350 0 1 {name=l64 lab=vss}
 C {devices/capa.sym} 90 320 0 0 {name=Cw10 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 90 290 0 1 {name=l65 lab=pcas}
 C {devices/lab_pin.sym} 90 350 0 1 {name=l66 lab=vss}
+T {dummy diode: the sense devices' drains sit
+at the cmc level, so both halves of each pair
+see the same Vds and the CM offset falls} -560 -800 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -680 0 0 {name=DX W=6.7 L=0.35 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -480 -710 0 1 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} -520 -680 0 0 {name=l91 lab=cmx}
+C {devices/lab_pin.sym} -480 -650 0 1 {name=l92 lab=cmx}
+C {devices/lab_pin.sym} -480 -680 0 1 {name=l93 lab=vdd}
+T {lead capacitors} -960 -1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -120 0 0 {name=CA model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -150 0 1 {name=l94 lab=sa2}
+C {devices/lab_pin.sym} -200 -90 0 1 {name=l95 lab=sa1}
+T {0.1 pF across RA: zero near 110 MHz,
+phase lead at the light nodes' crossover} -160 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -120 0 0 {name=CB model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 -150 0 1 {name=l96 lab=sb2}
+C {devices/lab_pin.sym} 1150 -90 0 1 {name=l97 lab=sb1}
+T {0.1 pF across RB: zero near 110 MHz,
+phase lead at the light nodes' crossover} 1190 -140 0 0 0.25 0.25 {}
+T {vcm decoupling} 390 -1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 -880 0 0 {name=CV W=10 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 470 -910 0 1 {name=l98 lab=vss}
+C {devices/lab_pin.sym} 430 -880 0 0 {name=l99 lab=vcm}
+C {devices/lab_pin.sym} 470 -850 0 1 {name=l100 lab=vss}
+C {devices/lab_pin.sym} 470 -880 0 1 {name=l101 lab=vss}
+T {0.6 pF, lvt so it stays inverted at vcm. The input
+legs ride on vcm and the all-pass output reaches it
+through the feed-forward MIMs, so vcm must be held
+still for that node's CM loop} 530 -900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -800 -900 0 0 {name=RSD W=6 L=18.53 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -800 -930 0 1 {name=l910 lab=vdd}
+C {devices/lab_pin.sym} -800 -870 0 1 {name=l911 lab=sd}
+C {devices/lab_pin.sym} -820 -900 0 0 {name=l912 lab=vss}
+T {1072 ohm: the cell loads' 400 ohm
+scaled to the two master units} -840 -852 0 0 0.18 0.18 {}

@@ -23,8 +23,8 @@ C {sky130_fd_pr/pfet_01v8.sym} -700 -680 0 0 {name=P1 W=36 L=0.35 nf=4 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N -680 -710 -680 -730 {lab=vdd}
-C {devices/lab_pin.sym} -680 -730 0 1 {name=l1 lab=vdd}
+N -680 -710 -680 -730 {lab=sp1}
+C {devices/lab_pin.sym} -680 -730 0 1 {name=l1 lab=sp1}
 C {devices/lab_pin.sym} -720 -680 0 0 {name=l2 lab=cmc}
 N -680 -650 -680 -630 {lab=x1}
 C {devices/lab_pin.sym} -680 -630 0 1 {name=l3 lab=x1}
@@ -37,8 +37,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 -680 0 0 {name=P2 W=36 L=0.35 nf=4 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 720 -710 720 -730 {lab=vdd}
-C {devices/lab_pin.sym} 720 -730 0 1 {name=l5 lab=vdd}
+N 720 -710 720 -730 {lab=sp2}
+C {devices/lab_pin.sym} 720 -730 0 1 {name=l5 lab=sp2}
 C {devices/lab_pin.sym} 680 -680 0 0 {name=l6 lab=cmc}
 N 720 -650 720 -630 {lab=x2}
 C {devices/lab_pin.sym} 720 -630 0 1 {name=l7 lab=x2}
@@ -295,3 +295,15 @@ C {devices/lab_pin.sym} 1060 630 0 1 {name=l213 lab=vss}
 C {devices/capa.sym} 1170 600 0 0 {name=Cw18 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1170 570 0 1 {name=l214 lab=ncas}
 C {devices/lab_pin.sym} 1170 630 0 1 {name=l215 lab=vss}
+T {load degeneration} -1400 -1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} -1300 -900 0 0 {name=RS1 W=6 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1300 -930 0 1 {name=l900 lab=vdd}
+C {devices/lab_pin.sym} -1300 -870 0 1 {name=l901 lab=sp1}
+C {devices/lab_pin.sym} -1320 -900 0 0 {name=l902 lab=vss}
+T {400 ohm: halves the loads'
+noise at the lowest trim codes} -1340 -852 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} -1000 -900 0 0 {name=RS2 W=6 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1000 -930 0 1 {name=l903 lab=vdd}
+C {devices/lab_pin.sym} -1000 -870 0 1 {name=l904 lab=sp2}
+C {devices/lab_pin.sym} -1020 -900 0 0 {name=l905 lab=vss}
+T {as RS1} -1040 -852 0 0 0.18 0.18 {}

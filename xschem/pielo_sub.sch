@@ -104,7 +104,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPC1 W=6.5 L=0.35 nf=1 mult=10 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l37 sig_type=std_logic lab=sq1}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l38 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l39 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
@@ -134,7 +134,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MPC2 W=6.5 L=0.35 nf=1 mult=10 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l49 sig_type=std_logic lab=sq2}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l50 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l51 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l54 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l55 sig_type=std_logic lab=hin}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {as MK1} 1340 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MPD W=19 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MPD W=18.8 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -156,7 +156,8 @@ C {devices/lab_pin.sym} 2520 -30 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l58 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l59 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2520 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {Local diode. W=19 L=1 m=3: three MPF units} 2640 -40 0 0 0.2 0.2 {}
+T {Local diode. W=18.8 L=1 m=3: three MPF units,
+1% narrow to cancel the high band CM offset at tt} 2640 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=MPDC W=24 L=0.5 nf=2 mult=3 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -329,3 +330,14 @@ C {devices/lab_pin.sym} 2600 1330 0 1 {name=l339 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2700 1300 0 0 {name=CW25 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2700 1270 0 1 {name=l340 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2700 1330 0 1 {name=l341 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=RQ1 W=6 L=2.81 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -330 0 1 {name=l920 lab=vdd}
+C {devices/lab_pin.sym} 600 -270 0 1 {name=l921 lab=sq1}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l922 lab=vss}
+T {221 ohm: the cmfb master's
+degeneration scaled to ten units} 560 -252 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=RQ2 W=6 L=2.81 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 -330 0 1 {name=l923 lab=vdd}
+C {devices/lab_pin.sym} 1800 -270 0 1 {name=l924 lab=sq2}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l925 lab=vss}
+T {as RQ1} 1760 -252 0 0 0.18 0.18 {}
