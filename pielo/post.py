@@ -116,8 +116,7 @@ def post_cmfb_loop(run_dir, loops=None):
             raise MeasurementError(f"{run_dir}: {', '.join(absent)}: file not found")
     if not paths:
         raise MeasurementError(f"{run_dir}: no loop_*.txt files")
-    # A loop deck holds one node's cells, not the bank, so its alive line is checked only where it has one.
-    require_alive(run_dir, optional=True)
+    require_alive(run_dir)
 
     margins = {}
     for path in paths:
@@ -125,12 +124,15 @@ def post_cmfb_loop(run_dir, loops=None):
             path, ("frequency", "tv_re", "tv_im", "ti_re", "ti_im")))
         loop_gain = cmfb.double_injection_loop_gain(*(table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in ("tv", "ti")))
         try:
-            margins[path.stem] = cmfb.phase_margin(table["frequency"], loop_gain)
+            margins[path.stem.removeprefix("loop_")] = cmfb.phase_margin(table["frequency"], loop_gain)
         except MeasurementError as error:
             raise MeasurementError(f"{path}: {error}") from None
+
+    worst = min(margins, key=lambda name: margins[name][0])
     for name, (margin, crossover) in margins.items():
         note(f"{name}: phase margin {margin:.1f} deg at {crossover / 1e6:.4g} MHz")
-    return [("pm_deg", min(margin for margin, _ in margins.values()))]
+    note(f"worst loop: {worst}, {margins[worst][0]:.1f} deg")
+    return [("pm_deg", margins[worst][0])]
 
 
 def post_bias_start(run_dir):

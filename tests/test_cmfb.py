@@ -1,5 +1,8 @@
 """Tian loop gain and phase margin on analytic loops."""
 import math
+import re
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -82,3 +85,93 @@ def test_no_crossover_fails():
     frequency = grid(1e3, 1e6)
     with pytest.raises(MeasurementError, match="never falls through 1"):
         phase_margin(frequency, TWO_POLE(frequency))
+
+
+# The loop deck copies each node's capacitors from the level files; these keep them in step.
+ROOT = Path(__file__).resolve().parent.parent
+LOOP_DECK = ROOT / "benches" / "cmfb_loop.sp"
+SEVEN_LOOPS = {"bq1_n1", "bq1_n2", "bq2_n1", "bq2_n2", "ap_n1", "ap_n2", "sub"}
+
+COPIES = {
+    "pielo_lp_bq1.spice": {
+        "bq1_n1_mim": ["xc1p", "xc1n"], "bq1_n2_mim": ["xc2p", "xc2n"],
+        "bq1_n1_wire": ["cw1p", "cw1n"], "bq1_n2_wire": ["cw2p", "cw2n"], "bq1_cmc_wire": ["cwc1", "cwc2"],
+    },
+    "pielo_lp_bq2.spice": {
+        "bq2_n1_mim": ["xc1p", "xc1n"], "bq2_n2_mim": ["xc2p", "xc2n"],
+        "bq2_n1_wire": ["cw1p", "cw1n"], "bq2_n2_wire": ["cw2p", "cw2n"], "bq2_cmc_wire": ["cwc1", "cwc2"],
+    },
+    "pielo_lpf.spice": {"lpf_mid_wire": ["cwmp", "cwmn"]},
+    "pielo_ap.spice": {
+        "ap_n1_mim": ["xc1p", "xc1n"], "ap_ff_mim": ["xcfp", "xcfn"],
+        "ap_n1_wire": ["cw1p", "cw1n"], "ap_n2_wire": ["cw2p", "cw2n"], "ap_cmc_wire": ["cwc1", "cwc2"],
+    },
+    "pielo_bank.spice": {
+        "bank_nbias_wire": ["cwnb"], "bank_pcas_wire": ["cwpc"], "bank_ncas_wire": ["cwnc"],
+        "bank_vcm_wire": ["cwvc"], "bank_ap_wire": ["cwap", "cwan"], "bank_lo_wire": ["cwlp", "cwln"],
+        "bank_hi_wire": ["cwhp", "cwhn"], "bank_cmc_wire": ["cwcs"],
+    },
+}
+FIXTURE_COPIES = {"source_leg": ["rsp", "rsn"], "sampler": ["cslp", "csln", "cshp", "cshn"]}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "k": 1e3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnuk])?", text.lower())
+    assert match, f"not a SPICE number: {text}"
+    return float(match.group(1)) * (1e6 if match.group(2) == "meg" else SCALE.get(match.group(2), 1.0))
+
+
+def instances(path):
+    """Element name to (value or MIM side, MIM other side) for every C, R and MIM line."""
+    found = {}
+    for line in path.read_text().lower().splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0][0] not in "crx":
+            continue
+        if tokens[0][0] == "x":
+            if "sky130_fd_pr__cap_mim_m3_1" not in tokens:
+                continue
+            sizes = dict(token.split("=", 1) for token in tokens if "=" in token)
+            found[tokens[0]] = (spice_number(sizes["w"]), spice_number(sizes["l"]))
+        else:
+            found[tokens[0]] = (spice_number(tokens[3]),)
+    return found
+
+
+def deck_parameters():
+    values = {}
+    for line in LOOP_DECK.read_text().lower().splitlines():
+        if line.startswith(".param"):
+            for name, value in re.findall(r"(\w+)=(\S+)", line):
+                if not value.startswith("{"):
+                    values[name] = spice_number(value)
+    return values
+
+
+@pytest.mark.parametrize("level", sorted(COPIES))
+def test_loop_deck_capacitors_match_the_level_file(level):
+    parameters = deck_parameters()
+    found = instances(ROOT / "spice" / level)
+    copied = {name for names in COPIES[level].values() for name in names}
+    assert set(found) == copied, f"{level} has capacitors the loop deck does not copy, or lost some"
+    for parameter, names in COPIES[level].items():
+        for name in names:
+            assert all(value == pytest.approx(parameters[parameter], rel=1e-9) for value in found[name]), \
+                f"{parameter} = {parameters[parameter]:g} in the loop deck, {name} is {found[name]} in {level}"
+
+
+def test_loop_deck_fixture_values_match():
+    parameters = deck_parameters()
+    found = instances(ROOT / "benches" / "fixture.spice")
+    for parameter, names in FIXTURE_COPIES.items():
+        for name in names:
+            assert found[name][0] == pytest.approx(parameters[parameter], rel=1e-9)
+
+
+def test_loop_deck_writes_every_named_loop():
+    configuration = tomllib.loads((ROOT / "signoff" / "pielo.toml").read_text())
+    (bench,) = [bench for bench in configuration["bench"] if bench["name"] == "cmfb_loop"]
+    named = set(re.search(r"--loops (\S+)", bench["post"]).group(1).split(","))
+    written = set(re.findall(r"^wrdata loop_(\w+)\.txt", LOOP_DECK.read_text(), re.MULTILINE))
+    assert named == written == SEVEN_LOOPS

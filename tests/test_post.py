@@ -181,21 +181,13 @@ def test_dead_bank_fails(bench, tmp_path, chirp_bank, capsys):
     assert len(err.strip().splitlines()) == 1
 
 
-@pytest.mark.parametrize("bench", [bench for bench in BENCHES if bench != "cmfb_loop"])
+@pytest.mark.parametrize("bench", list(BENCHES))
 def test_missing_alive_line_fails(bench, tmp_path, chirp_bank, capsys):
     write_bench(bench, tmp_path, chirp_bank)
     (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
     code, figures, err = run(bench, tmp_path, capsys)
     assert code != 0 and figures == []
     assert "no alive line" in err
-
-
-def test_loop_deck_without_alive_line_passes(tmp_path, chirp_bank, capsys):
-    write_bench("cmfb_loop", tmp_path, chirp_bank)
-    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
-    code, figures, _ = run("cmfb_loop", tmp_path, capsys)
-    assert code == 0
-    assert figure_value(figures, "pm_deg") == pytest.approx(THREE_POLE_MARGIN, abs=0.3)
 
 
 @pytest.mark.parametrize("bench", list(BENCHES))
@@ -286,9 +278,46 @@ def test_worst_loop_in_either_order(order, tmp_path, chirp_bank, capsys):
     assert code == 0
     assert figure_value(figures, "pm_deg") == pytest.approx(THREE_POLE_MARGIN, abs=0.3)
     margins = {line.split(":")[0]: line for line in err.splitlines()}
-    assert set(margins) == {"loop_bq1_n1", "loop_sub"}
+    assert set(margins) == {"bq1_n1", "sub", "worst loop"}
     assert "=" not in err
-    assert f"{TWO_POLE_MARGIN:.1f} deg" in (margins["loop_sub"] if order == "swapped" else margins["loop_bq1_n1"])
+    assert f"{TWO_POLE_MARGIN:.1f} deg" in (margins["sub"] if order == "swapped" else margins["bq1_n1"])
+    assert margins["worst loop"].startswith("worst loop: " + ("bq1_n1" if order == "swapped" else "sub"))
+
+
+SEVEN_LOOPS = ["bq1_n1", "bq1_n2", "bq2_n1", "bq2_n2", "ap_n1", "ap_n2", "sub"]
+
+
+@pytest.mark.parametrize("worst", ["ap_n1", "sub"], ids=["first_file", "last_file"])
+def test_seven_loops_name_the_worst(worst, tmp_path, chirp_bank, capsys):
+    write_bench("cmfb_loop", tmp_path, chirp_bank)
+    frequency = log_grid(1e3, 1e10, 40)
+    for name in SEVEN_LOOPS:
+        poles = [1e5, 5e6, 60e6] if name == worst else [1e4, 30e6]
+        write_table(tmp_path / f"loop_{name}.txt", loop_injections(300.0 if name == worst else 1e3, poles, frequency))
+    code = main(["cmfb_loop", "--dir", str(tmp_path), "--loops", ",".join(SEVEN_LOOPS)])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    assert figure_value([line for line in captured.out.splitlines() if "=" in line], "pm_deg") == pytest.approx(
+        THREE_POLE_MARGIN, abs=0.3)
+    notes = {line.split(":")[0]: line for line in captured.err.splitlines()}
+    assert set(notes) == set(SEVEN_LOOPS) | {"worst loop"}
+    for name in SEVEN_LOOPS:
+        assert " MHz" in notes[name]
+        expected = THREE_POLE_MARGIN if name == worst else TWO_POLE_MARGIN
+        assert f"phase margin {expected:.1f} deg" in notes[name]
+    assert notes["worst loop"] == f"worst loop: {worst}, {THREE_POLE_MARGIN:.1f} deg"
+
+
+def test_one_of_seven_loops_missing_fails(tmp_path, chirp_bank, capsys):
+    write_bench("cmfb_loop", tmp_path, chirp_bank)
+    frequency = log_grid(1e3, 1e10, 40)
+    for name in SEVEN_LOOPS:
+        write_table(tmp_path / f"loop_{name}.txt", loop_injections(1e3, [1e4, 30e6], frequency))
+    (tmp_path / "loop_ap_n2.txt").unlink()
+    code = main(["cmfb_loop", "--dir", str(tmp_path), "--loops", ",".join(SEVEN_LOOPS)])
+    captured = capsys.readouterr()
+    assert code != 0 and "=" not in captured.out
+    assert "loop_ap_n2.txt: file not found" in captured.err
 
 
 def test_failing_loop_names_its_file(tmp_path, chirp_bank, capsys):

@@ -200,7 +200,6 @@ C {devices/lab_pin.sym} -480 -710 0 1 {name=l90 lab=vdd}
 C {devices/lab_pin.sym} -520 -680 0 0 {name=l91 lab=cmx}
 C {devices/lab_pin.sym} -480 -650 0 1 {name=l92 lab=cmx}
 C {devices/lab_pin.sym} -480 -680 0 1 {name=l93 lab=vdd}
-T {lead capacitors} -960 -1000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -120 0 0 {name=CA model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -150 0 1 {name=l94 lab=sa2}
 C {devices/lab_pin.sym} -200 -90 0 1 {name=l95 lab=sa1}

@@ -85,3 +85,28 @@ Long-L mirror devices made the mirror gate slow (340 ns), `pcas` took 335 ns thr
 resistor, and the start-up sensed `nbias` and kept injecting after the core had started. The
 mirror is L=1 with cascodes, `pcas` has a 42.5 uA sink, the start-up senses a local copy of
 the reference, and a slew kick drives `nbias` until it reaches a third of its current.
+
+## All-pass output common-mode loop through vcm
+The all-pass output node has no capacitor to ground, only the feed-forward MIMs to the
+input, and every bench drives the input legs from the vcm pin. The node's common mode
+therefore reached vcm through those MIMs. The bias cell's vcm output is a diode of a few
+kilohm, so vcm followed the node above a few MHz and pulled `nbias` and `pcas` with it, which
+moved the tails and loads of every cell. The earlier three-loop cmfb_loop deck did not hold
+this node. With all seven loops it gave 27.0 to 28.0 deg at tt, ss_cold and ff_cold, and the
+whole bank in the bench fixture, with a probe put in a copy of the all-pass netlist, gave
+41.5 deg at tt. With the input legs driven from a copy of vcm that draws no current the loop
+had about 79 deg, so the CMFB itself was not the cause. Every CMFB now holds a 0.6 pF lvt MOS
+capacitor from vcm to vss (4.2 pF on the bank's vcm), and cmfb_loop gives that loop 60.5 deg
+at ss_cold to 65.9 deg at ff_hot. The capacitor slows vcm after power-down: the wakeup bench
+went from 277 to 346 ns at ss_hot and from 245 to 299 ns at tt, so the stretch row is missed
+at ss_hot. A lower-impedance vcm output in the bias cell would hold vcm without that delay.
+
+## Subtractor loop margin and the cmc pole
+With all seven loops in cmfb_loop the subtractor's loop had 50.2 to 56.5 deg over the five
+corners with the first-cut loads, and 56.1 to 56.7 deg at tt, ss_cold and ff_cold with the
+regular-Vt ones. Its node carries only the sampler and wiring, so the crossover sits at 60
+to 90 MHz, near the pole of `cmc`, where the gates of the ten controlled units hang on the
+CMFB diode. A 0.1 pF MIM across each degeneration resistor of the CMFB puts a zero near
+110 MHz, so the sense pairs lose their degeneration above the crossover and give back phase.
+The subtractor's loop now has 69.8 to 71.8 deg and the three-cell node of the first biquad
+72.7 to 78.4 deg at the five corners, all on the schematic.
