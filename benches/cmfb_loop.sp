@@ -6,15 +6,15 @@
 
 * copied from the level files (MIM sides in um), and checked against them by the tests
 * pielo_lp_bq1
-.param bq1_n1_mim=27.29 bq1_n2_mim=52.27
+.param bq1_n1_mim=30.91 bq1_n2_mim=59.20
 .param bq1_n1_wire=20f bq1_n2_wire=20f bq1_cmc_wire=15f
 * pielo_lp_bq2
-.param bq2_n1_mim=43.62 bq2_n2_mim=29.87
+.param bq2_n1_mim=49.40 bq2_n2_mim=33.83
 .param bq2_n1_wire=20f bq2_n2_wire=20f bq2_cmc_wire=15f
 * pielo_lpf
 .param lpf_mid_wire=30f
 * pielo_ap
-.param ap_n1_mim=43.83 ap_ff_mim=32.64
+.param ap_n1_mim=49.64 ap_ff_mim=36.97
 .param ap_n1_wire=20f ap_n2_wire=15f ap_cmc_wire=15f
 * pielo_bank
 .param bank_nbias_wire=150f bank_pcas_wire=150f bank_ncas_wire=150f bank_vcm_wire=100f

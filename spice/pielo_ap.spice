@@ -20,10 +20,10 @@ xdamp vdd vss outn outp outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm
 xcm2 vdd vss outp outn vcm cmc2 nbias pcas pielo_cmfb
 
 * node 1 to ground 4.93 pF a side, node 2 fed from the input 2.73 pF a side
-xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=43.83 l=43.83
-xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=43.83 l=43.83
-xcfp outp inp sky130_fd_pr__cap_mim_m3_1 w=32.64 l=32.64
-xcfn outn inn sky130_fd_pr__cap_mim_m3_1 w=32.64 l=32.64
+xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=49.64 l=49.64
+xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=49.64 l=49.64
+xcfp outp inp sky130_fd_pr__cap_mim_m3_1 w=36.97 l=36.97
+xcfn outn inn sky130_fd_pr__cap_mim_m3_1 w=36.97 l=36.97
 
 * estimated wiring
 cw1p n1p vss 20f

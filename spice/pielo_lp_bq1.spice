@@ -16,10 +16,10 @@ xint vdd vss n1p n1n outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm
 xcm2 vdd vss outp outn vcm cmc2 nbias pcas pielo_cmfb
 
 * node capacitors, 1.91 pF and 7.01 pF a side
-xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29
-xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=52.27 l=52.27
-xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=52.27 l=52.27
+xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=30.91 l=30.91
+xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=30.91 l=30.91
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=59.20 l=59.20
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=59.20 l=59.20
 
 * estimated wiring
 cw1p n1p vss 20f

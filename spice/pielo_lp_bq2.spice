@@ -15,10 +15,10 @@ xint vdd vss n1p n1n outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm
 xcm2 vdd vss outp outn vcm cmc2 nbias pcas pielo_cmfb
 
 * node capacitors, 4.88 pF and 2.29 pF a side
-xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=43.62 l=43.62
-xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=43.62 l=43.62
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=29.87 l=29.87
-xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=29.87 l=29.87
+xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=49.40 l=49.40
+xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=49.40 l=49.40
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=33.83 l=33.83
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=33.83 l=33.83
 
 * estimated wiring
 cw1p n1p vss 20f

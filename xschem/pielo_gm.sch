@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 820 -500 0 1 {name=l16 lab=vdd}
 T {cascode on pcas, 1.8 uA/um:
 vdsat 0.24 V at ff, 85 C} 875 -520 0 0 0.25 0.25 {}
 T {input pair, inp drives outn} -760 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -300 0 0 {name=M1 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -300 0 0 {name=M1 W=36 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -85,9 +85,9 @@ N -680 -270 -680 -250 {lab=s1}
 C {devices/lab_pin.sym} -680 -250 0 1 {name=l19 lab=s1}
 N -680 -300 -580 -300 {lab=vss}
 C {devices/lab_pin.sym} -580 -300 0 1 {name=l20 lab=vss}
-T {gm 1.4 mS at 85 uA,
-gm*Rs/2 1.4 at code 1000} -525 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=M2 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {six fingers of the bias reference: gm 1.6 mS
+at 85 uA, gm*Rs/2 1.2 at code 1000} -525 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=M2 W=36 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,8 +98,8 @@ N 720 -270 720 -250 {lab=s2}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l23 lab=s2}
 N 720 -300 820 -300 {lab=vss}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l24 lab=vss}
-T {gm 1.4 mS at 85 uA,
-gm*Rs/2 1.4 at code 1000} 875 -320 0 0 0.25 0.25 {}
+T {six fingers of the bias reference: gm 1.6 mS
+at 85 uA, gm*Rs/2 1.2 at code 1000} 875 -320 0 0 0.25 0.25 {}
 T {NMOS cascodes} -1040 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -300 0 0 {name=K1 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,43 +124,43 @@ C {devices/lab_pin.sym} 1060 -300 0 1 {name=l207 lab=vss}
 T {cell gain over 100,
 input Vds 0.25 V} 960 -230 0 0 0.25 0.25 {}
 T {degeneration chain s1 to s2, a high bit shorts its segment} -760 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=RF W=6 L=16.23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=RF W=6 L=10.37 model=res_high_po spiceprefix=X mult=1}
 N -700 -110 -700 -130 {lab=r3}
 C {devices/lab_pin.sym} -700 -130 0 1 {name=l25 lab=r3}
 N -700 -50 -700 -30 {lab=s1}
 C {devices/lab_pin.sym} -700 -30 0 1 {name=l26 lab=s1}
 C {devices/lab_pin.sym} -720 -80 0 0 {name=l27 lab=vss}
-T {fixed part of Rs, 947 ohm: with the four
-switches, gm*Rs/2 near 0.8 at code 1111} -590 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R3 W=6 L=17.97 model=res_high_po spiceprefix=X mult=1}
+T {fixed part of Rs, 630 ohm: with the four
+switches, gm*Rs/2 near 0.63 at code 1111} -590 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R3 W=6 L=14.44 model=res_high_po spiceprefix=X mult=1}
 N -350 -110 -350 -130 {lab=r2}
 C {devices/lab_pin.sym} -350 -130 0 1 {name=l28 lab=r2}
 N -350 -50 -350 -30 {lab=r3}
 C {devices/lab_pin.sym} -350 -30 0 1 {name=l29 lab=r3}
 C {devices/lab_pin.sym} -370 -80 0 0 {name=l30 lab=vss}
 T {msb, 8 lsb plus Ron} -240 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R2 W=6 L=8.89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R2 W=6 L=7.07 model=res_high_po spiceprefix=X mult=1}
 N 0 -110 0 -130 {lab=r1}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l31 lab=r1}
 N 0 -50 0 -30 {lab=r2}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l32 lab=r2}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l33 lab=vss}
 T {4 lsb plus Ron} 110 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R1 W=6 L=4.36 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R1 W=6 L=3.38 model=res_high_po spiceprefix=X mult=1}
 N 350 -110 350 -130 {lab=r0}
 C {devices/lab_pin.sym} 350 -130 0 1 {name=l34 lab=r0}
 N 350 -50 350 -30 {lab=r1}
 C {devices/lab_pin.sym} 350 -30 0 1 {name=l35 lab=r1}
 C {devices/lab_pin.sym} 330 -80 0 0 {name=l36 lab=vss}
 T {2 lsb plus Ron} 460 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R0 W=6 L=2.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R0 W=6 L=1.48 model=res_high_po spiceprefix=X mult=1}
 N 700 -110 700 -130 {lab=s2}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l37 lab=s2}
 N 700 -50 700 -30 {lab=r0}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l38 lab=r0}
 C {devices/lab_pin.sym} 680 -80 0 0 {name=l39 lab=vss}
-T {lsb 128 ohm plus Ron: fc steps
-of 2.9 to 5.1% from code 0000 to 1111} 810 -100 0 0 0.25 0.25 {}
+T {lsb 111 ohm plus Ron: fc steps
+of 3.0 to 5.1% from code 0000 to 1111} 810 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -370 100 0 0 {name=S3 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
