@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 120 -500 0 1 {name=l8 lab=vdd}
 T {cascode on pcas at the cells'
 cascode density, matches the slaves' Vsd} 175 -520 0 0 0.25 0.25 {}
 T {pair a, outp against vcm} -960 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -300 0 0 {name=A1 W=4 L=1 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -300 0 0 {name=A1 W=4 L=0.5 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -52,9 +52,10 @@ N -880 -270 -880 -250 {lab=sa1}
 C {devices/lab_pin.sym} -880 -250 0 1 {name=l11 lab=sa1}
 N -880 -300 -780 -300 {lab=vss}
 C {devices/lab_pin.sym} -780 -300 0 1 {name=l12 lab=vss}
-T {lvt keeps the tails
-headroom at vcm} -725 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 -300 0 0 {name=A2 W=4 L=1 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
+T {lvt, L=0.5: low vdsat so the
+sense devices keep their headroom
+with cmc low at 1.62 V} -725 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 -300 0 0 {name=A2 W=4 L=0.5 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -65,8 +66,9 @@ N -430 -270 -430 -250 {lab=sa2}
 C {devices/lab_pin.sym} -430 -250 0 1 {name=l15 lab=sa2}
 N -430 -300 -330 -300 {lab=vss}
 C {devices/lab_pin.sym} -330 -300 0 1 {name=l16 lab=vss}
-T {lvt keeps the tails
-headroom at vcm} -275 -320 0 0 0.25 0.25 {}
+T {lvt, L=0.5: low vdsat so the
+sense devices keep their headroom
+with cmc low at 1.62 V} -275 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} -675 -120 0 0 {name=RA W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
 N -675 -150 -675 -170 {lab=sa2}
 C {devices/lab_pin.sym} -675 -170 0 1 {name=l17 lab=sa2}
@@ -100,7 +102,7 @@ N -430 60 -330 60 {lab=vss}
 C {devices/lab_pin.sym} -330 60 0 1 {name=l27 lab=vss}
 T {two reference units, 17 uA} -275 40 0 0 0.25 0.25 {}
 T {pair b, outn against vcm} 390 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 -300 0 0 {name=B2 W=4 L=1 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 -300 0 0 {name=B2 W=4 L=0.5 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -111,9 +113,10 @@ N 470 -270 470 -250 {lab=sb2}
 C {devices/lab_pin.sym} 470 -250 0 1 {name=l30 lab=sb2}
 N 470 -300 570 -300 {lab=vss}
 C {devices/lab_pin.sym} 570 -300 0 1 {name=l31 lab=vss}
-T {lvt keeps the tails
-headroom at vcm} 625 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -300 0 0 {name=B1 W=4 L=1 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
+T {lvt, L=0.5: low vdsat so the
+sense devices keep their headroom
+with cmc low at 1.62 V} 625 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -300 0 0 {name=B1 W=4 L=0.5 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -124,8 +127,9 @@ N 920 -270 920 -250 {lab=sb1}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l34 lab=sb1}
 N 920 -300 1020 -300 {lab=vss}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l35 lab=vss}
-T {lvt keeps the tails
-headroom at vcm} 1075 -320 0 0 0.25 0.25 {}
+T {lvt, L=0.5: low vdsat so the
+sense devices keep their headroom
+with cmc low at 1.62 V} 1075 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 675 -120 0 0 {name=RB W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
 N 675 -150 675 -170 {lab=sb2}
 C {devices/lab_pin.sym} 675 -170 0 1 {name=l36 lab=sb2}

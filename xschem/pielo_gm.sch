@@ -19,7 +19,7 @@ C {devices/ipin.sym} -1100 -480 0 0 {name=p11 lab=t2}
 C {devices/ipin.sym} -1100 -450 0 0 {name=p12 lab=t1}
 C {devices/ipin.sym} -1100 -420 0 0 {name=p13 lab=t0}
 T {loads and cascodes} -760 -800 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -700 -680 0 0 {name=P1 W=36 L=0.35 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -700 -680 0 0 {name=P1 W=39.6 L=0.35 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,8 +32,8 @@ N -680 -680 -580 -680 {lab=vdd}
 C {devices/lab_pin.sym} -580 -680 0 1 {name=l4 lab=vdd}
 T {regular-Vt, so the cmfb diode master
 keeps its cascode saturated at ff, 85 C; wide
-and short for vdsat near 0.2 V at 118 uA} -525 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -680 0 0 {name=P2 W=36 L=0.35 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+and short for vdsat near 0.2 V at 130 uA} -525 -700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -680 0 0 {name=P2 W=39.6 L=0.35 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 820 -680 0 1 {name=l8 lab=vdd}
 T {regular-Vt, so the cmfb diode master
 keeps its cascode saturated at ff, 85 C; wide
 and short for vdsat near 0.2 V at 118 uA} 875 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -500 0 0 {name=C1 W=48 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -500 0 0 {name=C1 W=52.8 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -60,7 +60,7 @@ N -680 -500 -580 -500 {lab=vdd}
 C {devices/lab_pin.sym} -580 -500 0 1 {name=l12 lab=vdd}
 T {cascode on pcas, 1.8 uA/um:
 vdsat 0.24 V at ff, 85 C} -525 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=C2 W=48 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=C2 W=52.8 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -85,8 +85,8 @@ N -680 -270 -680 -250 {lab=s1}
 C {devices/lab_pin.sym} -680 -250 0 1 {name=l19 lab=s1}
 N -680 -300 -580 -300 {lab=vss}
 C {devices/lab_pin.sym} -580 -300 0 1 {name=l20 lab=vss}
-T {six fingers of the bias reference: gm 1.6 mS
-at 85 uA, gm*Rs/2 1.2 at code 1000} -525 -320 0 0 0.25 0.25 {}
+T {six fingers of the bias reference: gm 1.7 mS
+at 94 uA, gm*Rs/2 1.3 at code 1000} -525 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=M2 W=36 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -98,8 +98,8 @@ N 720 -270 720 -250 {lab=s2}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l23 lab=s2}
 N 720 -300 820 -300 {lab=vss}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l24 lab=vss}
-T {six fingers of the bias reference: gm 1.6 mS
-at 85 uA, gm*Rs/2 1.2 at code 1000} 875 -320 0 0 0.25 0.25 {}
+T {six fingers of the bias reference: gm 1.7 mS
+at 94 uA, gm*Rs/2 1.3 at code 1000} 875 -320 0 0 0.25 0.25 {}
 T {NMOS cascodes} -1040 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -300 0 0 {name=K1 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,22 +124,22 @@ C {devices/lab_pin.sym} 1060 -300 0 1 {name=l207 lab=vss}
 T {cell gain over 100,
 input Vds 0.25 V} 960 -230 0 0 0.25 0.25 {}
 T {degeneration chain s1 to s2, a high bit shorts its segment} -760 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=RF W=6 L=10.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=RF W=6 L=11.83 model=res_high_po spiceprefix=X mult=1}
 N -700 -110 -700 -130 {lab=r3}
 C {devices/lab_pin.sym} -700 -130 0 1 {name=l25 lab=r3}
 N -700 -50 -700 -30 {lab=s1}
 C {devices/lab_pin.sym} -700 -30 0 1 {name=l26 lab=s1}
 C {devices/lab_pin.sym} -720 -80 0 0 {name=l27 lab=vss}
-T {fixed part of Rs, 630 ohm: with the four
-switches, gm*Rs/2 near 0.63 at code 1111} -590 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R3 W=6 L=14.44 model=res_high_po spiceprefix=X mult=1}
+T {fixed part of Rs, 709 ohm: with the four
+switches, gm*Rs/2 near 0.7 at code 1111} -590 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R3 W=6 L=14.35 model=res_high_po spiceprefix=X mult=1}
 N -350 -110 -350 -130 {lab=r2}
 C {devices/lab_pin.sym} -350 -130 0 1 {name=l28 lab=r2}
 N -350 -50 -350 -30 {lab=r3}
 C {devices/lab_pin.sym} -350 -30 0 1 {name=l29 lab=r3}
 C {devices/lab_pin.sym} -370 -80 0 0 {name=l30 lab=vss}
 T {msb, 8 lsb plus Ron} -240 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R2 W=6 L=7.07 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R2 W=6 L=7.04 model=res_high_po spiceprefix=X mult=1}
 N 0 -110 0 -130 {lab=r1}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l31 lab=r1}
 N 0 -50 0 -30 {lab=r2}
@@ -153,13 +153,13 @@ N 350 -50 350 -30 {lab=r1}
 C {devices/lab_pin.sym} 350 -30 0 1 {name=l35 lab=r1}
 C {devices/lab_pin.sym} 330 -80 0 0 {name=l36 lab=vss}
 T {2 lsb plus Ron} 460 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R0 W=6 L=1.48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R0 W=6 L=1.5 model=res_high_po spiceprefix=X mult=1}
 N 700 -110 700 -130 {lab=s2}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l37 lab=s2}
 N 700 -50 700 -30 {lab=r0}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l38 lab=r0}
 C {devices/lab_pin.sym} 680 -80 0 0 {name=l39 lab=vss}
-T {lsb 111 ohm plus Ron: fc steps
+T {lsb 112 ohm plus Ron: fc steps
 of 3.0 to 5.1% from code 0000 to 1111} 810 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -370 100 0 0 {name=S3 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 800 100 0 1 {name=l55 lab=vss}
 T {Ron about 38 ohm
 at tt} 855 80 0 0 0.25 0.25 {}
 T {tails} -760 240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -700 360 0 0 {name=T1 W=40 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -700 360 0 0 {name=T1 W=44 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -225,9 +225,9 @@ N -680 390 -680 410 {lab=vss}
 C {devices/lab_pin.sym} -680 410 0 1 {name=l58 lab=vss}
 N -680 360 -580 360 {lab=vss}
 C {devices/lab_pin.sym} -580 360 0 1 {name=l59 lab=vss}
-T {85 uA, vdsat 0.13 V
+T {94 uA, vdsat 0.13 V
 under 0.23 V of headroom} -525 340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 360 0 0 {name=T2 W=40 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 700 360 0 0 {name=T2 W=44 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -238,7 +238,7 @@ N 720 390 720 410 {lab=vss}
 C {devices/lab_pin.sym} 720 410 0 1 {name=l62 lab=vss}
 N 720 360 820 360 {lab=vss}
 C {devices/lab_pin.sym} 820 360 0 1 {name=l63 lab=vss}
-T {85 uA, vdsat 0.13 V
+T {94 uA, vdsat 0.13 V
 under 0.23 V of headroom} 875 340 0 0 0.25 0.25 {}
 T {estimated wire loads} -760 480 0 0 0.4 0.4 {}
 C {devices/capa.sym} -700 600 0 0 {name=Cw1 spice_ignore="tcleval($::bare)" m=1 value=20f footprint=1206 device="ceramic capacitor"}
@@ -296,13 +296,13 @@ C {devices/capa.sym} 1170 600 0 0 {name=Cw18 spice_ignore="tcleval($::bare)" m=1
 C {devices/lab_pin.sym} 1170 570 0 1 {name=l214 lab=ncas}
 C {devices/lab_pin.sym} 1170 630 0 1 {name=l215 lab=vss}
 T {load degeneration} -1400 -1000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -1300 -900 0 0 {name=RS1 W=6 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1300 -900 0 0 {name=RS1 W=6 L=5.45 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1300 -930 0 1 {name=l900 lab=vdd}
 C {devices/lab_pin.sym} -1300 -870 0 1 {name=l901 lab=sp1}
 C {devices/lab_pin.sym} -1320 -900 0 0 {name=l902 lab=vss}
-T {400 ohm: halves the loads'
+T {364 ohm, 34 mV: cuts the loads'
 noise at the lowest trim codes} -1340 -852 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} -1000 -900 0 0 {name=RS2 W=6 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1000 -900 0 0 {name=RS2 W=6 L=5.45 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1000 -930 0 1 {name=l903 lab=vdd}
 C {devices/lab_pin.sym} -1000 -870 0 1 {name=l904 lab=sp2}
 C {devices/lab_pin.sym} -1020 -900 0 0 {name=l905 lab=vss}

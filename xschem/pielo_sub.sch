@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {CM part. W=6.5 L=0.35 m=10: the cmfb diode unit,
 regular-Vt as the cell loads; ten units hold the CM
 within 20 mV under mismatch} 740 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MK1 W=156 L=0.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MK1 W=192 L=0.5 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,8 +119,9 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l41 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l42 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l43 sig_type=std_logic lab=hip}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {Cascode. W=156 L=0.5 nf=12: 2.2 uA/um, near the
-density of the gm cell and cmfb cascodes} 140 160 0 0 0.2 0.2 {}
+T {Cascode. W=192 L=0.5 nf=16: 1.8 uA/um, the
+density of the gm cell cascodes, so the CM part
+keeps its margin at 1.62 V} 140 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPF2 W=19 L=1 nf=1 mult=12 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -139,7 +140,7 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l50 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l51 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {as MPC1} 1940 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MK2 W=156 L=0.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MK2 W=192 L=0.5 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
