@@ -132,6 +132,96 @@ Findings of the second reading
      - thd -33.8 dBc at ss_cold with code 1011 against -36.9 dBc at code 1000 (pending);
        noise 290 uVrms worst
 
+Findings of the review of the first landed bank
+-----------------------------------------------
+
+The first landed bank was read against its netlists and the per-corner figures of its whole
+run. Each case below was then run, first on an operating point or AC deck of the bank built
+from ``benches/fixture.spice`` at the corner (outside signoff), and the fix is covered by the
+runs named. The crossings are the corners the specification's ranges allow beyond the five
+locked ones; their runs are in ``doc/corners.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - C1
+     - ``pcas`` sat a fixed poly drop under vdd while the outputs sit at vcm. The cell's PMOS
+       cascode kept 17 mV at ss_hot and was 117 and 121 mV into triode at ff devices, 85 C,
+       1.62 V and at ss devices with low R and C, 85 C, 1.62 V. The cascoded-diode masters
+       (the CMFB's and the subtractor's) were 159 and 209 mV into triode at ff_hot, because
+       an lvt load's Vt there (0.2 to 0.3 V) is under the cascode's vdsat plus both margins.
+     - blocking
+     - Referencing ``pcas`` to vcm was tried on paper and dropped: the cascoded-diode master
+       needs its load's Vsd below its own Vsg, which a vcm-referenced drop exceeds at
+       1.98 V. The loads and their masters are regular-Vt at low overdrive (W=36 L=0.35,
+       then W=39.6 at 94 uA), the cascodes are wider (1.8 uA/um), and the drop from vdd is
+       0.28 V, which tracks the loads' vdsat over temperature and resistor corner. The
+       ``ncas`` chain and the bias mirror units were reworked with it (``doc/failures.md``).
+     - headroom and headroom_supply rows; the crossed corners
+     - see C2
+   * - C2
+     - Nothing reported headroom, so a device in triode showed only as a drifting figure.
+     - major
+     - The ``headroom`` command bench walks the bank's netlist to every kit MOSFET, prints
+       Vds - Vdsat of every device that must be saturated and names the smallest; switches,
+       power-down and start-up devices, the MOS capacitor on vcm and the two replica tails
+       that sit at the bottom of a level chain are excluded by name with their reasons.
+       Rows ``headroom`` (every corner) and ``headroom_supply`` (every corner at 1.62 and
+       1.98 V) hold it to 50 mV.
+     - headroom, headroom_supply; ``tests/test_headroom.py``
+     - RUN_HEADROOM
+   * - C3
+     - The trim steps grew to 7.1% at the high codes, and ss_hot read 22.57 MHz.
+     - blocking
+     - The ladder's span was cut from 2.17 to 1.75 times, what the corners need, with each
+       segment sized from a fit of fc against code at tt. The steps are 2.9% to 5.2%, the
+       largest at the top code. The switches' share of Rs at code 1111 fell from about 40% to
+       18%. The remaining drift is the poly's own temperature coefficient (+5% from -40 to
+       85 C in the kit's model), which the constant-gm bias passes to gm, and 1.4% from
+       1.8 V to 1.62 V at 85 C (``doc/attempts/lp_corner_drift.md``).
+     - lp_corner at every corner and crossing; the code sweep in the attempts file
+     - RUN_LPCORNER
+   * - C4
+     - THD at the held code: -33.8 dBc at ss_cold, and about -30.7 dBc predicted at ff devices
+       with high R and C, -40 C.
+     - major
+     - gm*Rs/2 at code 1000 raised from about 0.9 to 1.3 by a wider input pair (W=36, six
+       fingers of the bias reference) and 10% more cell current (94 uA), with the ladder
+       rescaled to hold fc. Shrinking the node capacitors instead was tried and dropped, since
+       it cost the all-pass its high-frequency gain (``doc/attempts/thd.md``).
+     - thd at every corner and crossing
+     - RUN_THD
+   * - C5
+     - Three of the seven common-mode loops were measured.
+     - major
+     - cmfb_loop holds all seven loops, each with its node's cells, capacitors and next
+       stage, and names the worst in its log. The all-pass output loop, unmeasured before, had
+       27 deg; it closed through vcm, and a 0.6 pF MOS capacitor on vcm in every CMFB fixes it.
+       A MIM across each CMFB degeneration resistor adds phase near the crossover.
+     - cmfb_stability; ``tests/test_cmfb.py``, ``tests/test_post.py``
+     - RUN_CMFB
+   * - C6
+     - pd and t3..t0 were ideal sources on the pins.
+     - minor
+     - Every bench drives them through 1 kohm from a source with a 2 ns edge.
+     - every bench (``benches/fixture.spice``, ``benches/cmfb_loop.sp``)
+     - Figures at tt moved by less than 0.1% except the wake-up time, which gained the edge
+   * - C7
+     - The first biquad's tree held 98 ideal wire capacitors, which LVS refuses.
+     - blocking (for layout)
+     - Every wire capacitor carries ``spice_ignore="tcleval($::bare)"``, and ``make netlist``
+       also writes bare leaf netlists to ``build/bare/`` and fails if one holds an ideal
+       element. The wired netlists are unchanged.
+     - ``make netlist``
+     - The four bare netlists build; the MIM arrays come with the layout
+
 Changes to the plan since the review
 ------------------------------------
 

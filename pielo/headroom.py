@@ -31,7 +31,6 @@ EXCLUDED = {
         "xmd6": "power-down pull-down, off when enabled",
         "xmd7": "power-down pull-down, off when enabled",
         "xmd8": "power-down pull-down, off when enabled",
-        "xmd9": "power-down pull-up of ncas, off when enabled",
         "xms1": "static start-up branch, off once started",
         "xms2": "static start-up branch, off once started",
         "xms3": "static start-up branch, off once started",

@@ -495,26 +495,17 @@ C {devices/capa.sym} 1020 3730 0 0 {name=CW26 spice_ignore="tcleval($::bare)" m=
 C {devices/lab_pin.sym} 1020 3700 0 1 {name=l227 lab=vtd}
 C {devices/lab_pin.sym} 1020 3760 0 1 {name=l228 lab=vss}
 T {ncas: the vcm chain with the input device's Vds added} 80 3880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 4000 0 0 {name=MPK W=12 L=1 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 4000 0 0 {name=MPK W=12 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 140 3970 0 1 {name=l600 lab=vddm}
+C {devices/lab_pin.sym} 140 3970 0 1 {name=l600 lab=vdd}
 C {devices/lab_pin.sym} 100 4000 0 0 {name=l601 lab=pg}
 C {devices/lab_pin.sym} 140 4030 0 1 {name=l602 lab=ncas}
 C {devices/lab_pin.sym} 140 4000 0 1 {name=l603 lab=vdd}
-T {six units, 27 uA, no cascode: ncas is too
-high for two PMOS at 1.62 V} 80 4048 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 4000 0 0 {name=MD9 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 3970 0 1 {name=l604 lab=vdd}
-C {devices/lab_pin.sym} 460 4000 0 0 {name=l605 lab=pdb}
-C {devices/lab_pin.sym} 500 4030 0 1 {name=l606 lab=ncas}
-C {devices/lab_pin.sym} 500 4000 0 1 {name=l607 lab=vdd}
-T {ncas to vdd in power-down, so the
-cascodes conduct at release} 440 4048 0 0 0.18 0.18 {}
+T {four units from vdd, clearly under the sink, no cascode (ncas is too high
+for two PMOS at 1.62 V): on in power-down, so ncas
+sits at vdd and the cascodes conduct at release} 80 4048 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 4000 0 0 {name=MNK W=3.6 L=0.5 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -529,7 +520,7 @@ C {devices/lab_pin.sym} 1200 3970 0 1 {name=l612 lab=vk}
 C {devices/lab_pin.sym} 1200 4030 0 1 {name=l613 lab=vk2}
 C {devices/lab_pin.sym} 1180 4000 0 0 {name=l614 lab=vss}
 T {as RV} 1160 4048 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 4000 0 0 {name=RK2 W=1.41 L=80 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 1560 4000 0 0 {name=RK2 W=1.41 L=108 model=res_high_po spiceprefix=X mult=2}
 C {devices/lab_pin.sym} 1560 3970 0 1 {name=l615 lab=vk2}
 C {devices/lab_pin.sym} 1560 4030 0 1 {name=l616 lab=vkt}
 C {devices/lab_pin.sym} 1540 4000 0 0 {name=l617 lab=vss}

@@ -110,3 +110,63 @@ CMFB diode. A 0.1 pF MIM across each degeneration resistor of the CMFB puts a ze
 110 MHz, so the sense pairs lose their degeneration above the crossover and give back phase.
 The subtractor's loop now has 69.8 to 71.8 deg and the three-cell node of the first biquad
 72.7 to 78.4 deg at the five corners, all on the schematic.
+
+## PMOS cascodes out of saturation at 1.62 V and 85 C
+`pcas` hung a fixed drop of 10 uA times a poly resistor (0.43 V at tt) under vdd, and the lvt
+loads and cascodes ran at high overdrive (vdsat 0.45 V and 0.32 V at ff, 85 C). On an
+operating point of the bank at ss_hot the gm cell's PMOS cascode kept 17 mV, and at ff devices,
+85 C, 1.62 V and at ss devices with low R and C, 85 C, 1.62 V it was 117 and 121 mV into triode.
+The loads are now regular-Vt W=36 L=0.35 (vdsat near 0.2 V), the cascodes W=48, and the drop is
+0.28 V at tt. The cascodes keep 76 mV or more at every corner and crossing.
+
+## Cascoded-diode masters with lvt PMOS at ff, 85 C
+A master whose cascode drain is the gate of its own load can keep both devices saturated only
+while the load's Vt exceeds the cascode's vdsat plus both margins. lvt PMOS has a Vt of 0.2 to
+0.3 V at ff, 85 C, so the CMFB's diode cascode sat 159 mV and the subtractor's diode cascode
+209 mV into triode there. The masters and the loads they copy are regular-Vt now. The cmc line
+sits lower (0.45 V at ss, -40 C, 1.62 V), which the CMFB's lvt sense devices still clear.
+
+## ncas chain fighting its own sink
+The ncas level had a cascoded PMOS source from vdd and a saturated NMOS replica tail below it,
+with nearly equal currents, so the level floated up until the PMOS pair left saturation (ncas
+1.38 V at tt, the PMOS cascode 49 mV into triode at tt and 224 mV at ss_hot). The source is now
+six uncascoded mirror units from the switched supply, clearly below the sink, so the replica
+tail is the triode bottom of the chain as in the vcm chain, and a pfet pulls ncas to vdd in
+power-down as the source did before.
+
+## Bias mirror units at high overdrive
+The mirror units (lvt W=2 L=1) had a vdsat of 0.27 V at tt and 0.41 V at ss, low R, 85 C, which
+left the vcm and ncas sources under 50 mV at 1.62 V. The units are W=12. Their cascodes and the
+low-voltage cascode bias were then resized together, because the units' margin and the diode
+cascode's margin share the lvt Vt between them (MPG W=9 splits it, MP2C W=32).
+
+## Trim steps growing at the top codes
+The binary series ladder spanned 2.17 times in fc, and a linear ladder's step grows with
+1/(1 + gm*Rs/2), so the steps went from 3.3% to 7.6% (`signoff sim` search runs at tt). The span
+is now 1.75 times, what the kit's corners need, which puts the steps at 2.9% to 5.2%.
+
+## Noise at the lowest trim code
+The regular-Vt loads at low overdrive have twice the gm of the old ones, and their noise is
+not degenerated. At ff_hot, where the search holds code 0000 and the cells' Gm is lowest, the
+noise bench read 411.7 uVrms against 400. Each load now has 364 ohm in its source (34 mV), the
+CMFB master and the subtractor's CM part have the same drop, and ff_hot reads well under
+400 uVrms.
+
+## All-pass gain at 97.5 MHz with smaller node capacitors
+Cutting every node capacitor by 22% (for a larger gm*Rs/2 at the same fc) took the all-pass
+output to -1.15 dB at 97.5 MHz at tt, outside the split bench's 1 dB window, because node 2's
+0.3 pF of parasitics stayed. The capacitors are back to their earlier values and the
+degeneration comes from a wider input pair and 10% more cell current instead.
+
+## THD with wider input pairs
+Widening the input pairs to W=36 at the earlier capacitance made THD worse (-33.3 dBc at
+ss_cold), not better. At a fixed Gm and current, HD3 of the degenerated pair goes roughly as
+Vov*Gm^3/I^3, so the larger Gm needed by the larger capacitors outweighed the lower Vov. The
+cell current went from 85 to 94 uA (supply 3.83 mA at tt), which brought ss_cold to -35 dBc.
+
+## Common-mode offset from the CMFB's unequal drains
+With the regular-Vt master, cmc sits near 0.7 V at tt while the CMFB's outer sense devices had
+their drains on vdd, so the two halves of each pair saw 0.4 V against 1.5 V and the nodes
+settled 19 to 34 mV under vcm. Their drains now go to a dummy diode at the cmc level, and the
+master (3% narrower) and the subtractor's local diode (1% narrower) cancel what is left at tt.
+The residue bench's 30 mismatch samples at tt then keep every common mode within 35 mV.

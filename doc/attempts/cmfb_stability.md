@@ -15,3 +15,16 @@ the first biquad's three-cell node each time.
 Degeneration alone trades margin against common-mode accuracy, because both follow the loop's
 crossover. Doubling the diode current raised the second pole (the diode's gm over the loads'
 gate capacitance on cmc) by two, which bought margin at the same accuracy.
+
+## Seven loops
+
+From here cmfb_loop breaks all seven loops, each with its node's cells, capacitors and next
+stage, and the figure is the worst of them (`signoff sim signoff/pielo.toml cmfb_loop` on the
+schematic, worst corner of the five).
+
+| Attempt | Change | Worst loop |
+|---|---|---|
+| 5 | Seven loops, first-cut bank | all-pass output, 27.0 deg at tt, missed |
+| 6 | 0.6 pF lvt MOS capacitor on vcm in every CMFB, so the all-pass output's common mode no longer closes a loop through vcm | all-pass output, 60.5 deg at ss_cold; subtractor 50.2 deg at its worst corner |
+| 7 | 0.1 pF MIM across each CMFB degeneration resistor (zero near 110 MHz) | all-pass output, 60.5 deg at ss_cold; subtractor 69.8 deg |
+| 8 | Headroom, THD and noise rework of the cells (regular-Vt loads with source degeneration, wider pairs, 94 uA), CMFB sense devices at L=0.5 | RUN_CMFB_WORST |

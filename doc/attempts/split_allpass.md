@@ -23,3 +23,17 @@ low capacitance corner makes the fixed parasitics a larger share of node 2. The 
 at ff_hot. What is left on node 2 is about 0.35 pF: three cell outputs, two cell inputs, the
 CMFB's sense pairs, the subtractor's input and wiring. Scaling the all-pass to two cells a
 position would bring it near -0.75 dB but costs 0.9 mA, more than the supply row leaves.
+
+## After the corner rework
+
+AC deck of the bank (all-pass output against input at 97.5 MHz), outside signoff, on the
+schematic.
+
+| Attempt | Change | tt | ff_hot |
+|---|---|---|---|
+| 6 | Node capacitors 22% smaller, for THD | -1.15 dB | -1.20 dB |
+| 7 | Earlier capacitors, input pair W=36 | -0.88 dB | -0.91 dB |
+| 8 | As 7 with 94 uA cells, wider cascodes, CMFB sense devices at L=0.5 | -0.91 dB | -0.95 dB |
+
+The split bench itself (`signoff sim signoff/pielo.toml split --corner tt`) read -0.95 dB in its
+worst window after attempt 8.

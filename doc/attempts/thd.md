@@ -18,3 +18,23 @@ At the slow corner the search raises the code to 1011 or 1100, which shortens Rs
 to about 0.7. The cell's third-order term grows with 1/(1 + gm*Rs/2)^3, which is the loss seen
 here. Not yet tried: a larger gm*Rs at code 1000 (more current or a longer fixed part with the
 segments scaled), or lower swing on the first biquad's internal nodes.
+
+## After the corner rework
+
+Attempts 3 to 7 were the thd command bench (`python3 -m pielo.held thd`, the search and both
+codes) run outside signoff with a header of the kit's corner files, on the schematic. The
+all-pass column is an AC deck of the bank at tt, all-pass output against input at 97.5 MHz,
+since the split bench fails outside 1 dB.
+
+| Attempt | Design | ss_cold | ff devices, high R and C, -40 C | All-pass at 97.5 MHz |
+|---|---|---|---|---|
+| 3 | Regular-Vt loads and the headroom rework, first-cut ladder (ss holds 1100) | -32.47 dBc | -33.29 dBc | -0.9 dB |
+| 4 | Ladder of 1.75 times, gm*Rs/2 1.40 at code 1000, node capacitors 22% smaller | -38.57 dBc | -38.39 dBc | -1.15 dB, split missed |
+| 5 | As 4 with gm*Rs/2 1.25 and capacitors 17% smaller | -36.90 dBc | -36.67 dBc | -1.05 dB, split missed |
+| 6 | The earlier capacitors, input pair W=36 (gm*Rs/2 1.2) | -33.31 dBc | -32.96 dBc | -0.88 dB |
+| 7 | As 6 with the cell current 94 uA, loads and cascodes scaled, ladder rescaled | -35.69 dBc | -35.37 dBc | -0.93 dB |
+
+Attempt 7 is kept. Attempt 6 shows what the earlier note missed: at a fixed Gm and current the
+pair's HD3 goes roughly as Vov*Gm^3/I^3, so a wider pair alone gains little, while a smaller
+Gm (smaller capacitors) gains a lot and costs the all-pass its high-frequency gain, whose
+node-2 parasitics stay. The current was the free term, within the supply row (3.83 mA at tt).
