@@ -28,7 +28,7 @@ Findings on the plan
        loads are lvt PMOS, so ``cmc`` sits near 1.0 V at tt and the CMFB's lvt NMOS pairs keep
        their headroom (see the change below).
      - every row at ss_cold and ss_hot; the alive check of every bench
-     - Alive at ss_cold and ss_hot in every bench; thd at ss_cold is -33.8 dBc (pending), the other rows are met there
+     - Alive at ss_cold and ss_hot in every bench; every row is met there (headroom 60.6 and 59.3 mV)
    * - R2
      - With a CMFB in every cell a node's loop gain grows with its cell count, and the loops
        fight over offsets.
@@ -36,7 +36,7 @@ Findings on the plan
      - One ``pielo_cmfb`` a node drives ``cmc`` of every cell on it. The cmfb_loop bench
        breaks ``cmc`` with all of the node's cells and its real capacitors.
      - cmfb_stability (three-cell node, one-cell output node, subtractor)
-     - Worst 48.1 deg (subtractor, ff_hot); three-cell node 53.5 to 66.1 deg, one-cell node 82.7 to 85.6 deg
+     - Seven loops since C5: worst 55.8 deg (all-pass output, ss_cold)
    * - R3
      - Uneven binary steps and a four-run bisection could end a whole step from 25 MHz.
      - major
@@ -44,7 +44,7 @@ Findings on the plan
        1.53x of code 1000 in steps of 4.6 to 5.2% (``benches/dev/gm_tt.sp`` at each code, tt).
        The search adds the neighbouring code and keeps the nearer.
      - lp_corner at five corners; ``tests/test_trim.py`` on an analytic ladder
-     - 22.57 to 26.15 MHz at the five corners; held codes 1000 (tt), 1011 (ss), 0010 (ff); ladder test passes
+     - 23.46 to 25.89 MHz at the five corners; held codes 1000 (tt), 1101 (ss), 0000 (ff); ladder test passes (see C3)
    * - R4
      - Resistive subtractor loads to vdd need 4.6 mA for the bank, or let the output common
        mode follow vdd.
@@ -52,21 +52,21 @@ Findings on the plan
      - A floating poly load between ``hip`` and ``hin``, PMOS current sources held by the
        subtractor's own CMFB.
      - supply_current; split (sum error); alive check of the high band's common mode
-     - Supply 3.61 mA at tt; high band common mode within 50 mV of vcm in every run, 36 mV worst of 30 mismatch samples
+     - Supply 3.82 mA at tt; high band common mode within 50 mV of vcm in every run
    * - R5
      - The plan's Gm formula did not match the capacitance it was sized for.
      - major
      - Gm is the current into each output per volt of differential input,
        (gm/2)/(1 + gm*Rs/2), and omega = 2*Gm/C.
      - cell bench of Gm against the formula; lp_corner
-     - Gm 311 uS at code 1000 (``benches/dev/gm_tt.sp``, tt), against 314 uS planned; lp_corner met
+     - Gm 311 uS at code 1000 (``benches/dev/gm_tt.sp``, tt, after C4), against 314 uS planned; lp_corner met
    * - R6
      - An uncascoded input device gives a cell gain near 30, which lengthens the low-pass
        delay against the all-pass and costs residue and split margin.
      - major
-     - The input pair has lvt NMOS cascodes on ``ncas``. The cell gain is 133 at tt (``benches/dev/gm_tt.sp``).
+     - The input pair has lvt NMOS cascodes on ``ncas``. The cell gain is 244 at tt (``benches/dev/gm_tt.sp``).
      - residue, residue_mismatch, split
-     - Residue -33.9 dB worst corner, -33.1 dB worst of 30 samples; split met at four corners
+     - Residue -46.8 dB worst corner, -36.2 dB worst of 30 samples; split met at four corners
    * - R7
      - An input common mode of 0.8 V at ss_cold starves the input cells' tails.
      - major
@@ -80,7 +80,7 @@ Findings on the plan
      - major
      - Five corners, tt, ss_cold, ss_hot, ff_cold and ff_hot.
      - every row at ss_hot
-     - Every row runs at ss_hot; all met there (lp_corner 22.57 MHz is the closest)
+     - Every row runs at ss_hot; all met there (lp_corner 23.46 MHz is the closest)
    * - R9
      - A start-up time counted from the end of the supply ramp can come out negative.
      - blocking
@@ -121,7 +121,7 @@ Findings of the second reading
      - The split post script also fails unless the all-pass output stays within 1 dB of the
        bank input in every 50 ns window from 1 to 100 MHz.
      - split; ``tests/test_split.py`` (lost high band, 1.2 dB gain loss)
-     - All-pass within 0.94 dB at tt, 1.25 dB low at ff_hot, where split is pending
+     - All-pass within 0.95 dB at tt, 1.01 dB low at ff_hot, where split is pending
    * - S2
      - THD and noise judged at code 1000 miss the held code of a slow or fast process, where
        gm*Rs/2 and the referred noise move.
@@ -129,8 +129,8 @@ Findings of the second reading
      - The thd and noise benches are command benches that run the trim search for the process
        corner, measure at code 1000 and at the held code, and report the worse.
      - thd, noise (``pielo/held.py``)
-     - thd -33.8 dBc at ss_cold with code 1011 against -36.9 dBc at code 1000 (pending);
-       noise 290 uVrms worst
+     - thd -35.7 dBc at ss_cold with code 1101 against -39.9 dBc at code 1000 (met since C4);
+       noise 341 uVrms worst (ff_hot, code 0000)
 
 Findings of the review of the first landed bank
 -----------------------------------------------
@@ -176,7 +176,8 @@ locked ones; their runs are in ``doc/corners.md``.
        Rows ``headroom`` (every corner) and ``headroom_supply`` (every corner at 1.62 and
        1.98 V) hold it to 50 mV.
      - headroom, headroom_supply; ``tests/test_headroom.py``
-     - RUN_HEADROOM
+     - 56.2 mV worst (the bias cell's MP2C at ff_hot, 1.98 V) at the five corners and at 1.62 and
+       1.98 V; under 50 mV only at ss devices with low R and C (31 mV, listed in ``signoff/pending``)
    * - C3
      - The trim steps grew to 7.1% at the high codes, and ss_hot read 22.57 MHz.
      - blocking
@@ -187,7 +188,7 @@ locked ones; their runs are in ``doc/corners.md``.
        85 C in the kit's model), which the constant-gm bias passes to gm, and 1.4% from
        1.8 V to 1.62 V at 85 C (``doc/attempts/lp_corner_drift.md``).
      - lp_corner at every corner and crossing; the code sweep in the attempts file
-     - RUN_LPCORNER
+     - 23.46 to 25.89 MHz at the five corners, 23.6 to 26.1 MHz at the crossings (within 7%)
    * - C4
      - THD at the held code: -33.8 dBc at ss_cold, and about -30.7 dBc predicted at ff devices
        with high R and C, -40 C.
@@ -197,7 +198,8 @@ locked ones; their runs are in ``doc/corners.md``.
        rescaled to hold fc. Shrinking the node capacitors instead was tried and dropped, since
        it cost the all-pass its high-frequency gain (``doc/attempts/thd.md``).
      - thd at every corner and crossing
-     - RUN_THD
+     - -35.7 dBc worst at the five corners (ss_cold, code 1101), -35.4 dBc at ff devices with
+       high R and C, -40 C; met
    * - C5
      - Three of the seven common-mode loops were measured.
      - major
@@ -206,7 +208,7 @@ locked ones; their runs are in ``doc/corners.md``.
        27 deg; it closed through vcm, and a 0.6 pF MOS capacitor on vcm in every CMFB fixes it.
        A MIM across each CMFB degeneration resistor adds phase near the crossover.
      - cmfb_stability; ``tests/test_cmfb.py``, ``tests/test_post.py``
-     - RUN_CMFB
+     - 55.8 deg worst (all-pass output, ss_cold); every loop 55 deg or more at every corner
    * - C6
      - pd and t3..t0 were ideal sources on the pins.
      - minor
@@ -225,11 +227,14 @@ locked ones; their runs are in ``doc/corners.md``.
 Changes to the plan since the review
 ------------------------------------
 
-The load PMOS of the cells are lvt devices rather than regular-Vt ones. With regular-Vt loads
-``cmc`` would sit near 0.3 V at ss_cold, under the CMFB's sense pairs' sources. With lvt loads
-it sits near 1.0 V at tt, the CMFB's output is a cascoded diode (the master of the loads'
-mirror) and its sense pairs are lvt NMOS with about 0.24 V on their tails.
+The first landing used lvt PMOS loads, because regular-Vt loads at their first-cut size
+(high overdrive) would have put ``cmc`` near 0.3 V at ss_cold, under the CMFB's sense pairs'
+sources. The corner work (C1) went back to regular-Vt loads, now wide and short (W=39.6
+L=0.35 at 94 uA), so their overdrive is low and ``cmc`` sits near 0.38 V at ss_cold
+and 0.66 V at tt. The regular-Vt Vt is what keeps the cascoded-diode masters saturated at
+ff, 85 C. The CMFB's sense devices are lvt NMOS at L=0.5 with about 0.2 V on their tails.
 
 The cells' input pairs have lvt NMOS cascodes on a sixth bias line, ``ncas``, from the bias
 cell, which raised the cell gain from about 29 to 133 at tt (``benches/dev/gm_tt.sp``; the
-uncascoded figure is from the first-cut SPICE of the cell, which is not kept).
+uncascoded figure is from the first-cut SPICE of the cell, which is not kept). After the
+corner work the gain is 244.

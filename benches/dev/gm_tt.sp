@@ -10,9 +10,9 @@
 
 * bias lines at their tt values from the bias cell
 vdd vdd 0 1.8
-vcm vcm 0 0.874
-vpcas pcas 0 0.631
-vncas ncas 0 1.155
+vcm vcm 0 0.913
+vpcas pcas 0 0.880
+vncas ncas 0 1.229
 ib vdd nb 8.5u
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 

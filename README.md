@@ -35,54 +35,59 @@ temperature, and one 4-bit trim moves them together.
 Every figure below comes from one run of `signoff run signoff/pielo.toml` on 2026-12-20, on
 the schematic netlists (nothing is drawn yet) at the five corners tt (1.8 V, 27 C), ss_cold and
 ss_hot (ss, 1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (ff, 1.98 V, -40 and
-85 C, low R and C). The run took 8 minutes on 8 cores. Rows not met are listed, with their
-reasons, in `signoff/pending`, which CI prints.
+85 C, low R and C). The run took 5 minutes on 8 cores and ended `SIGNOFF OPEN`. Rows not met
+are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
-| split_typical, chirp split at tt | at most -20 dB | -29.9 dB | tt | met |
-| split, chirp split at every corner | at most -20 dB | -25.6 dB at ss_cold; no figure at ff_hot | ff_hot | pending: the all-pass output is 1.25 dB low at 97.5 MHz |
-| lp_corner, -3 dB corner after trim | 22.5 to 27.5 MHz | 22.57 to 26.15 MHz | ss_hot | met on the schematic; the extracted core is pending |
-| residue, 2 MHz | at most -20 dB | -33.9 dB | ss_hot | met |
-| residue_mismatch, 30 samples | at most -20 dB | -33.1 dB | tt sample 2 | met |
-| thd, 5 MHz, at code 1000 and the held code | at most -34 dBc | -33.8 dBc | ss_cold, code 1011 | pending |
-| noise, 1 to 25 MHz, at code 1000 and the held code | at most 400 uVrms | 290 uVrms | ff_hot | met |
-| wakeup | at most 1000 ns | 359 ns | ss_hot | met |
-| wakeup_fast (stretch) | at most 300 ns | 359 ns | ss_hot | missed, gates nothing |
-| pd_current | at most 1 uA | 0.93 uA | ff_hot | met |
-| supply_current | at most 4 mA | 3.61 mA | tt | met |
-| cmfb_stability | at least 45 deg | 48.1 deg (subtractor) | ff_hot | met |
+| split_typical, chirp split at tt | at most -20 dB | -29.0 dB | tt | met |
+| split, chirp split at every corner | at most -20 dB | -28.0 dB at four corners; no figure at ff_hot | ss_cold, ff_hot | pending: the all-pass output is 1.01 dB low at 97.5 MHz at ff_hot |
+| lp_corner, -3 dB corner after trim | 22.5 to 27.5 MHz | 23.46 to 25.89 MHz | ss_hot | met on the schematic; the extracted core is pending |
+| residue, 2 MHz | at most -20 dB | -46.8 dB | ff_hot | met |
+| residue_mismatch, 30 samples | at most -20 dB | -36.2 dB | tt sample 13 | met |
+| thd, 5 MHz, at code 1000 and the held code | at most -34 dBc | -35.7 dBc | ss_cold, code 1101 | met |
+| noise, 1 to 25 MHz, at code 1000 and the held code | at most 400 uVrms | 341 uVrms | ff_hot, code 0000 | met |
+| wakeup | at most 1000 ns | 354 ns | ss_hot | met |
+| wakeup_fast (stretch) | at most 300 ns | 354 ns | ss_hot | missed, gates nothing |
+| pd_current | at most 1 uA | 0.69 uA | ff_hot | met |
+| supply_current | at most 4 mA | 3.82 mA | tt | met |
+| cmfb_stability, all seven loops | at least 45 deg | 55.8 deg (all-pass output) | ss_cold | met |
 | bias_startup | at most 1000 ns | 0 ns | all | met |
+| headroom (own row), smallest Vds - Vdsat | at least 50 mV | 56.2 mV (bias cell's mirror cascode MP2C) | ff_hot | met |
+| headroom_supply (own row), the same at 1.62 and 1.98 V | at least 50 mV | 56.2 mV | ff_hot, 1.98 V | met |
 | model_agreement | at most 5 % | none | | pending, the model is not built |
 | model_sndr (stretch) | at least 40 dB | none | | not built, gates nothing |
 
-The trim search holds code 1000 at tt, 1011 at ss and 0010 at ff. The common-mode loops'
-margins at ff_hot are 53.5 deg on the three-cell node, 82.9 deg on the one-cell output node
-and 48.1 deg on the subtractor. The whole CI run (`bash .ci/run` from a fresh clone with an
-empty HOME, which installs the Python packages and runs `make test`) took 7 minutes on 8 cores
-on 2026-12-20 and ended `SIGNOFF OPEN`, with everything that failed on the pending list.
+The trim search holds code 1000 at tt, 1101 at ss and 0000 at ff. The steps of the trim are 2.9%
+to 5.2% in fc, smallest at code 0000. The common-mode loops' worst is the all-pass output
+node at every corner (55.8 to 63.1 deg), and the seven loops with their crossovers are in
+each cmfb_loop run's log. The crossings of the specification's ranges beyond the five corners
+(supply against temperature, and passives against transistors) were run once outside CI with
+`make crossings`; their table is `doc/corners.md`. CI_TIME_LINE
 
 ## How it is built
 
 | Block | Kind | File |
 |---|---|---|
-| pielo_gm | leaf, xschem | `xschem/pielo_gm.sch`: degenerated lvt NMOS pair with lvt NMOS cascodes, 4-bit poly trim, lvt PMOS loads on `cmc` with lvt cascodes on `pcas` |
-| pielo_cmfb | leaf, xschem | `xschem/pielo_cmfb.sch`: differential-difference amplifier whose cascoded diode is the master of the node's loads |
+| pielo_gm | leaf, xschem | `xschem/pielo_gm.sch`: degenerated lvt NMOS pair with lvt NMOS cascodes on `ncas`, 4-bit poly trim, regular-Vt PMOS loads on `cmc` with source resistors, lvt cascodes on `pcas` |
+| pielo_cmfb | leaf, xschem | `xschem/pielo_cmfb.sch`: differential-difference amplifier whose cascoded diode is the master of the node's loads, a dummy diode that evens the sense pairs' drains, and a MOS capacitor on vcm |
 | pielo_sub | leaf, xschem | `xschem/pielo_sub.sch`: dual degenerated pair with a floating poly load |
 | pielo_bias | leaf, xschem | `xschem/pielo_bias.sch`: constant-gm beta multiplier, static start-up, vcm and cascode replicas, pd |
 | pielo_lp_bq1, pielo_lp_bq2, pielo_lpf, pielo_ap, pielo_bank | SPICE | `spice/` |
 
 The cell's Gm is the current into each output per volt of differential input,
-(gm/2)/(1 + gm*Rs/2), 311 uS at code 1000 (`benches/dev/gm_tt.sp` at tt), and a unit integrator with C on each output
+(gm/2)/(1 + gm*Rs/2), 311 uS at code 1000 with gm*Rs/2 near 1.3 and a cell gain of 244
+(`benches/dev/gm_tt.sp` at tt), and a unit integrator with C on each output
 has omega = 2*Gm/C. In the biquads the damping cell is a unit cell too, so Q is set by the
 square root of the two node capacitances' ratio. In the all-pass, the output node has no
 capacitor to ground. Its capacitance is the feed-forward from the input, which gives the
 numerator's s^2 term at unit gain.
 
-The benches are plain ngspice decks in `benches/` (the bank with its 25 ohm source legs and
-500 fF samplers is `benches/fixture.spice`), and the measurement scripts are the Python package
+The benches are plain ngspice decks in `benches/` (the bank with its 25 ohm source legs,
+500 fF samplers and its pd and trim pins driven through 1 kohm is `benches/fixture.spice`), and the measurement scripts are the Python package
 `pielo/`, with pytest cases in `tests/`. The trim search, and THD and noise at the held code,
-are command benches (`pielo/command.py`). The leaf cells' own small benches at tt, used while
+are command benches (`pielo/command.py`), and so is the headroom bench (`pielo/headroom.py`),
+which walks the bank's netlist to every transistor. The leaf cells' own small benches at tt, used while
 designing them, are in `benches/dev/` (the subtractor's runs from `build/`, the bias cell's from
 the repository root).
 
@@ -98,11 +103,16 @@ From a fresh clone, two commands do all the set-up:
     make split-plot     # netlists, runs the chirp split at tt, writes doc/split_tt.png
     make test           # pytest, then signoff run signoff/pielo.toml
 
+`make netlist` writes each leaf twice: with its estimated wire capacitors in `build/`, and
+bare in `build/bare/` for the layout's LVS. `make crossings` runs the benches at the crossed
+corners of `signoff/crossings/pielo_crossed.toml`, several at once, and writes
+`build/crossings.md`. It is not part of CI.
+
 While designing, one bench at one corner is
 `signoff sim signoff/pielo.toml BENCH --corner tt`.
 
-The plot below is the split bench at tt on the schematic, written by `make split-plot`
-(-29.9 dB split error).
+The plot below is the split bench at tt on the schematic, drawn by `pielo.plot` (the
+`make split-plot` script) from the whole run above (-29.0 dB split error).
 
 ![chirp split at tt](doc/split_tt.png)
 

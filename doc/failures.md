@@ -124,7 +124,8 @@ A master whose cascode drain is the gate of its own load can keep both devices s
 while the load's Vt exceeds the cascode's vdsat plus both margins. lvt PMOS has a Vt of 0.2 to
 0.3 V at ff, 85 C, so the CMFB's diode cascode sat 159 mV and the subtractor's diode cascode
 209 mV into triode there. The masters and the loads they copy are regular-Vt now. The cmc line
-sits lower (0.45 V at ss, -40 C, 1.62 V), which the CMFB's lvt sense devices still clear.
+sits lower (0.38 V at ss_cold), which the CMFB's lvt sense devices, now at L=0.5, still
+clear (94 mV at ss_cold).
 
 ## ncas chain fighting its own sink
 The ncas level had a cascoded PMOS source from vdd and a saturated NMOS replica tail below it,
@@ -149,8 +150,8 @@ is now 1.75 times, what the kit's corners need, which puts the steps at 2.9% to 
 The regular-Vt loads at low overdrive have twice the gm of the old ones, and their noise is
 not degenerated. At ff_hot, where the search holds code 0000 and the cells' Gm is lowest, the
 noise bench read 411.7 uVrms against 400. Each load now has 364 ohm in its source (34 mV), the
-CMFB master and the subtractor's CM part have the same drop, and ff_hot reads well under
-400 uVrms.
+CMFB master and the subtractor's CM part have the same drop, and the whole run reads
+341 uVrms at ff_hot.
 
 ## All-pass gain at 97.5 MHz with smaller node capacitors
 Cutting every node capacitor by 22% (for a larger gm*Rs/2 at the same fc) took the all-pass

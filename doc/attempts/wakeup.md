@@ -15,3 +15,10 @@ the feed-forward capacitors and the source resistors, 0.8 V below ground, and th
 pulls them back with its own current. The 300 ns stretch row still misses; a vcm buffer that
 can sink as well as source, or a power-down state that holds the internal nodes near vcm, is
 the next step.
+| 4 | 0.6 pF MOS capacitor on vcm in every CMFB (4.2 pF on vcm, for the all-pass output's common-mode loop) | 299 ns at tt, 346 ns at ss_hot |
+| 5 | The corner rework of the cells and the bias cell | 303 ns at tt, 354 ns at ss_hot (whole run) |
+
+Attempt 4's figures are from `signoff sim` at tt and ss_hot. The capacitor on vcm is what
+moved the stretch row out of reach again: vcm now carries 4.2 pF behind its replica's few
+kilohm. A vcm output with a low impedance of its own (a buffer that sinks and sources) would
+hold the all-pass loop without the capacitor and give the time back.
