@@ -188,7 +188,7 @@ locked ones; their runs are in ``doc/corners.md``.
        85 C in the kit's model), which the constant-gm bias passes to gm, and 1.4% from
        1.8 V to 1.62 V at 85 C (``doc/attempts/lp_corner_drift.md``).
      - lp_corner at every corner and crossing; the code sweep in the attempts file
-     - 23.46 to 25.89 MHz at the five corners, 23.6 to 26.1 MHz at the crossings (within 7%)
+     - 23.46 to 25.89 MHz at the five corners, 23.94 to 25.83 MHz at the crossings (within 7%)
    * - C4
      - THD at the held code: -33.8 dBc at ss_cold, and about -30.7 dBc predicted at ff devices
        with high R and C, -40 C.

@@ -176,7 +176,9 @@ def run_lines(run_dir, log_path, corner, bench, rows):
         if entry["row"] not in names:
             raise ResultsError(f"{values_path}, line {entry['line']}: row {entry['row']} is not judged on bench {bench}")
         where = entry["where"]
-        if where != corner and not where.startswith(f"{corner} sample "):
+        crossed = where.split()[1:]
+        if where != corner and not where.startswith(f"{corner} sample ") and not (
+                where.split()[0] == corner and crossed and all("=" in token for token in crossed)):
             raise ResultsError(f"{values_path}, line {entry['line']}: {entry['row']} is at '{where}', not at {corner}")
 
     lines = []

@@ -143,6 +143,23 @@ def test_garbled_results_fail_clearly(cases, name, old, new, message):
     assert "| ss_lowrc_hot | residue |" in table_text and "failed: " in table_text
 
 
+def test_row_crossed_by_an_at_key_reads_every_value(cases):
+    path = cases / "results" / "ss_lowrc_hot" / "supply" / "spec" / "values.csv"
+    value_line = path.read_text().splitlines()[1]
+    first = value_line.replace(",ss_lowrc_hot,", ",ss_lowrc_hot vdd=1.62,")
+    second = value_line.replace(",ss_lowrc_hot,", ",ss_lowrc_hot vdd=1.98,")
+    path.write_text(f"row,where,value,unit,netlist\n{first}\n{second}\n")
+    [line] = lines_of(cases, "ss_lowrc_hot", "supply")
+    assert line.value.endswith("(worst of 2)")
+
+
+def test_crossed_value_of_another_corner_fails(cases):
+    path = cases / "results" / "ss_lowrc_hot" / "supply" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace(",ss_lowrc_hot,", ",ff_hot_lowv vdd=1.62,"))
+    with pytest.raises(ResultsError, match="is at 'ff_hot_lowv vdd=1.62', not at ss_lowrc_hot"):
+        lines_of(cases, "ss_lowrc_hot", "supply")
+
+
 def test_met_row_without_a_value_fails(cases):
     path = cases / "results" / "ss_lowrc_hot" / "supply" / "spec" / "values.csv"
     path.write_text("row,where,value,unit,netlist\n")
