@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 820 -300 0 1 {name=l24 lab=vss}
 T {six fingers of the bias reference: gm 1.7 mS
 at 94 uA, gm*Rs/2 1.3 at code 1000} 875 -320 0 0 0.25 0.25 {}
 T {NMOS cascodes} -1040 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -300 0 0 {name=K1 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -300 0 0 {name=K1 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,9 +110,10 @@ C {devices/lab_pin.sym} -1020 -300 0 0 {name=l201 lab=ncas}
 C {devices/lab_pin.sym} -980 -270 0 1 {name=l202 lab=d1}
 N -980 -300 -940 -300 {lab=vss}
 C {devices/lab_pin.sym} -940 -300 0 1 {name=l203 lab=vss}
-T {cell gain over 100,
-input Vds 0.25 V} -1040 -230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -300 0 0 {name=K2 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {cell gain over 200; narrow, so the
+outputs carry little drain capacitance
+(the all-pass output has none to spare)} -1040 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -300 0 0 {name=K2 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -121,46 +122,47 @@ C {devices/lab_pin.sym} 980 -300 0 0 {name=l205 lab=ncas}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l206 lab=d2}
 N 1020 -300 1060 -300 {lab=vss}
 C {devices/lab_pin.sym} 1060 -300 0 1 {name=l207 lab=vss}
-T {cell gain over 100,
-input Vds 0.25 V} 960 -230 0 0 0.25 0.25 {}
+T {cell gain over 200; narrow, so the
+outputs carry little drain capacitance
+(the all-pass output has none to spare)} 960 -230 0 0 0.25 0.25 {}
 T {degeneration chain s1 to s2, a high bit shorts its segment} -760 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=RF W=6 L=11.83 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=RF W=6 L=11.5 model=res_high_po spiceprefix=X mult=1}
 N -700 -110 -700 -130 {lab=r3}
 C {devices/lab_pin.sym} -700 -130 0 1 {name=l25 lab=r3}
 N -700 -50 -700 -30 {lab=s1}
 C {devices/lab_pin.sym} -700 -30 0 1 {name=l26 lab=s1}
 C {devices/lab_pin.sym} -720 -80 0 0 {name=l27 lab=vss}
-T {fixed part of Rs, 709 ohm: with the four
+T {fixed part of Rs, 692 ohm: with the four
 switches, gm*Rs/2 near 0.7 at code 1111} -590 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R3 W=6 L=14.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R3 W=6 L=13.96 model=res_high_po spiceprefix=X mult=1}
 N -350 -110 -350 -130 {lab=r2}
 C {devices/lab_pin.sym} -350 -130 0 1 {name=l28 lab=r2}
 N -350 -50 -350 -30 {lab=r3}
 C {devices/lab_pin.sym} -350 -30 0 1 {name=l29 lab=r3}
 C {devices/lab_pin.sym} -370 -80 0 0 {name=l30 lab=vss}
 T {msb, 8 lsb plus Ron} -240 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R2 W=6 L=7.04 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R2 W=6 L=6.83 model=res_high_po spiceprefix=X mult=1}
 N 0 -110 0 -130 {lab=r1}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l31 lab=r1}
 N 0 -50 0 -30 {lab=r2}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l32 lab=r2}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l33 lab=vss}
 T {4 lsb plus Ron} 110 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R1 W=6 L=3.38 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R1 W=6 L=3.26 model=res_high_po spiceprefix=X mult=1}
 N 350 -110 350 -130 {lab=r0}
 C {devices/lab_pin.sym} 350 -130 0 1 {name=l34 lab=r0}
 N 350 -50 350 -30 {lab=r1}
 C {devices/lab_pin.sym} 350 -30 0 1 {name=l35 lab=r1}
 C {devices/lab_pin.sym} 330 -80 0 0 {name=l36 lab=vss}
 T {2 lsb plus Ron} 460 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R0 W=6 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R0 W=6 L=1.43 model=res_high_po spiceprefix=X mult=1}
 N 700 -110 700 -130 {lab=s2}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l37 lab=s2}
 N 700 -50 700 -30 {lab=r0}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l38 lab=r0}
 C {devices/lab_pin.sym} 680 -80 0 0 {name=l39 lab=vss}
-T {lsb 112 ohm plus Ron: fc steps
-of 3.0 to 5.1% from code 0000 to 1111} 810 -100 0 0 0.25 0.25 {}
+T {lsb 108 ohm plus Ron: fc steps
+of 2.9 to 5.2% from code 0000 to 1111} 810 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -370 100 0 0 {name=S3 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
