@@ -36,7 +36,7 @@ Findings on the plan
      - One ``pielo_cmfb`` a node drives ``cmc`` of every cell on it. The cmfb_loop bench
        breaks ``cmc`` with all of the node's cells and its real capacitors.
      - cmfb_stability (three-cell node, one-cell output node, subtractor)
-     - Seven loops since C5: worst 55.8 deg (all-pass output, ss_cold)
+     - Seven loops since C5: worst 56.0 deg (all-pass output, ss_cold)
    * - R3
      - Uneven binary steps and a four-run bisection could end a whole step from 25 MHz.
      - major
@@ -44,7 +44,7 @@ Findings on the plan
        1.53x of code 1000 in steps of 4.6 to 5.2% (``benches/dev/gm_tt.sp`` at each code, tt).
        The search adds the neighbouring code and keeps the nearer.
      - lp_corner at five corners; ``tests/test_trim.py`` on an analytic ladder
-     - 23.46 to 25.89 MHz at the five corners; held codes 1000 (tt), 1101 (ss), 0000 (ff); ladder test passes (see C3)
+     - 23.32 to 26.07 MHz at the five corners; held codes 1000 (tt), 1101 (ss), 0000 (ff); ladder test passes (see C3)
    * - R4
      - Resistive subtractor loads to vdd need 4.6 mA for the bank, or let the output common
        mode follow vdd.
@@ -59,14 +59,14 @@ Findings on the plan
      - Gm is the current into each output per volt of differential input,
        (gm/2)/(1 + gm*Rs/2), and omega = 2*Gm/C.
      - cell bench of Gm against the formula; lp_corner
-     - Gm 311 uS at code 1000 (``benches/dev/gm_tt.sp``, tt, after C4), against 314 uS planned; lp_corner met
+     - Gm 310 uS at code 1000 (``benches/dev/gm_tt.sp``, tt, after C4), against 314 uS planned; lp_corner met
    * - R6
      - An uncascoded input device gives a cell gain near 30, which lengthens the low-pass
        delay against the all-pass and costs residue and split margin.
      - major
-     - The input pair has lvt NMOS cascodes on ``ncas``. The cell gain is 244 at tt (``benches/dev/gm_tt.sp``).
+     - The input pair has lvt NMOS cascodes on ``ncas``. The cell gain is 217 at tt (``benches/dev/gm_tt.sp``).
      - residue, residue_mismatch, split
-     - Residue -46.8 dB worst corner, -36.2 dB worst of 30 samples; split met at four corners
+     - Residue -45.0 dB worst corner, -35.6 dB worst of 30 samples; split met at the five corners
    * - R7
      - An input common mode of 0.8 V at ss_cold starves the input cells' tails.
      - major
@@ -80,7 +80,7 @@ Findings on the plan
      - major
      - Five corners, tt, ss_cold, ss_hot, ff_cold and ff_hot.
      - every row at ss_hot
-     - Every row runs at ss_hot; all met there (lp_corner 23.46 MHz is the closest)
+     - Every row runs at ss_hot; all met there (lp_corner 23.32 MHz is the closest)
    * - R9
      - A start-up time counted from the end of the supply ramp can come out negative.
      - blocking
@@ -121,7 +121,7 @@ Findings of the second reading
      - The split post script also fails unless the all-pass output stays within 1 dB of the
        bank input in every 50 ns window from 1 to 100 MHz.
      - split; ``tests/test_split.py`` (lost high band, 1.2 dB gain loss)
-     - All-pass within 0.95 dB at tt, 1.01 dB low at ff_hot, where split is pending
+     - All-pass within 0.92 dB at tt and 0.97 dB at ff_hot; split met at the five corners
    * - S2
      - THD and noise judged at code 1000 miss the held code of a slow or fast process, where
        gm*Rs/2 and the referred noise move.
@@ -129,8 +129,8 @@ Findings of the second reading
      - The thd and noise benches are command benches that run the trim search for the process
        corner, measure at code 1000 and at the held code, and report the worse.
      - thd, noise (``pielo/held.py``)
-     - thd -35.7 dBc at ss_cold with code 1101 against -39.9 dBc at code 1000 (met since C4);
-       noise 341 uVrms worst (ff_hot, code 0000)
+     - thd -35.4 dBc at ss_cold with code 1101 against -39.3 dBc at code 1000 (met since C4);
+       noise 340 uVrms worst (ff_hot, code 0000)
 
 Findings of the review of the first landed bank
 -----------------------------------------------
@@ -188,7 +188,7 @@ locked ones; their runs are in ``doc/corners.md``.
        85 C in the kit's model), which the constant-gm bias passes to gm, and 1.4% from
        1.8 V to 1.62 V at 85 C (``doc/attempts/lp_corner_drift.md``).
      - lp_corner at every corner and crossing; the code sweep in the attempts file
-     - 23.46 to 25.89 MHz at the five corners, 23.94 to 25.83 MHz at the crossings (within 7%)
+     - 23.32 to 26.07 MHz at the five corners, 23.45 to 26.10 MHz at the crossings (within 7%)
    * - C4
      - THD at the held code: -33.8 dBc at ss_cold, and about -30.7 dBc predicted at ff devices
        with high R and C, -40 C.
@@ -198,7 +198,7 @@ locked ones; their runs are in ``doc/corners.md``.
        rescaled to hold fc. Shrinking the node capacitors instead was tried and dropped, since
        it cost the all-pass its high-frequency gain (``doc/attempts/thd.md``).
      - thd at every corner and crossing
-     - -35.7 dBc worst at the five corners (ss_cold, code 1101), -35.4 dBc at ff devices with
+     - -35.4 dBc worst at the five corners (ss_cold, code 1101), -34.5 dBc at ff devices with
        high R and C, -40 C; met
    * - C5
      - Three of the seven common-mode loops were measured.
@@ -208,7 +208,7 @@ locked ones; their runs are in ``doc/corners.md``.
        27 deg; it closed through vcm, and a 0.6 pF MOS capacitor on vcm in every CMFB fixes it.
        A MIM across each CMFB degeneration resistor adds phase near the crossover.
      - cmfb_stability; ``tests/test_cmfb.py``, ``tests/test_post.py``
-     - 55.8 deg worst (all-pass output, ss_cold); every loop 55 deg or more at every corner
+     - 56.0 deg worst (all-pass output, ss_cold); every loop 55 deg or more at every corner
    * - C6
      - pd and t3..t0 were ideal sources on the pins.
      - minor
@@ -237,4 +237,4 @@ ff, 85 C. The CMFB's sense devices are lvt NMOS at L=0.5 with about 0.2 V on the
 The cells' input pairs have lvt NMOS cascodes on a sixth bias line, ``ncas``, from the bias
 cell, which raised the cell gain from about 29 to 133 at tt (``benches/dev/gm_tt.sp``; the
 uncascoded figure is from the first-cut SPICE of the cell, which is not kept). After the
-corner work the gain is 244.
+corner work the gain is 217.

@@ -41,17 +41,17 @@ are listed, with their reasons, in `signoff/pending`, which CI prints.
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
 | split_typical, chirp split at tt | at most -20 dB | -29.0 dB | tt | met |
-| split, chirp split at every corner | at most -20 dB | -28.0 dB at four corners; no figure at ff_hot | ss_cold, ff_hot | pending: the all-pass output is 1.01 dB low at 97.5 MHz at ff_hot |
-| lp_corner, -3 dB corner after trim | 22.5 to 27.5 MHz | 23.46 to 25.89 MHz | ss_hot | met on the schematic; the extracted core is pending |
-| residue, 2 MHz | at most -20 dB | -46.8 dB | ff_hot | met |
-| residue_mismatch, 30 samples | at most -20 dB | -36.2 dB | tt sample 13 | met |
-| thd, 5 MHz, at code 1000 and the held code | at most -34 dBc | -35.7 dBc | ss_cold, code 1101 | met |
-| noise, 1 to 25 MHz, at code 1000 and the held code | at most 400 uVrms | 341 uVrms | ff_hot, code 0000 | met |
+| split, chirp split at every corner | at most -20 dB | -27.9 dB (all-pass output within 0.97 dB of the input) | ss_cold (ff_hot) | met |
+| lp_corner, -3 dB corner after trim | 22.5 to 27.5 MHz | 23.32 to 26.07 MHz | ss_hot | met on the schematic; the extracted core is pending |
+| residue, 2 MHz | at most -20 dB | -45.0 dB | ff_hot | met |
+| residue_mismatch, 30 samples | at most -20 dB | -35.6 dB | tt sample 13 | met |
+| thd, 5 MHz, at code 1000 and the held code | at most -34 dBc | -35.4 dBc | ss_cold, code 1101 | met |
+| noise, 1 to 25 MHz, at code 1000 and the held code | at most 400 uVrms | 340 uVrms | ff_hot, code 0000 | met |
 | wakeup | at most 1000 ns | 354 ns | ss_hot | met |
 | wakeup_fast (stretch) | at most 300 ns | 354 ns | ss_hot | missed, gates nothing |
-| pd_current | at most 1 uA | 0.69 uA | ff_hot | met |
+| pd_current | at most 1 uA | 0.71 uA | ff_hot | met |
 | supply_current | at most 4 mA | 3.82 mA | tt | met |
-| cmfb_stability, all seven loops | at least 45 deg | 55.8 deg (all-pass output) | ss_cold | met |
+| cmfb_stability, all seven loops | at least 45 deg | 56.0 deg (all-pass output) | ss_cold | met |
 | bias_startup | at most 1000 ns | 0 ns | all | met |
 | headroom (own row), smallest Vds - Vdsat | at least 50 mV | 56.2 mV (bias cell's mirror cascode MP2C) | ff_hot | met |
 | headroom_supply (own row), the same at 1.62 and 1.98 V | at least 50 mV | 56.2 mV | ff_hot, 1.98 V | met |
@@ -59,8 +59,8 @@ are listed, with their reasons, in `signoff/pending`, which CI prints.
 | model_sndr (stretch) | at least 40 dB | none | | not built, gates nothing |
 
 The trim search holds code 1000 at tt, 1101 at ss and 0000 at ff. The steps of the trim are 2.9%
-to 5.2% in fc, smallest at code 0000. The common-mode loops' worst is the all-pass output
-node at every corner (55.8 to 63.1 deg), and the seven loops with their crossovers are in
+to 5.1% in fc, smallest at code 0000. The common-mode loops' worst is the all-pass output
+node at every corner (56.0 to 63.5 deg), and the seven loops with their crossovers are in
 each cmfb_loop run's log. The crossings of the specification's ranges beyond the five corners
 (supply against temperature, and passives against transistors) were run once outside CI with
 `make crossings`; their table is `doc/corners.md`. CI_TIME_LINE
@@ -76,7 +76,7 @@ each cmfb_loop run's log. The crossings of the specification's ranges beyond the
 | pielo_lp_bq1, pielo_lp_bq2, pielo_lpf, pielo_ap, pielo_bank | SPICE | `spice/` |
 
 The cell's Gm is the current into each output per volt of differential input,
-(gm/2)/(1 + gm*Rs/2), 311 uS at code 1000 with gm*Rs/2 near 1.3 and a cell gain of 244
+(gm/2)/(1 + gm*Rs/2), 310 uS at code 1000 with gm*Rs/2 near 1.3 and a cell gain of 217
 (`benches/dev/gm_tt.sp` at tt), and a unit integrator with C on each output
 has omega = 2*Gm/C. In the biquads the damping cell is a unit cell too, so Q is set by the
 square root of the two node capacitances' ratio. In the all-pass, the output node has no

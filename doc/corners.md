@@ -25,90 +25,90 @@ and by the cmfb_loop run of its two nodes.
 
 | Block | Bench | Crossing | Row | Figure | Limit | Result |
 |---|---|---|---|---|---|---|
-| low-pass (gm cells, trim) | lp_corner | ff_hot_lowv | lp_corner | 24.0721 MHz | at least 22.5, at most 27.5 MHz | met |
-| low-pass (gm cells, trim) | lp_corner | ff_cold_lowv | lp_corner | 25.7605 MHz | at least 22.5, at most 27.5 MHz | met |
-| low-pass (gm cells, trim) | lp_corner | ss_hot_highv | lp_corner | 24.0909 MHz | at least 22.5, at most 27.5 MHz | met |
-| low-pass (gm cells, trim) | lp_corner | ss_lowrc_cold | lp_corner | 25.7969 MHz | at least 22.5, at most 27.5 MHz | met |
-| low-pass (gm cells, trim) | lp_corner | ss_lowrc_hot | lp_corner | 24.0723 MHz | at least 22.5, at most 27.5 MHz | met |
-| low-pass (gm cells, trim) | lp_corner | ff_highrc_cold | lp_corner | 25.8269 MHz | at least 22.5, at most 27.5 MHz | met |
-| low-pass (gm cells, trim) | lp_corner | ff_highrc_hot | lp_corner | 23.9435 MHz | at least 22.5, at most 27.5 MHz | met |
-| bank: low-pass, all-pass, subtractor | residue | ff_hot_lowv | residue | -40.8165 dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ff_hot_lowv | residue_mismatch | -32.031 (worst of 30) dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ff_cold_lowv | residue | -46.7852 dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ff_cold_lowv | residue_mismatch | -35.326 (worst of 30) dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ss_hot_highv | residue | -50.7589 dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ss_hot_highv | residue_mismatch | dB | at most -20 dB | no figure: sample 3 fails the alive check (reference 130% of its nominal), the bank is live |
-| bank: low-pass, all-pass, subtractor | residue | ss_lowrc_cold | residue | -46.0196 dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ss_lowrc_cold | residue_mismatch | -35.254 (worst of 30) dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ss_lowrc_hot | residue | -39.6545 dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ss_lowrc_hot | residue_mismatch | -30.766 (worst of 30) dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ff_highrc_cold | residue | -53.0301 dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ff_highrc_cold | residue_mismatch | dB | at most -20 dB | no figure: samples 3 and 25 fail the alive check (reference 139% and 132% of its nominal), the bank is live |
-| bank: low-pass, all-pass, subtractor | residue | ff_highrc_hot | residue | -50.5839 dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ff_highrc_hot | residue_mismatch | dB | at most -20 dB | no figure: sample 3 fails the alive check (reference 131% of its nominal), the bank is live |
-| low-pass | thd | ff_hot_lowv | thd | -50.6402 dBc | at most -34 dBc | met |
-| low-pass | thd | ff_cold_lowv | thd | -45.4726 dBc | at most -34 dBc | met |
-| low-pass | thd | ss_hot_highv | thd | -42.1555 dBc | at most -34 dBc | met |
-| low-pass | thd | ss_lowrc_cold | thd | -46.0644 dBc | at most -34 dBc | met |
-| low-pass | thd | ss_lowrc_hot | thd | -51.6427 dBc | at most -34 dBc | met |
-| low-pass | thd | ff_highrc_cold | thd | -35.3512 dBc | at most -34 dBc | met |
-| low-pass | thd | ff_highrc_hot | thd | -41.1271 dBc | at most -34 dBc | met |
-| low-pass | noise | ff_hot_lowv | noise | 336.255 uVrms | at most 400 uVrms | met |
-| low-pass | noise | ff_cold_lowv | noise | 258.957 uVrms | at most 400 uVrms | met |
-| low-pass | noise | ss_hot_highv | noise | 290.071 uVrms | at most 400 uVrms | met |
-| low-pass | noise | ss_lowrc_cold | noise | 255.647 uVrms | at most 400 uVrms | met |
-| low-pass | noise | ss_lowrc_hot | noise | 332.049 uVrms | at most 400 uVrms | met |
-| low-pass | noise | ff_highrc_cold | noise | 223.822 uVrms | at most 400 uVrms | met |
-| low-pass | noise | ff_highrc_hot | noise | 291.561 uVrms | at most 400 uVrms | met |
-| CMFB loops (seven) | cmfb_loop | ff_hot_lowv | cmfb_stability | 64.4032 deg | at least 45 deg | met |
-| CMFB loops (seven) | cmfb_loop | ff_cold_lowv | cmfb_stability | 60.4242 deg | at least 45 deg | met |
-| CMFB loops (seven) | cmfb_loop | ss_hot_highv | cmfb_stability | 59.5108 deg | at least 45 deg | met |
-| CMFB loops (seven) | cmfb_loop | ss_lowrc_cold | cmfb_stability | 63.6699 deg | at least 45 deg | met |
-| CMFB loops (seven) | cmfb_loop | ss_lowrc_hot | cmfb_stability | 68.1119 deg | at least 45 deg | met |
-| CMFB loops (seven) | cmfb_loop | ff_highrc_cold | cmfb_stability | 55.7939 deg | at least 45 deg | met |
-| CMFB loops (seven) | cmfb_loop | ff_highrc_hot | cmfb_stability | 59.4698 deg | at least 45 deg | met |
+| low-pass (gm cells, trim) | lp_corner | ff_hot_lowv | lp_corner | 23.9835 MHz | at least 22.5, at most 27.5 MHz | met |
+| low-pass (gm cells, trim) | lp_corner | ff_cold_lowv | lp_corner | 25.9963 MHz | at least 22.5, at most 27.5 MHz | met |
+| low-pass (gm cells, trim) | lp_corner | ss_hot_highv | lp_corner | 23.8813 MHz | at least 22.5, at most 27.5 MHz | met |
+| low-pass (gm cells, trim) | lp_corner | ss_lowrc_cold | lp_corner | 26.1032 MHz | at least 22.5, at most 27.5 MHz | met |
+| low-pass (gm cells, trim) | lp_corner | ss_lowrc_hot | lp_corner | 24.1252 MHz | at least 22.5, at most 27.5 MHz | met |
+| low-pass (gm cells, trim) | lp_corner | ff_highrc_cold | lp_corner | 25.764 MHz | at least 22.5, at most 27.5 MHz | met |
+| low-pass (gm cells, trim) | lp_corner | ff_highrc_hot | lp_corner | 23.4548 MHz | at least 22.5, at most 27.5 MHz | met |
+| bank: low-pass, all-pass, subtractor | residue | ff_hot_lowv | residue | -39.9253 dB | at most -20 dB | met |
+| bank: low-pass, all-pass, subtractor | residue | ff_hot_lowv | residue_mismatch | -33.071 (worst of 30) dB | at most -20 dB | met |
+| bank: low-pass, all-pass, subtractor | residue | ff_cold_lowv | residue | -46.2797 dB | at most -20 dB | met |
+| bank: low-pass, all-pass, subtractor | residue | ff_cold_lowv | residue_mismatch | -35.042 (worst of 30) dB | at most -20 dB | met |
+| bank: low-pass, all-pass, subtractor | residue | ss_hot_highv | residue | -49.6609 dB | at most -20 dB | met |
+| bank: low-pass, all-pass, subtractor | residue | ss_hot_highv | residue_mismatch | dB | at most -20 dB | no figure: mismatch sample 3 fails the alive check (reference current over 130% of its nominal); the bank is live |
+| bank: low-pass, all-pass, subtractor | residue | ss_lowrc_cold | residue | -45.6846 dB | at most -20 dB | met |
+| bank: low-pass, all-pass, subtractor | residue | ss_lowrc_cold | residue_mismatch | -35.274 (worst of 30) dB | at most -20 dB | met |
+| bank: low-pass, all-pass, subtractor | residue | ss_lowrc_hot | residue | -39.0047 dB | at most -20 dB | met |
+| bank: low-pass, all-pass, subtractor | residue | ss_lowrc_hot | residue_mismatch | -31.773 (worst of 30) dB | at most -20 dB | met |
+| bank: low-pass, all-pass, subtractor | residue | ff_highrc_cold | residue | -52.6131 dB | at most -20 dB | met |
+| bank: low-pass, all-pass, subtractor | residue | ff_highrc_cold | residue_mismatch | dB | at most -20 dB | no figure: mismatch samples 3 and 25 fail the alive check (reference current over 130% of its nominal); the bank is live |
+| bank: low-pass, all-pass, subtractor | residue | ff_highrc_hot | residue | -49.2123 dB | at most -20 dB | met |
+| bank: low-pass, all-pass, subtractor | residue | ff_highrc_hot | residue_mismatch | dB | at most -20 dB | no figure: mismatch sample 3 fails the alive check (reference current over 130% of its nominal); the bank is live |
+| low-pass | thd | ff_hot_lowv | thd | -45.4453 dBc | at most -34 dBc | met |
+| low-pass | thd | ff_cold_lowv | thd | -44.5691 dBc | at most -34 dBc | met |
+| low-pass | thd | ss_hot_highv | thd | -39.4968 dBc | at most -34 dBc | met |
+| low-pass | thd | ss_lowrc_cold | thd | -45.5983 dBc | at most -34 dBc | met |
+| low-pass | thd | ss_lowrc_hot | thd | -47.9267 dBc | at most -34 dBc | met |
+| low-pass | thd | ff_highrc_cold | thd | -34.5407 dBc | at most -34 dBc | met |
+| low-pass | thd | ff_highrc_hot | thd | -36.7281 dBc | at most -34 dBc | met |
+| low-pass | noise | ff_hot_lowv | noise | 333.702 uVrms | at most 400 uVrms | met |
+| low-pass | noise | ff_cold_lowv | noise | 254.613 uVrms | at most 400 uVrms | met |
+| low-pass | noise | ss_hot_highv | noise | 287.699 uVrms | at most 400 uVrms | met |
+| low-pass | noise | ss_lowrc_cold | noise | 250.866 uVrms | at most 400 uVrms | met |
+| low-pass | noise | ss_lowrc_hot | noise | 328.257 uVrms | at most 400 uVrms | met |
+| low-pass | noise | ff_highrc_cold | noise | 221.409 uVrms | at most 400 uVrms | met |
+| low-pass | noise | ff_highrc_hot | noise | 290.443 uVrms | at most 400 uVrms | met |
+| CMFB loops (seven) | cmfb_loop | ff_hot_lowv | cmfb_stability | 64.7999 deg | at least 45 deg | met |
+| CMFB loops (seven) | cmfb_loop | ff_cold_lowv | cmfb_stability | 60.6537 deg | at least 45 deg | met |
+| CMFB loops (seven) | cmfb_loop | ss_hot_highv | cmfb_stability | 59.8736 deg | at least 45 deg | met |
+| CMFB loops (seven) | cmfb_loop | ss_lowrc_cold | cmfb_stability | 63.8692 deg | at least 45 deg | met |
+| CMFB loops (seven) | cmfb_loop | ss_lowrc_hot | cmfb_stability | 68.479 deg | at least 45 deg | met |
+| CMFB loops (seven) | cmfb_loop | ff_highrc_cold | cmfb_stability | 56.0472 deg | at least 45 deg | met |
+| CMFB loops (seven) | cmfb_loop | ff_highrc_hot | cmfb_stability | 59.9009 deg | at least 45 deg | met |
 | every leaf cell | headroom | ff_hot_lowv | headroom | 61.4923 mV | at least 50 mV | met |
 | every leaf cell | headroom | ff_hot_lowv | headroom_supply | 56.203 (worst of 2) mV | at least 50 mV | met |
-| every leaf cell | headroom | ff_cold_lowv | headroom | 62.339 mV | at least 50 mV | met |
-| every leaf cell | headroom | ff_cold_lowv | headroom_supply | 62.339 (worst of 2) mV | at least 50 mV | met |
+| every leaf cell | headroom | ff_cold_lowv | headroom | 62.332 mV | at least 50 mV | met |
+| every leaf cell | headroom | ff_cold_lowv | headroom_supply | 62.332 (worst of 2) mV | at least 50 mV | met |
 | every leaf cell | headroom | ss_hot_highv | headroom | 75.137 mV | at least 50 mV | met |
 | every leaf cell | headroom | ss_hot_highv | headroom_supply | 59.294 (worst of 2) mV | at least 50 mV | met |
-| every leaf cell | headroom | ss_lowrc_cold | headroom | 32.0714 mV | at least 50 mV | missed |
-| every leaf cell | headroom | ss_lowrc_cold | headroom_supply | 32.071 (worst of 2) mV | at least 50 mV | missed |
-| every leaf cell | headroom | ss_lowrc_hot | headroom | 31.092 mV | at least 50 mV | missed |
-| every leaf cell | headroom | ss_lowrc_hot | headroom_supply | 31.092 (worst of 2) mV | at least 50 mV | missed |
-| every leaf cell | headroom | ff_highrc_cold | headroom | 85.3914 mV | at least 50 mV | met |
-| every leaf cell | headroom | ff_highrc_cold | headroom_supply | 74.945 (worst of 2) mV | at least 50 mV | met |
+| every leaf cell | headroom | ss_lowrc_cold | headroom | 32.0914 mV | at least 50 mV | missed |
+| every leaf cell | headroom | ss_lowrc_cold | headroom_supply | 32.091 (worst of 2) mV | at least 50 mV | missed |
+| every leaf cell | headroom | ss_lowrc_hot | headroom | 31.131 mV | at least 50 mV | missed |
+| every leaf cell | headroom | ss_lowrc_hot | headroom_supply | 31.131 (worst of 2) mV | at least 50 mV | missed |
+| every leaf cell | headroom | ff_highrc_cold | headroom | 85.4484 mV | at least 50 mV | met |
+| every leaf cell | headroom | ff_highrc_cold | headroom_supply | 74.938 (worst of 2) mV | at least 50 mV | met |
 | every leaf cell | headroom | ff_highrc_hot | headroom | 51.4344 mV | at least 50 mV | met |
 | every leaf cell | headroom | ff_highrc_hot | headroom_supply | 51.434 (worst of 2) mV | at least 50 mV | met |
-| bank and bias | wakeup | ff_hot_lowv | wakeup | 309.962 ns | at most 1000 ns | met |
-| bank and bias | wakeup | ff_hot_lowv | wakeup_fast | 309.962 ns | at most 300 ns | missed (stretch, gates nothing) |
-| bank and bias | wakeup | ff_cold_lowv | wakeup | 275.952 ns | at most 1000 ns | met |
-| bank and bias | wakeup | ff_cold_lowv | wakeup_fast | 275.952 ns | at most 300 ns | met (stretch) |
-| bank and bias | wakeup | ss_hot_highv | wakeup | 344.137 ns | at most 1000 ns | met |
-| bank and bias | wakeup | ss_hot_highv | wakeup_fast | 344.137 ns | at most 300 ns | missed (stretch, gates nothing) |
-| bank and bias | wakeup | ss_lowrc_cold | wakeup | 251.021 ns | at most 1000 ns | met |
-| bank and bias | wakeup | ss_lowrc_cold | wakeup_fast | 251.021 ns | at most 300 ns | met (stretch) |
-| bank and bias | wakeup | ss_lowrc_hot | wakeup | 299.897 ns | at most 1000 ns | met |
-| bank and bias | wakeup | ss_lowrc_hot | wakeup_fast | 299.897 ns | at most 300 ns | met (stretch) |
-| bank and bias | wakeup | ff_highrc_cold | wakeup | 312.005 ns | at most 1000 ns | met |
-| bank and bias | wakeup | ff_highrc_cold | wakeup_fast | 312.005 ns | at most 300 ns | missed (stretch, gates nothing) |
-| bank and bias | wakeup | ff_highrc_hot | wakeup | 367.125 ns | at most 1000 ns | met |
-| bank and bias | wakeup | ff_highrc_hot | wakeup_fast | 367.125 ns | at most 300 ns | missed (stretch, gates nothing) |
-| bank | supply | ff_hot_lowv | supply_current | 5.25219 mA | at most 4 mA | missed (the row holds at tt alone) |
-| bank | supply | ff_cold_lowv | supply_current | 3.88545 mA | at most 4 mA | met |
-| bank | supply | ss_hot_highv | supply_current | 3.68583 mA | at most 4 mA | met |
-| bank | supply | ss_lowrc_cold | supply_current | 3.88792 mA | at most 4 mA | met |
-| bank | supply | ss_lowrc_hot | supply_current | 5.30602 mA | at most 4 mA | missed (the row holds at tt alone) |
-| bank | supply | ff_highrc_cold | supply_current | 2.73643 mA | at most 4 mA | met |
-| bank | supply | ff_highrc_hot | supply_current | 3.6661 mA | at most 4 mA | met |
-| bias and bank | pd_current | ff_hot_lowv | pd_current | 0.530235 uA | at most 1 uA | met |
-| bias and bank | pd_current | ff_cold_lowv | pd_current | 0.00921495 uA | at most 1 uA | met |
-| bias and bank | pd_current | ss_hot_highv | pd_current | 0.230901 uA | at most 1 uA | met |
-| bias and bank | pd_current | ss_lowrc_cold | pd_current | 0.0161079 uA | at most 1 uA | met |
-| bias and bank | pd_current | ss_lowrc_hot | pd_current | 0.170932 uA | at most 1 uA | met |
-| bias and bank | pd_current | ff_highrc_cold | pd_current | 0.0121926 uA | at most 1 uA | met |
-| bias and bank | pd_current | ff_highrc_hot | pd_current | 0.696507 uA | at most 1 uA | met |
+| bank and bias | wakeup | ff_hot_lowv | wakeup | 310.273 ns | at most 1000 ns | met |
+| bank and bias | wakeup | ff_hot_lowv | wakeup_fast | 310.273 ns | at most 300 ns | missed (stretch, gates nothing) |
+| bank and bias | wakeup | ff_cold_lowv | wakeup | 275.433 ns | at most 1000 ns | met |
+| bank and bias | wakeup | ff_cold_lowv | wakeup_fast | 275.433 ns | at most 300 ns | met (stretch) |
+| bank and bias | wakeup | ss_hot_highv | wakeup | 345.201 ns | at most 1000 ns | met |
+| bank and bias | wakeup | ss_hot_highv | wakeup_fast | 345.201 ns | at most 300 ns | missed (stretch, gates nothing) |
+| bank and bias | wakeup | ss_lowrc_cold | wakeup | 251.407 ns | at most 1000 ns | met |
+| bank and bias | wakeup | ss_lowrc_cold | wakeup_fast | 251.407 ns | at most 300 ns | met (stretch) |
+| bank and bias | wakeup | ss_lowrc_hot | wakeup | 300.332 ns | at most 1000 ns | met |
+| bank and bias | wakeup | ss_lowrc_hot | wakeup_fast | 300.332 ns | at most 300 ns | missed (stretch, gates nothing) |
+| bank and bias | wakeup | ff_highrc_cold | wakeup | 311.627 ns | at most 1000 ns | met |
+| bank and bias | wakeup | ff_highrc_cold | wakeup_fast | 311.627 ns | at most 300 ns | missed (stretch, gates nothing) |
+| bank and bias | wakeup | ff_highrc_hot | wakeup | 368.93 ns | at most 1000 ns | met |
+| bank and bias | wakeup | ff_highrc_hot | wakeup_fast | 368.93 ns | at most 300 ns | missed (stretch, gates nothing) |
+| bank | supply | ff_hot_lowv | supply_current | 5.25139 mA | at most 4 mA | missed (the row holds at tt alone) |
+| bank | supply | ff_cold_lowv | supply_current | 3.88499 mA | at most 4 mA | met |
+| bank | supply | ss_hot_highv | supply_current | 3.68532 mA | at most 4 mA | met |
+| bank | supply | ss_lowrc_cold | supply_current | 3.88749 mA | at most 4 mA | met |
+| bank | supply | ss_lowrc_hot | supply_current | 5.30524 mA | at most 4 mA | missed (the row holds at tt alone) |
+| bank | supply | ff_highrc_cold | supply_current | 2.73608 mA | at most 4 mA | met |
+| bank | supply | ff_highrc_hot | supply_current | 3.66552 mA | at most 4 mA | met |
+| bias and bank | pd_current | ff_hot_lowv | pd_current | 0.531592 uA | at most 1 uA | met |
+| bias and bank | pd_current | ff_cold_lowv | pd_current | 0.0096061 uA | at most 1 uA | met |
+| bias and bank | pd_current | ss_hot_highv | pd_current | 0.235528 uA | at most 1 uA | met |
+| bias and bank | pd_current | ss_lowrc_cold | pd_current | 0.0168237 uA | at most 1 uA | met |
+| bias and bank | pd_current | ss_lowrc_hot | pd_current | 0.173989 uA | at most 1 uA | met |
+| bias and bank | pd_current | ff_highrc_cold | pd_current | 0.0097852 uA | at most 1 uA | met |
+| bias and bank | pd_current | ff_highrc_hot | pd_current | 0.714489 uA | at most 1 uA | met |
 | bias | bias_start | ff_hot_lowv | bias_startup | 0 ns | at most 1000 ns | met |
 | bias | bias_start | ff_cold_lowv | bias_startup | 0 ns | at most 1000 ns | met |
 | bias | bias_start | ss_hot_highv | bias_startup | 0 ns | at most 1000 ns | met |
@@ -138,5 +138,8 @@ Three results above are not met:
   bank is judged dead there. The beta multiplier's reference spreads with a sigma of 7.6% over
   the 30 samples at tt (the whole run's residue samples), which is the design side of this. It
   is listed in `signoff/pending`.
-- wakeup_fast (stretch) at four crossings, 310 to 367 ns, and supply_current at the two low-R
-  crossings, where the row does not hold (it is set at tt alone).
+- wakeup_fast (stretch) at five crossings, 300 to 369 ns, and supply_current at the two low-R
+  crossings (5.3 mA), where the row does not hold (it is set at tt alone).
+
+The thinnest margin met at a crossing is THD at ff devices with high R and C, -40 C:
+-34.5 dBc at the held code 1101 against -34 dBc.

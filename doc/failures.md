@@ -117,7 +117,8 @@ loads and cascodes ran at high overdrive (vdsat 0.45 V and 0.32 V at ff, 85 C). 
 operating point of the bank at ss_hot the gm cell's PMOS cascode kept 17 mV, and at ff devices,
 85 C, 1.62 V and at ss devices with low R and C, 85 C, 1.62 V it was 117 and 121 mV into triode.
 The loads are now regular-Vt W=36 L=0.35 (vdsat near 0.2 V), the cascodes W=48, and the drop is
-0.28 V at tt. The cascodes keep 76 mV or more at every corner and crossing.
+0.28 V at tt. On operating points of the bank at every corner and crossing (an own deck
+from the fixture) the cascodes keep 76 mV or more, and the headroom rows now cover them.
 
 ## Cascoded-diode masters with lvt PMOS at ff, 85 C
 A master whose cascode drain is the gate of its own load can keep both devices saturated only
@@ -151,7 +152,7 @@ The regular-Vt loads at low overdrive have twice the gm of the old ones, and the
 not degenerated. At ff_hot, where the search holds code 0000 and the cells' Gm is lowest, the
 noise bench read 411.7 uVrms against 400. Each load now has 364 ohm in its source (34 mV), the
 CMFB master and the subtractor's CM part have the same drop, and the whole run reads
-341 uVrms at ff_hot.
+340 uVrms at ff_hot.
 
 ## All-pass gain at 97.5 MHz with smaller node capacitors
 Cutting every node capacitor by 22% (for a larger gm*Rs/2 at the same fc) took the all-pass
@@ -171,3 +172,17 @@ their drains on vdd, so the two halves of each pair saw 0.4 V against 1.5 V and 
 settled 19 to 34 mV under vcm. Their drains now go to a dummy diode at the cmc level, and the
 master (3% narrower) and the subtractor's local diode (1% narrower) cancel what is left at tt.
 The residue bench's 30 mismatch samples at tt then keep every common mode within 35 mV.
+
+## Power-down current through the ncas chain
+With the ncas source moved to the switched supply and a separate pfet pulling ncas to vdd in
+power-down, the source (its gate pulled low in power-down) conducted backwards from ncas into
+the switched supply, and from there through the slew-kick device into `nbias`, which is held
+at vss. pd_current read 68.8 uA at ff_hot. The source is back on vdd, four units so that its
+current stays clearly under the replica tail's, and it pulls ncas to vdd in power-down as
+before. pd_current reads 0.71 uA at ff_hot.
+
+## All-pass gain at 97.5 MHz, last hundredths
+After the THD rework the all-pass output was 1.01 dB under the input at 97.5 MHz at ff_hot
+(whole run), where the split bench needs 1 dB. The NMOS cascodes had margin to spare (170 mV
+or more), so they went from W=24 to W=12, which halves their drain capacitance on every cell
+output. The whole run then reads 0.97 dB at ff_hot and the split row is met at every corner.

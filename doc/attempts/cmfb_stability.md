@@ -27,4 +27,4 @@ schematic, worst corner of the five).
 | 5 | Seven loops, first-cut bank | all-pass output, 27.0 deg at tt, missed |
 | 6 | 0.6 pF lvt MOS capacitor on vcm in every CMFB, so the all-pass output's common mode no longer closes a loop through vcm | all-pass output, 60.5 deg at ss_cold; subtractor 50.2 deg at its worst corner |
 | 7 | 0.1 pF MIM across each CMFB degeneration resistor (zero near 110 MHz) | all-pass output, 60.5 deg at ss_cold; subtractor 69.8 deg |
-| 8 | Headroom, THD and noise rework of the cells (regular-Vt loads with source degeneration, wider pairs, 94 uA), CMFB sense devices at L=0.5 | all-pass output, 55.8 deg at ss_cold; subtractor 72 deg or more; whole run |
+| 8 | Headroom, THD and noise rework of the cells (regular-Vt loads with source degeneration, wider pairs, 94 uA), CMFB sense devices at L=0.5 | all-pass output, 56.0 deg at ss_cold; subtractor 72 deg or more; whole run |

@@ -12,12 +12,17 @@ corner_frequency with a header of the kit's tt files), on the schematic.
 | After the rework | 1000 | 25.04 MHz | +3.0% | -3.2% | -4.6% |
 | After the rework | 1111 | 33.88 MHz | +4.4% | -4.1% | -6.7% |
 
+Steps are from the same deck at all 16 codes. The worst corner of attempts 0 and 4 is from the
+whole `signoff run`; that of attempts 1 to 3 from the lp_corner command bench run outside
+signoff with a header of the kit's corner files.
+
 | Attempt | Change | Steps at tt | Worst corner |
 |---|---|---|---|
 | 0 | First landing: binary ladder spanning 2.17 times | 3.3% to 7.6% | 22.57 MHz at ss_hot |
 | 1 | Ladder spanning 1.74 times, segment weights from a fit of 1/fc against code | 2.8% to 5.1% | 23.45 MHz at ss_hot |
 | 2 | Input pair W=36, earlier capacitors, ladder refitted | 2.9% to 5.2% | 23.34 MHz at ss_hot |
 | 3 | Cell current 94 uA, ladder rescaled and refitted | 2.9% to 5.2% | 23.33 MHz at ss_hot |
+| 4 | NMOS cascodes W=12, ladder rescaled by 2.5% | 2.9% to 5.1% | 23.32 MHz at ss_hot (whole run) |
 
 The drift at code 0000, where the switches matter least, is the same as at code 1000, so the
 switches are not its main cause. The kit's res_high_po rises 6.3% (W=1.41, the bias resistor)

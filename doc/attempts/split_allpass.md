@@ -34,6 +34,9 @@ schematic.
 | 6 | Node capacitors 22% smaller, for THD | -1.15 dB | -1.20 dB |
 | 7 | Earlier capacitors, input pair W=36 | -0.88 dB | -0.91 dB |
 | 8 | As 7 with 94 uA cells, wider cascodes, CMFB sense devices at L=0.5 | -0.91 dB | -0.95 dB |
+| 9 | NMOS cascodes W=12 (half their drain capacitance) | -0.88 dB | -0.91 dB |
 
 The split bench itself (`signoff sim signoff/pielo.toml split --corner tt`) read -0.95 dB in its
-worst window after attempt 8.
+worst window after attempt 8, and the whole run read -1.01 dB at ff_hot. After attempt 9 the
+whole run reads -0.92 dB at tt and -0.97 dB at ff_hot, so the split row is met at the five
+corners (worst split error -27.9 dB at ss_cold).

@@ -33,8 +33,9 @@ since the split bench fails outside 1 dB.
 | 5 | As 4 with gm*Rs/2 1.25 and capacitors 17% smaller | -36.90 dBc | -36.67 dBc | -1.05 dB, split missed |
 | 6 | The earlier capacitors, input pair W=36 (gm*Rs/2 1.2) | -33.31 dBc | -32.96 dBc | -0.88 dB |
 | 7 | As 6 with the cell current 94 uA, loads and cascodes scaled, ladder rescaled | -35.69 dBc | -35.37 dBc | -0.93 dB |
+| 8 | As 7 with NMOS cascodes W=12 and the ladder rescaled by 2.5% | -35.41 dBc (whole run) | -34.5 dBc (`make crossings`) | -0.92 dB |
 
-Attempt 7 is kept. Attempt 6 shows what the earlier note missed: at a fixed Gm and current the
+Attempt 8 is kept. Attempt 6 shows what the earlier note missed: at a fixed Gm and current the
 pair's HD3 goes roughly as Vov*Gm^3/I^3, so a wider pair alone gains little, while a smaller
 Gm (smaller capacitors) gains a lot and costs the all-pass its high-frequency gain, whose
 node-2 parasitics stay. The current was the free term, within the supply row (3.83 mA at tt).
