@@ -58,12 +58,16 @@ are listed, with their reasons, in `signoff/pending`, which CI prints.
 | model_agreement | at most 5 % | none | | pending, the model is not built |
 | model_sndr (stretch) | at least 40 dB | none | | not built, gates nothing |
 
-The trim search holds code 1000 at tt, 1101 at ss and 0000 at ff. The steps of the trim are 2.9%
+The trim search holds code 1000 at tt, 1101 at ss and 0000 at ff, the bottom of the range
+(25.14 MHz at trim), which the extracted core's added capacitance moves away from. The steps of the trim are 2.9%
 to 5.1% in fc, smallest at code 0000. The common-mode loops' worst is the all-pass output
 node at every corner (56.0 to 63.5 deg), and the seven loops with their crossovers are in
 each cmfb_loop run's log. The crossings of the specification's ranges beyond the five corners
 (supply against temperature, and passives against transistors) were run once outside CI with
-`make crossings`; their table is `doc/corners.md`. CI_TIME_LINE
+`make crossings`; their table is `doc/corners.md`. The whole CI run (`bash .ci/run` from a fresh
+clone with an empty HOME, which installs the Python packages and runs `make test`) took 5
+minutes on 8 cores on 2026-12-20: 313 pytest cases passed and signoff ended `SIGNOFF OPEN`, with
+everything that failed on the pending list.
 
 ## How it is built
 
