@@ -158,13 +158,9 @@ def check_alive(record, need_ac=False):
         raise MeasurementError(f"alive line of an AC deck lacks {AC_KEY}")
 
 
-def require_alive(run_dir, need_ac=False, optional=False):
-    """Checks every alive line in run.log; with optional, a log without one passes."""
-    log_path = Path(run_dir) / "run.log"
-    if optional and (not log_path.is_file() or not any(
-            line.split()[:1] == ["alive"] for line in log_path.read_text(errors="replace").splitlines())):
-        return []
-    records = read_alive(log_path)
+def require_alive(run_dir, need_ac=False):
+    """Checks every alive line in run.log."""
+    records = read_alive(Path(run_dir) / "run.log")
     for record in records:
         check_alive(record, need_ac)
     return records

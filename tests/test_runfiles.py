@@ -127,15 +127,6 @@ def test_every_alive_line_is_checked(tmp_path):
         require_alive(tmp_path)
 
 
-def test_optional_alive_passes_without_a_line_but_checks_one(tmp_path):
-    assert require_alive(tmp_path, optional=True) == []
-    write(tmp_path, "Note: done\n", "run.log")
-    assert require_alive(tmp_path, optional=True) == []
-    write(tmp_path, ALIVE.replace("hi_cm_mv 853.0", "hi_cm_mv 20") + "\n", "run.log")
-    with pytest.raises(MeasurementError, match="dead bank"):
-        require_alive(tmp_path, optional=True)
-
-
 def test_reference_nominal_follows_the_constant_gm_law():
     assert reference_nominal_ua(17562.0, 27.0) == pytest.approx(9.03, rel=1e-9)
     assert reference_nominal_ua(17562.0 / 1.15, 27.0) == pytest.approx(9.03 * 1.15 ** 2, rel=1e-9)

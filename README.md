@@ -66,7 +66,7 @@ each cmfb_loop run's log. The crossings of the specification's ranges beyond the
 (supply against temperature, and passives against transistors) were run once outside CI with
 `make crossings`; their table is `doc/corners.md`. The whole CI run (`bash .ci/run` from a fresh
 clone with an empty HOME, which installs the Python packages and runs `make test`) took 5
-minutes on 8 cores on 2026-12-20: 313 pytest cases passed and signoff ended `SIGNOFF OPEN`, with
+minutes on 8 cores on 2026-12-20: 312 pytest cases passed and signoff ended `SIGNOFF OPEN`, with
 everything that failed on the pending list.
 
 ## How it is built
