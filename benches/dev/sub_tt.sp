@@ -15,8 +15,8 @@ vdds vdds 0 {vsup}
 vcm vcm 0 0.913
 ib vdd nb 8.5u
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pcas follows vdd: 0.65 V at 1.8 V
-vpcas pcas 0 {vsup-1.15}
+* pcas follows vdd: 0.88 V at 1.8 V
+vpcas pcas 0 {vsup-0.92}
 vncas ncas 0 1.229
 
 * inputs ride on vcm
