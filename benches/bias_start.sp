@@ -30,7 +30,8 @@ let vdd = v(vdd)
 let iref = @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id]
 wrdata bias_start.txt vdd iref
 
-dc vdd 0 2.0 0.02
+* 50 mV steps: finer ones only add points that need ngspice's convergence fallbacks
+dc vdd 0 2.0 0.05
 let vdd = v(vdd)
 let iref = @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id]
 wrdata bias_dc.txt vdd iref

@@ -6,7 +6,7 @@
 
 * copied from the level files (MIM sides in um), and checked against them by the tests
 * pielo_lp_bq1
-.param bq1_n1_mim=30.91 bq1_n2_mim=59.20
+.param bq1_n1_mim=14.92 bq1_n1_units=4 bq1_n2_mim=20.53 bq1_n2_units=8
 .param bq1_n1_wire=20f bq1_n2_wire=20f bq1_cmc_wire=15f
 * pielo_lp_bq2
 .param bq2_n1_mim=49.40 bq2_n2_mim=33.83
@@ -57,8 +57,8 @@ xin1 vdd 0 s1p s1n n1p n1n cl1 nb1 pc1 nc1 t1_3 t1_2 t1_1 t1_0 pielo_gm
 xfb1 vdd 0 vcm1 vcm1 n1p n1n cl1 nb1 pc1 nc1 t1_3 t1_2 t1_1 t1_0 pielo_gm
 xdm1 vdd 0 n1n n1p n1p n1n cl1 nb1 pc1 nc1 t1_3 t1_2 t1_1 t1_0 pielo_gm
 xcm1 vdd 0 n1p n1n vcm1 cd1 nb1 pc1 pielo_cmfb
-xc1p n1p 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n1_mim} l={bq1_n1_mim}
-xc1n n1n 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n1_mim} l={bq1_n1_mim}
+xc1p n1p 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n1_mim} l={bq1_n1_mim} m={bq1_n1_units}
+xc1n n1n 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n1_mim} l={bq1_n1_mim} m={bq1_n1_units}
 cw1p n1p 0 {bq1_n1_wire}
 cw1n n1n 0 {bq1_n1_wire}
 cwc1 cl1 0 {bq1_cmc_wire}
@@ -67,8 +67,8 @@ iin1 0 cd1 dc 0 ac {sw}
 
 xla1 vdd 0 n1p n1n a1p a1n ca1 nb1 pc1 nc1 t1_3 t1_2 t1_1 t1_0 pielo_gm
 xca1 vdd 0 a1p a1n vcm1 ca1 nb1 pc1 pielo_cmfb
-xcla1p a1p 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n2_mim} l={bq1_n2_mim}
-xcla1n a1n 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n2_mim} l={bq1_n2_mim}
+xcla1p a1p 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n2_mim} l={bq1_n2_mim} m={bq1_n2_units}
+xcla1n a1n 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n2_mim} l={bq1_n2_mim} m={bq1_n2_units}
 cwa1p a1p 0 {bq1_n2_wire}
 cwa1n a1n 0 {bq1_n2_wire}
 cwca1 ca1 0 {bq1_cmc_wire}
@@ -87,8 +87,8 @@ cwvc2 vcm2 0 {bank_vcm_wire}
 
 xint2 vdd 0 vcm2 vcm2 n2p n2n cl2 nb2 pc2 nc2 t2_3 t2_2 t2_1 t2_0 pielo_gm
 xcm2 vdd 0 n2p n2n vcm2 cd2 nb2 pc2 pielo_cmfb
-xc2p n2p 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n2_mim} l={bq1_n2_mim}
-xc2n n2n 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n2_mim} l={bq1_n2_mim}
+xc2p n2p 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n2_mim} l={bq1_n2_mim} m={bq1_n2_units}
+xc2n n2n 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n2_mim} l={bq1_n2_mim} m={bq1_n2_units}
 cw2p n2p 0 {bq1_n2_wire}
 cw2n n2n 0 {bq1_n2_wire}
 cwm2p n2p 0 {lpf_mid_wire}
@@ -99,8 +99,8 @@ iin2 0 cd2 dc 0 ac {sw}
 
 xla2 vdd 0 n2n n2p a2p a2n ca2 nb2 pc2 nc2 t2_3 t2_2 t2_1 t2_0 pielo_gm
 xca2 vdd 0 a2p a2n vcm2 ca2 nb2 pc2 pielo_cmfb
-xcla2p a2p 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n1_mim} l={bq1_n1_mim}
-xcla2n a2n 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n1_mim} l={bq1_n1_mim}
+xcla2p a2p 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n1_mim} l={bq1_n1_mim} m={bq1_n1_units}
+xcla2n a2n 0 sky130_fd_pr__cap_mim_m3_1 w={bq1_n1_mim} l={bq1_n1_mim} m={bq1_n1_units}
 cwa2p a2p 0 {bq1_n1_wire}
 cwa2n a2n 0 {bq1_n1_wire}
 cwca2 ca2 0 {bq1_cmc_wire}

@@ -224,6 +224,75 @@ locked ones; their runs are in ``doc/corners.md``.
      - ``make netlist``
      - The four bare netlists build; the MIM arrays come with the layout
 
+Findings of the layout
+----------------------
+
+The first biquad was drawn by ``layout/pielo_lp_bq1.tcl`` and judged by
+``signoff run signoff/pielo_lp_bq1.toml`` (DRC in the kit's KLayout deck and Magic's full
+rules, LVS with netgen, extraction with capacitance only). Each case below came up on the way,
+and its result names the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - L1
+     - The drawn biquad's tree held ideal wire capacitors (its own six and those of its leaves),
+       which LVS refuses, while the same leaves stay schematic in the rest of the bank.
+     - blocking
+     - The bare leaf netlists of C7, and ``build/bare/pielo_lp_bq1.spice``, which ``make
+       netlist`` writes from the biquad's SPICE without its wire capacitors and checks for
+       ideal elements. The biquad's schematic key lists the bare leaves first.
+     - lvs of ``signoff/pielo_lp_bq1.toml``
+     - LVS matches; the wired netlists the rest of the bank simulates are unchanged
+   * - L2
+     - MIM squares of 30.91 and 59.20 um cannot be drawn (Magic's generator stops at 30 um a
+       side, and capm.6 in the kit's KLayout rules flags a capm over 40 um both ways), and
+       arrays of units add the kit's dw and edge term to every unit.
+     - blocking
+     - Each node is one array of equal square units, p and n on a checkerboard (same
+       centroid, gradients cancel in x and y) inside a ring of dummies tied to vss, netlisted
+       as ``w= l= m=``. The units were first sized from the kit's model to hold what the
+       squares held: 4 units of 15.37 um and 8 of 20.82 um, within 0.05% at tt, +0.44% at
+       high C and -0.75% at low C (AC runs of the kit's model at 1 MHz).
+     - lvs; bq1_f0; lp_corner
+     - Sizes match within 1% in LVS; see L3 for the final units
+   * - L3
+     - The extracted wiring on the biquad's nodes (218 to 255 fF a side, cells and arrays
+       included) was 100 to 180 fF over the schematic's estimates, and the biquad alone read
+       22.71 MHz at code 1000, 7.7% under its bare schematic.
+     - major
+     - Units shrunk to 14.92 um (node 1) and 20.53 um (node 2) to take the extra
+       capacitance, and the outputs leave on the right. About 10 fF (node 1) and 27 fF (node 2)
+       of the extracted figure is met4 over each unit's own plate, which Magic counts to the
+       bottom plate; it is left in, so silicon may run about 0.5% fast.
+     - lp_corner, bq1_f0
+     - lp_corner at tt 25.07 MHz at code 1000 on the extracted biquad
+       (``signoff sim signoff/pielo.toml lp_corner --corner tt``)
+   * - L4
+     - Magic extracts the CMFB's 0.35 um poly resistor as ``sky130_fd_pr__res_high_po_0p35``,
+       whose model reads 10.4% above the generic one at that width, and LVS accepts the pair.
+     - minor
+     - The schematic uses the 0p35 device at L=12.6 (14.53 kohm at tt against 14.56 kohm
+       before), and the layout draws that length.
+     - cmfb_stability, every bench
+     - see the README's results
+   * - L5
+     - With the extracted biquad, the bias start-up bench's DC sweep of vdd needed ngspice's
+       convergence fallbacks at many of its 101 points and ran 845 s at ss_cold, the longest
+       single run of CI.
+     - minor
+     - The sweep steps 50 mV (41 points), which keeps the check it makes (no zero-current
+       state on the way up) and falls back once at ss_cold where it fell back five times.
+     - bias_startup
+     - see the README's results
+
 Changes to the plan since the review
 ------------------------------------
 

@@ -20,6 +20,8 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.M)
 CODE_LINE = re.compile(r"^\.param code3=\S+ code2=\S+ code1=\S+ code0=\S+\s*$", re.M)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
+SUBCKT_BLOCK = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.M | re.S | re.I)
 
 
 class Corner:
@@ -35,6 +37,19 @@ class Corner:
             self.vdd = float(environ["SIGNOFF_VDD"])
         except KeyError as missing:
             raise MeasurementError(f"{missing} is not set; this runs as a signoff command bench") from None
+        self.supplied = supplied_cells(self.netlist)
+
+
+def supplied_cells(netlist):
+    """Names of the subcircuits that signoff's netlist defines, such as an extracted block."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasurementError(f"signoff's netlist {netlist} cannot be read: {error}") from None
+    names = {name.lower() for name in SUBCKT.findall(text)}
+    if not names:
+        raise MeasurementError(f"signoff's netlist {netlist} defines no subcircuit")
+    return names
 
 
 def expand(text):
@@ -42,8 +57,13 @@ def expand(text):
     return INCLUDE.sub(lambda match: expand((ROOT / match.group(1)).read_text()).rstrip("\n"), text)
 
 
+def drop_supplied(text, names):
+    """Drops the project's own copy of every subcircuit that signoff supplies, as for a plain deck."""
+    return SUBCKT_BLOCK.sub(lambda block: "" if block.group(1).lower() in names else block.group(0), text)
+
+
 def deck_text(deck, where, code, temp, vdd):
-    body = expand(deck.read_text())
+    body = drop_supplied(expand(deck.read_text()), where.supplied)
     bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in (3, 2, 1, 0))
     body, count = CODE_LINE.subn(f".param {bits}", body)
     if count != 1:
@@ -80,11 +100,29 @@ def corner_frequency(folder, where, code, temp, vdd):
     return corner.corner_frequency(table["frequency"], table["vin_mag"], table["lo_mag"])
 
 
-def held_code(where):
-    """The code the search picks for this process at 27 C and 1.8 V, and the fc it gave there."""
+def held_code(where, measure=corner_frequency):
+    """The code the search picks for this process at 27 C and 1.8 V, and the frequency it gave there.
+
+    measure(folder, where, code, temp, vdd) gives the frequency in Hz that the search aims at 25 MHz.
+    """
     code, fc, measured = trim.search(
-        lambda code: corner_frequency(where.run_dir / f"search_{code:04b}", where, code, TRIM_TEMP, TRIM_VDD),
+        lambda code: measure(where.run_dir / f"search_{code:04b}", where, code, TRIM_TEMP, TRIM_VDD),
         TARGET_HZ)
     for tried, fc_tried in measured:
         note(f"code {tried:04b}: {fc_tried / 1e6:.3f} MHz at {TRIM_TEMP:g} C, {TRIM_VDD:g} V")
     return code, fc
+
+
+def held_frequency(bench, figure, measure=corner_frequency):
+    """A command bench's main: search the code, hold it, measure at the corner, print figure in MHz."""
+    try:
+        where = Corner()
+        code, trimmed = held_code(where, measure)
+        value = measure(where.run_dir / "held", where, code, where.temp, where.vdd)
+    except MeasurementError as error:
+        note(f"{bench}: {error}")
+        return 1
+    note(f"held code {code:04b} ({trimmed / 1e6:.3f} MHz at trim), {value / 1e6:.3f} MHz at {where.temp:g} C, "
+         f"{where.vdd:g} V")
+    print(f"{figure} = {value / 1e6:.6g}")
+    return 0

@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from pielo.command import BENCHES, NOMINAL_CODE, Corner, expand, run_deck
+from pielo.command import BENCHES, NOMINAL_CODE, Corner, drop_supplied, expand, run_deck
 from pielo.post import note
 from pielo.runfiles import MeasurementError, parse_number, require_alive
 
@@ -44,6 +44,16 @@ EXCLUDED = {
     },
 }
 
+# In the extracted biquad Magic numbers the devices, so those that are not saturated by design
+# are known by their model and drawn length instead, each unique to its role there.
+EXCLUDED_DRAWN = {
+    "pielo_lp_bq1": {
+        ("sky130_fd_pr__nfet_01v8", 0.15): "trim switch, in triode or off",
+        ("sky130_fd_pr__nfet_01v8_lvt", 8.0): "MOS capacitor on vcm, no drain current",
+    },
+}
+DUMMY = "dummy, with drain, gate and source on one net"
+
 KIT_MOSFETS = (
     "sky130_fd_pr__nfet_01v8",
     "sky130_fd_pr__nfet_01v8_lvt",
@@ -56,6 +66,7 @@ TOP_CELL = "pielo_bank"
 DECK = BENCHES / "headroom.sp"
 SHOWN = 5
 QUOTED = re.compile(r"'[^']*'|\{[^}]*\}")
+LENGTH = re.compile(r"^l=(\S+)$")
 END_CONTROL = re.compile(r"^\.endc\s*$", re.M)
 
 
@@ -63,6 +74,8 @@ END_CONTROL = re.compile(r"^\.endc\s*$", re.M)
 class Instance:
     name: str
     subckt: str
+    nodes: tuple = ()
+    length: float = None
 
 
 @dataclass(frozen=True)
@@ -71,6 +84,12 @@ class Device:
     cell: str
     name: str
     model: str
+    nodes: tuple = ()
+    length: float = None
+
+    @property
+    def is_dummy(self):
+        return len(self.nodes) >= 3 and len(set(self.nodes[:3])) == 1
 
     def vector(self, quantity):
         return f"@m.{self.path}.m{self.model}[{quantity}]"
@@ -108,7 +127,8 @@ def logical_lines(text):
 
 
 def instance(line):
-    """An X line's name and subcircuit: the last word before the parameters."""
+    """An X line's name, nodes and subcircuit (the last word before the parameters), and its l
+    where that is a plain number."""
     tokens = QUOTED.sub("''", line).split()
     words = []
     for token in tokens[1:]:
@@ -117,7 +137,15 @@ def instance(line):
         words.append(token)
     if len(words) < 2:
         raise MeasurementError(f"cannot read the subcircuit of '{line}'")
-    return Instance(tokens[0], words[-1])
+    length = None
+    for token in tokens[len(words) + 1:]:
+        match = LENGTH.match(token)
+        if match:
+            try:
+                length = float(match.group(1))
+            except ValueError:
+                length = None
+    return Instance(tokens[0], words[-1], tuple(words[:-1]), length)
 
 
 def parse_netlist(text):
@@ -161,7 +189,7 @@ def walk(text):
         for item in subckts[cell]:
             where = f"{path}.{item.name}"
             if item.subckt in KIT_MOSFETS:
-                devices.append(Device(where, cell, item.name, item.subckt))
+                devices.append(Device(where, cell, item.name, item.subckt, item.nodes, item.length))
             elif item.subckt in subckts:
                 if item.subckt in stack:
                     raise MeasurementError(f"{where}: {item.subckt} contains itself")
@@ -179,13 +207,29 @@ def walk(text):
     return devices
 
 
-def judged(devices, excluded=EXCLUDED):
-    """The devices to judge; fails if the exclusion table names a device the netlist lacks."""
+def drawn_kind(device, drawn):
+    for (model, length), _ in drawn.get(device.cell, {}).items():
+        if device.model == model and device.length is not None and abs(device.length - length) < 1e-6:
+            return model, length
+    return None
+
+
+def judged(devices, excluded=EXCLUDED, drawn=EXCLUDED_DRAWN):
+    """The devices to judge, without dummies; fails if an exclusion names a device the netlist lacks.
+
+    A drawn cell's kinds are checked only where the netlist holds that cell extracted.
+    """
     found = {(device.cell, device.name) for device in devices}
     absent = [f"{cell} {name}" for cell, names in excluded.items() for name in names if (cell, name) not in found]
+    kinds = {(device.cell, drawn_kind(device, drawn)) for device in devices}
+    cells = {device.cell for device in devices}
+    absent += [f"{cell} {model.removeprefix(KIT_PREFIX)} l={length:g}" for cell, table in drawn.items()
+               if cell in cells for model, length in table if (cell, (model, length)) not in kinds]
     if absent:
         raise MeasurementError(f"excluded but not in the netlist: {', '.join(absent)}")
-    return [device for device in devices if device.name not in excluded.get(device.cell, {})]
+    return [device for device in devices
+            if device.name not in excluded.get(device.cell, {}) and not drawn_kind(device, drawn)
+            and not device.is_dummy]
 
 
 def probe_lines(devices):
@@ -252,7 +296,7 @@ def describe(margin):
 
 def measure(where):
     template = DECK.read_text()
-    devices = walk(expand(template) + "\n" + Path(where.netlist).read_text())
+    devices = walk(drop_supplied(expand(template), where.supplied) + "\n" + Path(where.netlist).read_text())
     chosen = judged(devices)
     note(f"{len(devices)} kit MOSFETs under {TOP_INSTANCE}, {len(chosen)} judged, "
          f"{len(devices) - len(chosen)} excluded")

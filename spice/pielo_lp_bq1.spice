@@ -15,11 +15,13 @@ xcm1 vdd vss n1p n1n vcm cmc1 nbias pcas pielo_cmfb
 xint vdd vss n1p n1n outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm
 xcm2 vdd vss outp outn vcm cmc2 nbias pcas pielo_cmfb
 
-* node capacitors, 1.91 pF and 7.01 pF a side
-xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=30.91 l=30.91
-xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=30.91 l=30.91
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=59.20 l=59.20
-xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=59.20 l=59.20
+* node capacitors, 1.83 pF and 6.87 pF a side at tt, as arrays of equal units
+* Units were sized with the kit's dw and edge term, then shrunk by the wiring that the
+* drawn biquad's extraction adds over the estimates below (about 105 and 185 fF a side).
+xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=14.92 l=14.92 m=4
+xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=14.92 l=14.92 m=4
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=20.53 l=20.53 m=8
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=20.53 l=20.53 m=8
 
 * estimated wiring
 cw1p n1p vss 20f

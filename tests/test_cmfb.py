@@ -123,8 +123,10 @@ def spice_number(text):
 
 
 def instances(path):
-    """Element name to (value or MIM side, MIM other side) for every C, R and MIM line."""
+    """Element name to (value or MIM side, MIM other side) for every C, R and MIM line, and each
+    MIM's count of units."""
     found = {}
+    units = {}
     for line in path.read_text().lower().splitlines():
         tokens = line.split()
         if not tokens or tokens[0][0] not in "crx":
@@ -134,9 +136,10 @@ def instances(path):
                 continue
             sizes = dict(token.split("=", 1) for token in tokens if "=" in token)
             found[tokens[0]] = (spice_number(sizes["w"]), spice_number(sizes["l"]))
+            units[tokens[0]] = spice_number(sizes.get("m", "1"))
         else:
             found[tokens[0]] = (spice_number(tokens[3]),)
-    return found
+    return found, units
 
 
 def deck_parameters():
@@ -152,18 +155,21 @@ def deck_parameters():
 @pytest.mark.parametrize("level", sorted(COPIES))
 def test_loop_deck_capacitors_match_the_level_file(level):
     parameters = deck_parameters()
-    found = instances(ROOT / "spice" / level)
+    found, units = instances(ROOT / "spice" / level)
     copied = {name for names in COPIES[level].values() for name in names}
     assert set(found) == copied, f"{level} has capacitors the loop deck does not copy, or lost some"
     for parameter, names in COPIES[level].items():
         for name in names:
             assert all(value == pytest.approx(parameters[parameter], rel=1e-9) for value in found[name]), \
                 f"{parameter} = {parameters[parameter]:g} in the loop deck, {name} is {found[name]} in {level}"
+            if name in units:
+                count = parameters.get(parameter.replace("_mim", "_units"), 1.0)
+                assert units[name] == count, f"{name} has m={units[name]:g} in {level}, the loop deck {count:g}"
 
 
 def test_loop_deck_fixture_values_match():
     parameters = deck_parameters()
-    found = instances(ROOT / "benches" / "fixture.spice")
+    found, _ = instances(ROOT / "benches" / "fixture.spice")
     for parameter, names in FIXTURE_COPIES.items():
         for name in names:
             assert found[name][0] == pytest.approx(parameters[parameter], rel=1e-9)

@@ -1,12 +1,13 @@
 import pytest
 
-from pielo.command import BENCHES, deck_text, expand
+from pielo.command import BENCHES, deck_text, expand, supplied_cells
 from pielo.runfiles import MeasurementError
 
 
 class Where:
     header = "/runs/header.spice"
     netlist = "/runs/cells.spice"
+    supplied = {"pielo_gm", "pielo_lp_bq1"}
 
 
 def test_expand_inlines_the_project_includes():
@@ -35,3 +36,25 @@ def test_deck_without_a_code_line_fails(tmp_path):
     deck.write_text("* no code line\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
     with pytest.raises(MeasurementError, match="trim-code"):
         deck_text(deck, Where, 0b1000, 27.0, 1.8)
+
+
+def test_supplied_cells_replace_the_project_copy():
+    text = deck_text(BENCHES / "lp_corner.sp", Where, 0b1000, 27.0, 1.8)
+    assert ".subckt pielo_lp_bq1 " not in text
+    assert ".subckt pielo_lp_bq2 " in text
+    assert "xbq1 " in text
+
+
+def test_netlist_read_for_its_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt pielo_gm a b\nr1 a b 1k\n.ends\n.SUBCKT Pielo_LP_BQ1 a\n.ends\n")
+    assert supplied_cells(netlist) == {"pielo_gm", "pielo_lp_bq1"}
+
+
+def test_missing_or_empty_netlist_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot be read"):
+        supplied_cells(tmp_path / "absent.spice")
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    with pytest.raises(MeasurementError, match="no subcircuit"):
+        supplied_cells(empty)

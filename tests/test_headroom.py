@@ -157,3 +157,23 @@ def test_outside_signoff_the_bench_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert headroom.main() == 1
     assert "headroom_mv" not in capsys.readouterr().out
+
+
+# extracted biquad, devices numbered by Magic
+DRAWN = Path(__file__).parent / "cases" / "headroom_drawn.spice"
+
+
+def test_drawn_cell_excludes_by_kind_and_drops_dummies():
+    kept = [device.path for device in judged(walk(DRAWN.read_text()), {"pielo_bias": {"xmh": "power switch"}})]
+    assert kept == ["xdut.xbias.xref", "xdut.xbq1.x2", "xdut.xbq1.x4"]
+
+
+def test_drawn_kind_absent_from_the_extraction_fails():
+    text = DRAWN.read_text().replace(" w=10 l=8", " w=10 l=7.5")
+    with pytest.raises(MeasurementError, match="pielo_lp_bq1 nfet_01v8_lvt l=8"):
+        judged(walk(text), {"pielo_bias": {"xmh": "power switch"}})
+
+
+def test_drawn_kinds_wait_for_the_extraction():
+    kept = judged(case_devices(), CASE_EXCLUDED)
+    assert all(device.cell != "pielo_lp_bq1" for device in kept)

@@ -69,14 +69,16 @@ C {devices/lab_pin.sym} -330 -300 0 1 {name=l16 lab=vss}
 T {lvt, L=0.5: low vdsat so the
 sense devices keep their headroom
 with cmc low at 1.62 V} -275 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -675 -120 0 0 {name=RA W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -675 -120 0 0 {name=RA L=12.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 N -675 -150 -675 -170 {lab=sa2}
 C {devices/lab_pin.sym} -675 -170 0 1 {name=l17 lab=sa2}
 N -675 -90 -675 -70 {lab=sa1}
 C {devices/lab_pin.sym} -675 -70 0 1 {name=l18 lab=sa1}
 C {devices/lab_pin.sym} -695 -120 0 0 {name=l19 lab=vss}
-T {about 14 kohm, CM loop gain
-for 60 deg PM on three cells} -565 -140 0 0 0.25 0.25 {}
+T {about 14.5 kohm, CM loop gain
+for 60 deg PM on three cells;
+the kit's 0.35 um device, which
+Magic extracts by that name} -565 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 60 0 0 {name=TA1 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,14 +132,16 @@ C {devices/lab_pin.sym} 1020 -300 0 1 {name=l35 lab=vss}
 T {lvt, L=0.5: low vdsat so the
 sense devices keep their headroom
 with cmc low at 1.62 V} 1075 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 675 -120 0 0 {name=RB W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 675 -120 0 0 {name=RB L=12.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 675 -150 675 -170 {lab=sb2}
 C {devices/lab_pin.sym} 675 -170 0 1 {name=l36 lab=sb2}
 N 675 -90 675 -70 {lab=sb1}
 C {devices/lab_pin.sym} 675 -70 0 1 {name=l37 lab=sb1}
 C {devices/lab_pin.sym} 655 -120 0 0 {name=l38 lab=vss}
-T {about 14 kohm, CM loop gain
-for 60 deg PM on three cells} 785 -140 0 0 0.25 0.25 {}
+T {about 14.5 kohm, CM loop gain
+for 60 deg PM on three cells;
+the kit's 0.35 um device, which
+Magic extracts by that name} 785 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 60 0 0 {name=TB2 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,66 @@
+* bq1_f0: first biquad alone, AC response from its input pins to its output pins
+* The bias cell and the load's leaves are their schematic netlists from make netlist.
+.include $ROOT/spice/pielo_lp_bq1.spice
+.include $ROOT/spice/pielo_lp_bq2.spice
+.include $ROOT/build/pielo_bias.spice
+.include $ROOT/build/pielo_gm.spice
+.include $ROOT/build/pielo_cmfb.spice
+
+.param code3=1 code2=0 code1=0 code0=0
+vdd vdd 0 {vdd}
+
+xbias vdd 0 pd nbias pcas ncas vcm pielo_bias
+xdut vdd 0 inp inn midp midn vcm nbias pcas ncas t3 t2 t1 t0 pielo_lp_bq1
+
+* load as in the bank: the second biquad and the wiring between the two
+xload vdd 0 midp midn lop lon vcm nbias pcas ncas t3 t2 t1 t0 pielo_lp_bq2
+cwmp midp 0 30f
+cwmn midn 0 30f
+cslp lop 0 500f
+csln lon 0 500f
+
+* source legs of 25 ohm riding on vcm, pins through 1 kohm as in the bank's fixture
+vsp sp vcm dc 0 ac 0.5
+vsn sn vcm dc 0 ac -0.5
+rsp sp inp 25
+rsn sn inn 25
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+vt3 t3_drive 0 {vdd*code3}
+vt2 t2_drive 0 {vdd*code2}
+vt1 t1_drive 0 {vdd*code1}
+vt0 t0_drive 0 {vdd*code0}
+rt3 t3_drive t3 1k
+rt2 t2_drive t2 1k
+rt1 t1_drive t1 1k
+rt0 t0_drive t0 1k
+
+* copy of the bias cell's resistor and a temperature probe for the alive check
+vrpoly rpoly 0 1
+xrpoly rpoly 0 0 sky130_fd_pr__res_high_po w=1.41 l=75.05
+vtemp tprobe 0 0
+rtemp tprobe 0 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let iref_ua = @m.xbias.xref.msky130_fd_pr__nfet_01v8[id]*1e6
+let rpoly_ohm = -1/i(vrpoly)
+let temp_c = @rtemp[temp]
+let vcm_mv = v(vcm)*1e3
+let lo_cm_mv = (v(midp)+v(midn))*500
+let hi_cm_mv = (v(lop)+v(lon))*500
+set alive_op = "iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&lo_cm_mv hi_cm_mv $&hi_cm_mv"
+
+ac dec 200 1e6 100e6
+let h = (v(midp)-v(midn))/(v(inp)-v(inn))
+let h_re = real(h)
+let h_im = imag(h)
+let bq1_mag = mag(h)
+meas ac bq1_gain_2mhz find bq1_mag at=2e6
+let lo_2mhz_db = db(bq1_gain_2mhz)
+echo "alive $alive_op lo_2mhz_db $&lo_2mhz_db"
+wrdata bq1_ac.txt h_re h_im
+.endc
+.end

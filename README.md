@@ -9,7 +9,7 @@ element is one transconductor cell, so the delay and the low-pass track over pro
 temperature, and one 4-bit trim moves them together.
 
 ```
-            +------------ pielo_lpf: bq1 (Q 0.541) -> bq2 (Q 1.307) ------------+--> lop/lon
+            +------- pielo_lpf: bq1 (Q 0.541, drawn) -> bq2 (Q 1.307) ----------+--> lop/lon
  inp/inn ---+                                                                    |
  (CM = vcm) |                                                          +---------v---------+
             +--- pielo_ap: 2nd-order all-pass, tau(0) = tau_LPF(0) --->| pielo_sub: AP-LPF |--> hip/hin
@@ -32,42 +32,49 @@ temperature, and one 4-bit trim moves them together.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/pielo.toml` on 2026-12-20, on
-the schematic netlists (nothing is drawn yet) at the five corners tt (1.8 V, 27 C), ss_cold and
-ss_hot (ss, 1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (ff, 1.98 V, -40 and
-85 C, low R and C). The run took 5 minutes on 8 cores and ended `SIGNOFF OPEN`. Rows not met
-are listed, with their reasons, in `signoff/pending`, which CI prints.
+Every figure below comes from one run of `signoff run signoff/pielo.toml` and one of
+`signoff run signoff/pielo_lp_bq1.toml` on 2026-12-20, at the five corners tt (1.8 V, 27 C),
+ss_cold and ss_hot (ss, 1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (ff, 1.98 V,
+-40 and 85 C, low R and C). The first biquad is drawn, and every bench of the bank simulates
+its extracted netlist (capacitance only) with the other blocks as schematics; the Netlist
+column says which. The bank's run took 17 minutes on 8 cores and ended `SIGNOFF OPEN`, the
+biquad's took 1 minute and ended `SIGNOFF PASS`. Rows not met are listed, with their reasons,
+in `signoff/pending`, which CI prints.
 
-| Row | Limit | Figure (worst) | Where | Status |
-|---|---|---|---|---|
-| split_typical, chirp split at tt | at most -20 dB | -29.0 dB | tt | met |
-| split, chirp split at every corner | at most -20 dB | -27.9 dB (all-pass output within 0.97 dB of the input) | ss_cold (ff_hot) | met |
-| lp_corner, -3 dB corner after trim | 22.5 to 27.5 MHz | 23.32 to 26.07 MHz | ss_hot | met on the schematic; the extracted core is pending |
-| residue, 2 MHz | at most -20 dB | -45.0 dB | ff_hot | met |
-| residue_mismatch, 30 samples | at most -20 dB | -35.6 dB | tt sample 13 | met |
-| thd, 5 MHz, at code 1000 and the held code | at most -34 dBc | -35.4 dBc | ss_cold, code 1101 | met |
-| noise, 1 to 25 MHz, at code 1000 and the held code | at most 400 uVrms | 340 uVrms | ff_hot, code 0000 | met |
-| wakeup | at most 1000 ns | 354 ns | ss_hot | met |
-| wakeup_fast (stretch) | at most 300 ns | 354 ns | ss_hot | missed, gates nothing |
-| pd_current | at most 1 uA | 0.71 uA | ff_hot | met |
-| supply_current | at most 4 mA | 3.82 mA | tt | met |
-| cmfb_stability, all seven loops | at least 45 deg | 56.0 deg (all-pass output) | ss_cold | met |
-| bias_startup | at most 1000 ns | 0 ns | all | met |
-| headroom (own row), smallest Vds - Vdsat | at least 50 mV | 56.2 mV (bias cell's mirror cascode MP2C) | ff_hot | met |
-| headroom_supply (own row), the same at 1.62 and 1.98 V | at least 50 mV | 56.2 mV | ff_hot, 1.98 V | met |
-| model_agreement | at most 5 % | none | | pending, the model is not built |
-| model_sndr (stretch) | at least 40 dB | none | | not built, gates nothing |
+| Row | Limit | Figure (worst) | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| split_typical, chirp split at tt | at most -20 dB | -29.0 dB | tt | extracted first biquad | met |
+| split, chirp split at every corner | at most -20 dB | -27.9 dB (all-pass output within 0.97 dB of the input) | ss_cold (ff_hot) | extracted first biquad | met |
+| lp_corner, -3 dB corner after trim | 22.5 to 27.5 MHz | 23.34 to 26.08 MHz | ss_hot | extracted first biquad | met |
+| bq1_f0, first biquad's pole after its own trim | 22.5 to 27.5 MHz | 23.62 to 25.95 MHz | ss_hot | extracted first biquad | met |
+| residue, 2 MHz | at most -20 dB | -45.2 dB | ff_hot | extracted first biquad | met |
+| residue_mismatch, 30 samples | at most -20 dB | -36.1 dB | tt sample 30 | extracted first biquad | met |
+| thd, 5 MHz, at code 1000 and the held code | at most -34 dBc | -35.2 dBc | ss_cold, code 1101 | extracted first biquad | met |
+| noise, 1 to 25 MHz, at code 1000 and the held code | at most 400 uVrms | 340 uVrms | ff_hot, code 0000 | extracted first biquad | met |
+| wakeup | at most 1000 ns | 355 ns | ss_hot | extracted first biquad | met |
+| wakeup_fast (stretch) | at most 300 ns | 355 ns | ss_hot | extracted first biquad | missed, gates nothing |
+| pd_current | at most 1 uA | 0.71 uA | ff_hot | extracted first biquad | met |
+| supply_current | at most 4 mA | 3.82 mA | tt | extracted first biquad | met |
+| cmfb_stability, all seven loops | at least 45 deg | 56.4 deg (all-pass output) | ss_cold | schematic (each loop's cells) | met |
+| bias_startup | at most 1000 ns | 0 ns | all | extracted first biquad | met |
+| headroom (own row), smallest Vds - Vdsat | at least 50 mV | 56.2 mV (bias cell's mirror cascode MP2C) | ff_hot | extracted first biquad | met |
+| headroom_supply (own row), the same at 1.62 and 1.98 V | at least 50 mV | 56.2 mV | ff_hot, 1.98 V | extracted first biquad | met |
+| model_agreement | at most 5 % | none | | | pending, the model is not built |
+| model_sndr (stretch) | at least 40 dB | none | | | not built, gates nothing |
 
-The trim search holds code 1000 at tt, 1101 at ss and 0000 at ff, the bottom of the range
-(25.14 MHz at trim), which the extracted core's added capacitance moves away from. The steps of the trim are 2.9%
-to 5.1% in fc, smallest at code 0000. The common-mode loops' worst is the all-pass output
-node at every corner (56.0 to 63.5 deg), and the seven loops with their crossovers are in
-each cmfb_loop run's log. The crossings of the specification's ranges beyond the five corners
-(supply against temperature, and passives against transistors) were run once outside CI with
-`make crossings`; their table is `doc/corners.md`. The whole CI run (`bash .ci/run` from a fresh
-clone with an empty HOME, which installs the Python packages and runs `make test`) took 5
-minutes on 8 cores on 2026-12-20: 312 pytest cases passed and signoff ended `SIGNOFF OPEN`, with
-everything that failed on the pending list.
+The drawn biquad passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction,
+and covers 96,860 um2 (`pielo_lp_bq1.area_um2`). The bank's trim search holds code 1000 at tt,
+1101 at ss and 0000 at ff, the bottom of the range (25.16 MHz at trim). The biquad's own search
+holds 1010 at tt, 1111 at ss and 0001 at ff, two codes above the bank's. Its pole is read where
+the phase turns 90 degrees, which the cells' excess phase brings about 6% under the biquad's
+nominal omega0, so at ss it uses the top code. The steps of the trim are 2.9% to 5.1% in fc,
+smallest at code 0000. The common-mode loops' worst is the all-pass output node at every corner
+(56.4 to 64.0 deg), and the seven loops with their crossovers are in each cmfb_loop run's log.
+The crossings of the specification's ranges beyond the five corners (supply against
+temperature, and passives against transistors) were run once outside CI with `make crossings`,
+on the schematic before the biquad was drawn; their table is `doc/corners.md`. The whole CI run
+(`bash .ci/run` from a fresh clone with an empty HOME, which installs the Python packages and
+runs `make test`) is reported in the last section.
 
 ## How it is built
 
@@ -78,6 +85,7 @@ everything that failed on the pending list.
 | pielo_sub | leaf, xschem | `xschem/pielo_sub.sch`: dual degenerated pair with a floating poly load |
 | pielo_bias | leaf, xschem | `xschem/pielo_bias.sch`: constant-gm beta multiplier, static start-up, vcm and cascode replicas, pd |
 | pielo_lp_bq1, pielo_lp_bq2, pielo_lpf, pielo_ap, pielo_bank | SPICE | `spice/` |
+| pielo_lp_bq1 | layout, Magic Tcl | `layout/pielo_lp_bq1.tcl`: four gm cells and two CMFBs in one row, the two MIM arrays above, bias and trim tracks below |
 
 The cell's Gm is the current into each output per volt of differential input,
 (gm/2)/(1 + gm*Rs/2), 310 uS at code 1000 with gm*Rs/2 near 1.3 and a cell gain of 217
@@ -95,9 +103,30 @@ which walks the bank's netlist to every transistor. The leaf cells' own small be
 designing them, are in `benches/dev/` (the subtractor's runs from `build/`, the bias cell's from
 the repository root).
 
+## Layout
+
+The first biquad is drawn by one Magic script from the kit's device generators, and `make
+layout` writes `build/layout/pielo_lp_bq1.gds`. Its four gm cells and two CMFBs stand in one
+row on shared vdd and vss rails, with the signal tracks (met3) above the row and the bias,
+trim and vcm tracks below it. Each gm cell has its input pair, tails, loads and both cascode
+pairs interdigitated in ABBA order with a dummy finger at each end of every row, its trim
+ladder as one row of equal 6 um strips between two dummy strips (the fixed part beside the
+trimmed segments), a p+ ring around the NMOS half and an n+ ring around the PMOS well. Each
+CMFB has its sense pairs and tails in common-centroid rows. Each node's capacitor is one
+array of equal MIM units, p and n on a checkerboard inside a ring of dummies on vss: 4 + 4
+units of 14.92 um for node 1 and 8 + 8 units of 20.53 um for node 2, netlisted with `m=`.
+The units hold what the schematic's squares held, less the extra wiring that the extraction
+found (`doc/design_review.rst`, L2 and L3).
+
+![first biquad, drawn](doc/pielo_lp_bq1_layout.png)
+
+The picture is drawn by `make layout-png` (`layout/plot.py`, KLayout's Python module with the
+kit's layer colours).
+
 ## Using it
 
-The project needs ngspice 45, xschem, Python 3.11 with pip, the sky130A kit under `$PDK_ROOT`,
+The project needs ngspice 45, xschem, Magic, KLayout's Python module (for the layout picture),
+Python 3.11 with pip, the sky130A kit under `$PDK_ROOT`,
 and the sign-off command `signoff`, which judges every row. The last line of `signoff run` is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items, `signoff/pending`.
@@ -105,10 +134,12 @@ failed is on the list of open items, `signoff/pending`.
 From a fresh clone, two commands do all the set-up:
 
     make split-plot     # netlists, runs the chirp split at tt, writes doc/split_tt.png
-    make test           # pytest, then signoff run signoff/pielo.toml
+    make test           # pytest, then signoff run on each configuration in signoff/
 
 `make netlist` writes each leaf twice: with its estimated wire capacitors in `build/`, and
-bare in `build/bare/` for the layout's LVS. `make crossings` runs the benches at the crossed
+bare in `build/bare/` for the layout's LVS, with the first biquad's SPICE less its wire
+capacitors. `make layout` draws the first biquad, and `signoff/pielo_lp_bq1.toml` judges it
+alone (DRC, LVS, extraction and its pole frequency, bq1_f0). `make crossings` runs the benches at the crossed
 corners of `signoff/crossings/pielo_crossed.toml`, several at once, and writes
 `build/crossings.md`. It is not part of CI.
 

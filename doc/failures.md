@@ -186,3 +186,45 @@ After the THD rework the all-pass output was 1.01 dB under the input at 97.5 MHz
 (whole run), where the split bench needs 1 dB. The NMOS cascodes had margin to spare (170 mV
 or more), so they went from W=24 to W=12, which halves their drain capacitance on every cell
 output. The whole run then reads 0.97 dB at ff_hot and the split row is met at every corner.
+
+## Layout: wiring of the drawn first biquad
+The first extraction of the drawn biquad put 218 to 255 fF of wiring on each node, where the
+schematic had estimated 120 fF on node 1 and 70 fF on node 2 (its own 20 fF and the cells'
+estimates). The biquad alone then read 22.71 MHz at code 1000 against 24.61 MHz on its bare
+schematic, and the search moved to code 1011 at tt, a third of the trim range gone. Node 2's
+long output tracks and the arrays' own met4 account for most of it. The MIM units shrank from
+15.37 to 14.92 um (node 1) and from 20.82 to 20.53 um (node 2) to take the extra wiring, the
+outputs leave on the right, toward the second biquad, and the bank's lp_corner at tt reads
+25.07 MHz at code 1000 on the extracted biquad.
+
+## Layout: the CMFB's degeneration resistor under another name
+Magic extracts a 0.35 um wide high-ohmic poly as sky130_fd_pr__res_high_po_0p35, the kit's own
+model of that width, which reads 10.4% higher than the generic model at W=0.35 (16.08 against
+14.56 kohm at L=14, tt). LVS accepted the pair, so only the extracted runs would have moved.
+The schematic now uses the 0p35 device at L=12.6 (14.53 kohm), and the layout draws the same.
+
+## Layout: pins lost after the arrays were drawn
+The top assembly first found each cell's pins with Magic's `findlabel`, which stopped finding
+them once the capacitor arrays had been drawn in the same Magic run and left the box where it
+was, so tracks ran out to 3.4 mm. The pin helper now records every pin's box as it draws it,
+and the top reads those.
+
+## Layout: a helper named like a Magic command
+Folding the cells' grid-snapping helpers into one proc named `snap` broke every device that
+the kit's generators drew after it, because Magic's own `snap` command, which the generators
+call, was replaced. The proc is `on_grid`, and the script's GDS was compared with the one
+before the change by an XOR in KLayout, layer by layer, with no difference.
+
+## Layout: met1 and met4 spacing at the top level
+The 6 um met1 strap from each CMFB's vdd rail up to the row's was wide metal, which needs
+0.28 um to the cell's own metal just under the rail (met1.3b). The straps are now three of
+2.5 um. Abutting the two capacitor arrays left a notch of met4 where the smaller one ends
+(met4.5a); they now stand 3 um apart with a short met4 bridge between their vss strips.
+
+## Bias start-up run time with the extracted biquad
+The extracted biquad draws every finger as its own device, which nearly doubles the bank's
+transistor count. The bias start-up bench's DC sweep of vdd in 20 mV steps then reached five
+operating points only through ngspice's transient fallback at ss_cold, and that one run took
+845 s of a 25-minute whole run. The sweep now steps 50 mV, which still climbs from 0 V and
+shows no zero-current state, and its ss_cold run falls back once where it fell back five
+times (`signoff sim signoff/pielo.toml bias_start --corner ss_cold`, 4 min 46 s on one thread).
