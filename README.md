@@ -74,7 +74,9 @@ The crossings of the specification's ranges beyond the five corners (supply agai
 temperature, and passives against transistors) were run once outside CI with `make crossings`,
 on the schematic before the biquad was drawn; their table is `doc/corners.md`. The whole CI run
 (`bash .ci/run` from a fresh clone with an empty HOME, which installs the Python packages and
-runs `make test`) is reported in the last section.
+runs `make test`) took 20 minutes on 8 cores on 2026-12-20, on commit 3e0050a: 328 pytest
+cases passed, the bank's configuration ended `SIGNOFF OPEN` with everything that failed on the
+pending list, and the biquad's ended `SIGNOFF PASS`.
 
 ## How it is built
 
