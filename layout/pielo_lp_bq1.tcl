@@ -215,6 +215,29 @@ proc gm_span {xs l} {
     return [list [expr {[lindex $xs 1] - $sd}] [expr {[lindex $xs end-1] + $sd}]]
 }
 
+# one matched row: fingers, their strips onto the tracks, end dummies; returns the finger centres
+proc gm_pair {gen prefix xc y pitch pattern w l nets tracks side ring ringr} {
+    set xs [gm_row $gen $prefix $xc $y $pitch $pattern $w $l]
+    gm_strips $xs $pattern $l $nets $tracks
+    gm_dummies $gen $xs $l $y $w $side $ring $ringr
+    return $xs
+}
+
+# a left-half track out to the left link column and a right-half one out to the right
+proc gm_halves {tracks x1 x2 left right names width} {
+    foreach {a b} $names {
+        hline m2 $left $x2 [dict get $tracks $a] $width
+        hline m2 $x1 $right [dict get $tracks $b] $width
+    }
+}
+
+# a met1 bridge that takes a met2 bias line under the trunk at x
+proc gm_dip {x y width} {
+    hline m1 [expr {$x - 1.1}] [expr {$x + 1.1}] $y $width
+    gm_via1 [expr {$x - 0.9}] $y
+    gm_via1 [expr {$x + 0.9}] $y
+}
+
 proc draw_pielo_gm {} {
     load pielo_gm
 
@@ -295,10 +318,8 @@ proc draw_pielo_gm {} {
     # tails T1/T2
     set gen sky130_fd_pr__nfet_01v8
     set pat DABBAABBAD
-    set xs [gm_row $gen xt $xc $y_t 2.0 $pat 11 1]
     set tr [dict create vss 31.5 s1 35.4 s2 36.6]
-    gm_strips $xs $pat 1 {A {s1 vss} B {s2 vss}} $tr
-    gm_dummies $gen $xs 1 $y_t 11 -1 $ring $ringr
+    set xs [gm_pair $gen xt $xc $y_t 2.0 $pat 11 1 {A {s1 vss} B {s2 vss}} $tr -1 $ring $ringr]
     set y_nbias [gm_gatebar $gen $xs $pat 1 $y_t 11 1]
     lassign [gm_span $xs 1] x1 x2
     set xdl [expr {[lindex $xs 0] - 2.7}]
@@ -317,10 +338,8 @@ proc draw_pielo_gm {} {
     # input pair M1/M2, one gate track each above the row
     set gen sky130_fd_pr__nfet_01v8_lvt
     set pat DABBAABBAABBAD
-    set xs [gm_row $gen xm $xc $y_m 1.5 $pat 6 0.5]
     set tr [dict create s1 43.8 s2 45.0 d1 47.0 d2 48.2]
-    gm_strips $xs $pat 0.5 {A {d1 s1} B {d2 s2}} $tr
-    gm_dummies $gen $xs 0.5 $y_m 6 -1 $ring $ringr
+    set xs [gm_pair $gen xm $xc $y_m 1.5 $pat 6 0.5 {A {d1 s1} B {d2 s2}} $tr -1 $ring $ringr]
     # substrate taps at the row ends keep the pair within latch-up reach of a tap;
     # the dummy ties cross them, which ties them to the ring
     foreach x [list [expr {[lindex $xs 0] - 1.4}] [expr {[lindex $xs end] + 1.4}]] {
@@ -340,69 +359,49 @@ proc draw_pielo_gm {} {
         incr i
     }
     lassign [gm_span $xs 0.5] x1 x2
-    hline m2 [expr {$xl - 0.2}] $x2 [dict get $tr s1] $track
-    hline m2 $x1 [expr {$xr + 0.2}] [dict get $tr s2] $track
-    hline m2 [expr {$xl - 0.2}] $x2 [dict get $tr d1] $track
-    hline m2 $x1 [expr {$xr + 0.2}] [dict get $tr d2] $track
+    gm_halves $tr $x1 $x2 [expr {$xl - 0.2}] [expr {$xr + 0.2}] {s1 s2 d1 d2} $track
     hline m2 [expr {$x_inp - 0.25}] $x2 $y_inp $bias
     hline m2 $x1 [expr {$x_inn + 0.25}] $y_inn $bias
     set m_tr $tr
 
     # NMOS cascodes K1/K2
     set pat DABBAD
-    set xs [gm_row $gen xk $xc $y_k 1.5 $pat 6 0.5]
     set tr [dict create d1 53.0 d2 54.2 outn 56.2 outp 57.4]
-    gm_strips $xs $pat 0.5 {A {outn d1} B {outp d2}} $tr
-    gm_dummies $gen $xs 0.5 $y_k 6 1 $ring $ringr
+    set xs [gm_pair $gen xk $xc $y_k 1.5 $pat 6 0.5 {A {outn d1} B {outp d2}} $tr 1 $ring $ringr]
     set y_ncas [gm_gatebar $gen $xs $pat 0.5 $y_k 6 -1]
     lassign [gm_span $xs 0.5] x1 x2
-    hline m2 [expr {$xl - 0.2}] $x2 [dict get $tr d1] $track
-    hline m2 $x1 [expr {$xr + 0.2}] [dict get $tr d2] $track
-    hline m2 [expr {$xl - 0.2}] $x2 [dict get $tr outn] $track
-    hline m2 $x1 [expr {$xr + 0.2}] [dict get $tr outp] $track
+    gm_halves $tr $x1 $x2 [expr {$xl - 0.2}] [expr {$xr + 0.2}] {d1 d2 outn outp} $track
     # ncas dips to metal1 under the inn trunk
     # bias tracks run as far on both sides so both output halves cross them alike
     hline m2 [expr {$W - $x_inn + 0.7}] [expr {$x_inn - 0.7}] $y_ncas $bias
-    hline m1 [expr {$x_inn - 1.1}] [expr {$x_inn + 1.1}] $y_ncas $bias
     hline m2 [expr {$x_inn + 0.7}] [expr {$x_ncas + 0.25}] $y_ncas $bias
-    gm_via1 [expr {$x_inn - 0.9}] $y_ncas
-    gm_via1 [expr {$x_inn + 0.9}] $y_ncas
+    gm_dip $x_inn $y_ncas $bias
     set k_tr $tr
 
     # PMOS cascodes C1/C2
     set gen sky130_fd_pr__pfet_01v8_lvt
     set pat DABBAABBAABBAABBAD
-    set xs [gm_row $gen xc $xc $y_c 1.5 $pat 6.6 0.5]
     set tr [dict create outn 63.3 outp 64.5 x1 66.7 x2 67.9]
-    gm_strips $xs $pat 0.5 {A {outn x1} B {outp x2}} $tr
-    gm_dummies $gen $xs 0.5 $y_c 6.6 1 $ring $ringr
+    set xs [gm_pair $gen xc $xc $y_c 1.5 $pat 6.6 0.5 {A {outn x1} B {outp x2}} $tr 1 $ring $ringr]
     set y_pcas [gm_gatebar $gen $xs $pat 0.5 $y_c 6.6 -1]
     lassign [gm_span $xs 0.5] x1 x2
     hline m2 [expr {$x_outn - 0.25}] $x2 [dict get $tr outn] $track
     hline m2 $x1 [expr {$x_outp + 0.25}] [dict get $tr outp] $track
-    hline m2 [expr {$xl - 0.2}] $x2 [dict get $tr x1] $track
-    hline m2 $x1 [expr {$xr + 0.2}] [dict get $tr x2] $track
+    gm_halves $tr $x1 $x2 [expr {$xl - 0.2}] [expr {$xr + 0.2}] {x1 x2} $track
     # pcas dips to metal1 under the inp trunk
     hline m2 [expr {$x_pcas - 0.25}] [expr {$x_inp - 0.7}] $y_pcas $bias
-    hline m1 [expr {$x_inp - 1.1}] [expr {$x_inp + 1.1}] $y_pcas $bias
     hline m2 [expr {$x_inp + 0.7}] [expr {$W - $x_inp - 0.7}] $y_pcas $bias
-    gm_via1 [expr {$x_inp - 0.9}] $y_pcas
-    gm_via1 [expr {$x_inp + 0.9}] $y_pcas
+    gm_dip $x_inp $y_pcas $bias
     set c_tr $tr
 
     # PMOS loads P1/P2
     set gen sky130_fd_pr__pfet_01v8
     set pat DABBAABBAD
-    set xs [gm_row $gen xp $xc $y_p 1.4 $pat 9.9 0.35]
     set tr [dict create x1 71.2 x2 72.4 sp1 78.2 sp2 79.4]
-    gm_strips $xs $pat 0.35 {A {x1 sp1} B {x2 sp2}} $tr
-    gm_dummies $gen $xs 0.35 $y_p 9.9 -1 $ring $ringr
+    set xs [gm_pair $gen xp $xc $y_p 1.4 $pat 9.9 0.35 {A {x1 sp1} B {x2 sp2}} $tr -1 $ring $ringr]
     set y_cmc [gm_gatebar $gen $xs $pat 0.35 $y_p 9.9 1]
     lassign [gm_span $xs 0.35] x1 x2
-    hline m2 [expr {$xl - 0.2}] $x2 [dict get $tr x1] $track
-    hline m2 $x1 [expr {$xr + 0.2}] [dict get $tr x2] $track
-    hline m2 [expr {$xl - 0.2}] $x2 [dict get $tr sp1] $track
-    hline m2 $x1 [expr {$xr + 0.2}] [dict get $tr sp2] $track
+    gm_halves $tr $x1 $x2 [expr {$xl - 0.2}] [expr {$xr + 0.2}] {x1 x2 sp1 sp2} $track
     hline m2 $x1 $x2 $y_cmc $bias
     set p_tr $tr
 
@@ -519,29 +518,24 @@ proc draw_pielo_gm {} {
 # pielo_cmfb: common-mode feedback cell of the gm-C biquad
 
 
-# vias centred on (x, y)
-proc cm_via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# contacts centred on (x, y): a pad on each metal, half widths given, and the cut
+proc cm_contact {x y lower lower_half upper upper_half cut cut_half} {
+    rect $lower [expr {$x - $lower_half}] [expr {$y - $lower_half}] [expr {$x + $lower_half}] [expr {$y + $lower_half}]
+    rect $upper [expr {$x - $upper_half}] [expr {$y - $upper_half}] [expr {$x + $upper_half}] [expr {$y + $upper_half}]
+    rect $cut [expr {$x - $cut_half}] [expr {$y - $cut_half}] [expr {$x + $cut_half}] [expr {$y + $cut_half}]
 }
 
-proc cm_via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+proc cm_via1 {x y} { cm_contact $x $y metal1 0.16 metal2 0.16 via1 0.13 }
+proc cm_via2 {x y} { cm_contact $x $y metal2 0.2 metal3 0.2 via2 0.14 }
+proc cm_via3 {x y} { cm_contact $x $y metal3 0.22 metal4 0.22 via3 0.16 }
+proc cm_mcon {x y} { cm_contact $x $y li 0.15 metal1 0.16 mcon 0.085 }
 
-proc cm_via3 {x y} {
-    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    rect metal4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc cm_mcon {x y} {
-    rect li [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+# a device strip at (x, y) up or down to its met2 track at y = track
+proc cm_strip_to_track {x y track} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    cm_via1 $x $y
+    vline metal2 $x [expr {min($y, $track) - 0.16}] [expr {max($y, $track) + 0.16}] 0.32
+    cm_via1 $x $track
 }
 
 # tap bar 0.5 um wide, contacted along its length up to met1
@@ -620,13 +614,7 @@ proc draw_pielo_cmfb {} {
             # gate up to nbias
             rect metal1 [expr {$x + 0.31}] [expr {$yTail + 4.3}] [expr {$x + 1.0}] [dict get $track nbias]
             # drain up to its source track
-            set xd [expr {$x + 1.435}]
-            set yv [expr {$yTail + 3.7}]
-            rect metal1 [expr {$xd - 0.13}] [expr {$yv - 0.16}] [expr {$xd + 0.13}] [expr {$yv + 0.16}]
-            cm_via1 $xd $yv
-            set yt [dict get $track $drain]
-            vline metal2 $xd [expr {$yv - 0.16}] [expr {$yt + 0.16}] 0.32
-            cm_via1 $xd $yt
+            cm_strip_to_track [expr {$x + 1.435}] [expr {$yTail + 3.7}] [dict get $track $drain]
         }
         incr i
     }
@@ -651,21 +639,9 @@ proc draw_pielo_cmfb {} {
             cm_via1 $xm [expr {$yTail + 3.66}]
         } else {
             # source down
-            set xs [expr {$x + 0.145}]
-            set yv [expr {$ySense + 0.6}]
-            rect metal1 [expr {$xs - 0.13}] [expr {$yv - 0.16}] [expr {$xs + 0.13}] [expr {$yv + 0.16}]
-            cm_via1 $xs $yv
-            set yt [dict get $track $source]
-            vline metal2 $xs [expr {$yt - 0.16}] [expr {$yv + 0.16}] 0.32
-            cm_via1 $xs $yt
+            cm_strip_to_track [expr {$x + 0.145}] [expr {$ySense + 0.6}] [dict get $track $source]
             # drain up
-            set xd [expr {$x + 0.935}]
-            set yv [expr {$ySense + 3.7}]
-            rect metal1 [expr {$xd - 0.13}] [expr {$yv - 0.16}] [expr {$xd + 0.13}] [expr {$yv + 0.16}]
-            cm_via1 $xd $yv
-            set yt [dict get $track $drain]
-            vline metal2 $xd [expr {$yv - 0.16}] [expr {$yt + 0.16}] 0.32
-            cm_via1 $xd $yt
+            cm_strip_to_track [expr {$x + 0.935}] [expr {$ySense + 3.7}] [dict get $track $drain]
             # gate up on li, under the lower tracks
             set xg [expr {$x + 0.54}]
             set yt [dict get $track $gate]
