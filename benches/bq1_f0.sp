@@ -19,27 +19,13 @@ cwmn midn 0 30f
 cslp lop 0 500f
 csln lon 0 500f
 
-* source legs of 25 ohm riding on vcm, pins through 1 kohm as in the bank's fixture
+* source legs of 25 ohm riding on vcm, pd low
 vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
 rsp sp inp 25
 rsn sn inn 25
 vpd pd_drive 0 0
-rpd pd_drive pd 1k
-vt3 t3_drive 0 {vdd*code3}
-vt2 t2_drive 0 {vdd*code2}
-vt1 t1_drive 0 {vdd*code1}
-vt0 t0_drive 0 {vdd*code0}
-rt3 t3_drive t3 1k
-rt2 t2_drive t2 1k
-rt1 t1_drive t1 1k
-rt0 t0_drive t0 1k
-
-* copy of the bias cell's resistor and a temperature probe for the alive check
-vrpoly rpoly 0 1
-xrpoly rpoly 0 0 sky130_fd_pr__res_high_po w=1.41 l=75.05
-vtemp tprobe 0 0
-rtemp tprobe 0 1k
+.include $ROOT/benches/pins.spice
 
 .control
 set wr_singlescale

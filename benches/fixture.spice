@@ -9,19 +9,7 @@
 .param code3=1 code2=0 code1=0 code0=0
 
 xdut inp inn lop lon hip hin vcm t3 t2 t1 t0 pd vdd 0 pielo_bank
-
-* pd and trim pins, each driven through 1 kohm like a static CMOS output
-* Each deck sets the pd level on pd_drive and moves it with edges of tedge.
-.param tedge=2n
-rpd pd_drive pd 1k
-vt3 t3_drive 0 {vdd*code3}
-vt2 t2_drive 0 {vdd*code2}
-vt1 t1_drive 0 {vdd*code1}
-vt0 t0_drive 0 {vdd*code0}
-rt3 t3_drive t3 1k
-rt2 t2_drive t2 1k
-rt1 t1_drive t1 1k
-rt0 t0_drive t0 1k
+.include $ROOT/benches/pins.spice
 
 * 25 ohm a leg; the deck's sources sp and sn ride on vcm
 rsp sp inp 25
@@ -32,10 +20,3 @@ cslp lop 0 500f
 csln lon 0 500f
 cshp hip 0 500f
 cshn hin 0 500f
-
-* copy of the bias cell's resistor and a temperature probe, from which the alive check
-* computes the reference current a live constant-gm bias gives here
-vrpoly rpoly 0 1
-xrpoly rpoly 0 0 sky130_fd_pr__res_high_po w=1.41 l=75.05
-vtemp tprobe 0 0
-rtemp tprobe 0 1k

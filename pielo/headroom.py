@@ -52,7 +52,6 @@ EXCLUDED_DRAWN = {
         ("sky130_fd_pr__nfet_01v8_lvt", 8.0): "MOS capacitor on vcm, no drain current",
     },
 }
-DUMMY = "dummy, with drain, gate and source on one net"
 
 KIT_MOSFETS = (
     "sky130_fd_pr__nfet_01v8",
