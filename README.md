@@ -148,8 +148,8 @@ corners of `signoff/crossings/pielo_crossed.toml`, several at once, and writes
 While designing, one bench at one corner is
 `signoff sim signoff/pielo.toml BENCH --corner tt`.
 
-The plot below is the split bench at tt on the schematic, drawn by `pielo.plot` (the
-`make split-plot` script) from the whole run above (-29.0 dB split error).
+The plot below is the split bench at tt with the extracted first biquad, drawn by `pielo.plot`
+(the `make split-plot` script) from the whole run of the bank above (-29.0 dB split error).
 
 ![chirp split at tt](doc/split_tt.png)
 
