@@ -18,13 +18,14 @@ let lo_cm_mv = (v(lop)+v(lon))*500
 let hi_cm_mv = (v(hip)+v(hin))*500
 set alive_op = "iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&lo_cm_mv hi_cm_mv $&hi_cm_mv"
 
-ac dec 100 1e6 60e6
+ac dec 100 1e6 100e6
 let vin_mag = mag(v(inp)-v(inn))
 let lo_mag = mag(v(lop)-v(lon))
+let hi_mag = mag(v(hip)-v(hin))
 meas ac lo_gain_2mhz find lo_mag at=2e6
 meas ac in_gain_2mhz find vin_mag at=2e6
 let lo_2mhz_db = db(lo_gain_2mhz/in_gain_2mhz)
 echo "alive $alive_op lo_2mhz_db $&lo_2mhz_db"
-wrdata lp_ac.txt vin_mag lo_mag
+wrdata lp_ac.txt vin_mag lo_mag hi_mag
 .endc
 .end

@@ -62,8 +62,8 @@ def drop_supplied(text, names):
     return SUBCKT_BLOCK.sub(lambda block: "" if block.group(1).lower() in names else block.group(0), text)
 
 
-def deck_text(deck, where, code, temp, vdd):
-    body = drop_supplied(expand(deck.read_text()), where.supplied)
+def deck_text(deck, where, code, temp, vdd, text=None):
+    body = drop_supplied(expand(deck.read_text() if text is None else text), where.supplied)
     bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in (3, 2, 1, 0))
     body, count = CODE_LINE.subn(f".param {bits}", body)
     if count != 1:
@@ -79,10 +79,13 @@ def deck_text(deck, where, code, temp, vdd):
     ])
 
 
-def run_deck(deck, folder, where, code, temp, vdd):
-    """One ngspice run in its own folder; fails unless it ran clean at the asked temperature."""
+def run_deck(deck, folder, where, code, temp, vdd, text=None):
+    """One ngspice run in its own folder; fails unless it ran clean at the asked temperature.
+
+    text, where given, is the deck's text as filled in by the caller.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / deck.name).write_text(deck_text(deck, where, code, temp, vdd))
+    (folder / deck.name).write_text(deck_text(deck, where, code, temp, vdd, text))
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text()

@@ -88,15 +88,15 @@ def sweep_columns(path, table, scale="frequency"):
     return table
 
 
-def read_alive(log_path):
-    """Every alive line in the log, as dicts of name to value."""
+def read_alive(log_path, tag="alive"):
+    """Every line of the log that starts with tag (an alive line), as dicts of name to value."""
     log_path = Path(log_path)
     if not log_path.is_file():
         raise MeasurementError(f"{log_path}: file not found, so the bank's alive line cannot be checked")
     records = []
     for line in log_path.read_text(errors="replace").splitlines():
         tokens = line.split()
-        if not tokens or tokens[0] != "alive":
+        if not tokens or tokens[0] != tag:
             continue
         pairs = tokens[1:]
         if not pairs or len(pairs) % 2:
@@ -113,7 +113,7 @@ def read_alive(log_path):
             record["iref_nom_ua"] = reference_nominal_ua(record["rpoly_ohm"], record["temp_c"])
         records.append(record)
     if not records:
-        raise MeasurementError(f"{log_path}: no alive line, so the bank cannot be shown alive")
+        raise MeasurementError(f"{log_path}: no {tag} line, so the bank cannot be shown alive")
     return records
 
 

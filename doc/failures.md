@@ -228,3 +228,16 @@ operating points only through ngspice's transient fallback at ss_cold, and that 
 845 s of a 25-minute whole run. The sweep now steps 50 mV, which still climbs from 0 V and
 shows no zero-current state, and its ss_cold run falls back once where it fell back five
 times (`signoff sim signoff/pielo.toml bias_start --corner ss_cold`, 4 min 46 s on one thread).
+
+## Model: block runs that loaded vcm
+The first gm cell block run held the cell's outputs with sources tied to the bias cell's vcm.
+The outputs' DC imbalance then flowed into vcm, which the bank never loads, and pulled it from
+913 to 886 mV, so the cell ran at another operating point than in the bank. The model's
+block benches now take vcm through a unity buffer for every drive and held output, and read
+913.2 mV at tt, as the bank does.
+
+## Model: a sense source turned round
+In the subtractor's block run, the source that reads the low-band pair's output current was
+written the other way round from the rest. The fit then gave that pair a negative Gm, which
+the fit refuses (it must be positive), and the model bench stopped with that message. Every
+sense source in the model's decks now reads the current into the cell's pin.
