@@ -9,7 +9,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all deps netlist layout layout-png test pytest signoff split-plot crossings crossing-runs clean
+.PHONY: all deps netlist layout layout-png test pytest signoff split-plot datasheet-plots trim-table thd-sweep \
+	noise-spectrum model-mismatch crossings crossing-runs clean
 
 all: netlist layout
 
@@ -63,6 +64,48 @@ test: pytest signoff
 split-plot: deps netlist
 	signoff sim signoff/pielo.toml split --corner tt
 	$(PYTHON) -m pielo.plot build/signoff/pielo.sim.split/spec/split/tt/split.txt doc/split_tt.png
+
+# Datasheet plots, outside CI: the model bench at three corners, noise and wake-up at tt, then
+# the plots. signoff sim exits 1 on a missed stretch row as well as on a failed run, so its
+# status is ignored here, and the script fails on any table or figure line a run did not leave.
+DATASHEET_RUNS := build/datasheet
+
+datasheet-plots: deps netlist layout
+	-signoff sim -j 1 --out $(DATASHEET_RUNS)/model signoff/pielo.toml model --corner tt,ss_hot,ff_cold
+	-signoff sim -j 1 --out $(DATASHEET_RUNS)/noise signoff/pielo.toml noise --corner tt
+	-signoff sim -j 1 --out $(DATASHEET_RUNS)/wakeup signoff/pielo.toml wakeup --corner tt
+	$(PYTHON) -m pielo.datasheet_plots \
+		--model $(foreach corner,tt ss_hot ff_cold,$(DATASHEET_RUNS)/model/spec/model/$(corner)) \
+		--noise $(DATASHEET_RUNS)/noise/spec/noise/tt --wakeup $(DATASHEET_RUNS)/wakeup/spec/wakeup/tt --out doc
+
+# Sweeps too long for CI, each written up in doc/sweeps with its failed runs. signoff sim
+# exits 1 on a failed run, so its status is ignored here and pielo.sweeps reads the folder.
+SWEEPS_CONFIG := signoff/sweeps/pielo_sweeps.toml
+TRIM_CORNERS := tt,ss_trim,ff_trim
+
+trim-table: deps netlist layout
+	@mkdir -p build/sweeps
+	-signoff sim -j 1 --out build/sweeps/trim-table $(SWEEPS_CONFIG) trim_table --corner $(TRIM_CORNERS) > build/sweeps/trim-table.out 2>&1
+	$(PYTHON) -m pielo.sweeps record trim --config $(SWEEPS_CONFIG) --results build/sweeps/trim-table \
+		--log build/sweeps/trim-table.out --corners $(TRIM_CORNERS) --out doc/sweeps/trim_table.md
+
+thd-sweep: deps netlist layout
+	@mkdir -p build/sweeps
+	-signoff sim -j 1 --out build/sweeps/thd-sweep $(SWEEPS_CONFIG) thd_sweep --corner tt > build/sweeps/thd-sweep.out 2>&1
+	$(PYTHON) -m pielo.sweeps record thd --config $(SWEEPS_CONFIG) --results build/sweeps/thd-sweep \
+		--log build/sweeps/thd-sweep.out --corners tt --out doc/sweeps/thd_sweep.md --plot doc/thd_amplitude.png
+
+noise-spectrum: deps netlist layout
+	@mkdir -p build/sweeps
+	-signoff sim -j 1 --out build/sweeps/noise-spectrum $(SWEEPS_CONFIG) noise_spectrum --corner tt > build/sweeps/noise-spectrum.out 2>&1
+	$(PYTHON) -m pielo.sweeps record noise --config $(SWEEPS_CONFIG) --results build/sweeps/noise-spectrum \
+		--log build/sweeps/noise-spectrum.out --corners tt --out doc/sweeps/noise_spectrum.md
+
+model-mismatch: deps netlist layout
+	@mkdir -p build/sweeps
+	-signoff sim -j 1 --out build/sweeps/model-mismatch $(SWEEPS_CONFIG) model_mismatch --corner tt > build/sweeps/model-mismatch.out 2>&1
+	$(PYTHON) -m pielo.sweeps record mismatch --config $(SWEEPS_CONFIG) --results build/sweeps/model-mismatch \
+		--log build/sweeps/model-mismatch.out --corners tt --out doc/sweeps/model_mismatch.md
 
 # Crossed corners, outside CI: one folder a run, at most 6 at once, then one table
 CROSSED := signoff/crossings/pielo_crossed.toml
