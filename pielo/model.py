@@ -41,10 +41,7 @@ class Cell:
         ])
 
     def noise(self, frequency):
-        """Short-circuit output noise, A^2/Hz of the differential current (ip - in)."""
-        if self.noise_hz is None:
-            return np.zeros_like(frequency)
-        return np.interp(np.log(frequency), np.log(self.noise_hz), self.noise_a2)
+        return interpolated_noise(self, frequency)
 
     def scaled(self, gm_ratio):
         return replace(self, gm=self.gm * gm_ratio, g3=self.g3 * gm_ratio, g5=self.g5 * gm_ratio)
@@ -65,9 +62,14 @@ class Subtractor:
     g5: float = 0.0
 
     def noise(self, frequency):
-        if self.noise_hz is None:
-            return np.zeros_like(frequency)
-        return np.interp(np.log(frequency), np.log(self.noise_hz), self.noise_a2)
+        return interpolated_noise(self, frequency)
+
+
+def interpolated_noise(block, frequency):
+    """A block's short-circuit output noise, A^2/Hz of the differential current (ip - in)."""
+    if block.noise_hz is None:
+        return np.zeros_like(frequency)
+    return np.interp(np.log(frequency), np.log(block.noise_hz), block.noise_a2)
 
 
 # node names of the bank

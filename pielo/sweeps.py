@@ -147,6 +147,14 @@ def read_sweep_table(path, sweep):
 
 
 # Sweep commands
+def run_table(where, name, points, measure, label):
+    """measure at every point, then the sweep's table of the points that gave a row."""
+    results, failures = run_points(points, measure, label)
+    write_table(where.run_dir / SWEEPS[name].table, SWEEPS[name].columns,
+                [(point, *results[point]) for point in sorted(results)])
+    return results, failures
+
+
 def finish(where, failures, figures):
     from pielo.post import note
 
@@ -183,9 +191,7 @@ def sweep_trim(where):
              f"error {error:+.2f}%")
         return transistors / 1e6, fitted / 1e6, error
 
-    results, failures = run_points(CODES, measure, lambda code: f"code {code:04b}")
-    write_table(where.run_dir / SWEEPS["trim"].table, SWEEPS["trim"].columns,
-                [(code, *results[code]) for code in sorted(results)])
+    results, failures = run_table(where, "trim", CODES, measure, lambda code: f"code {code:04b}")
     figures = []
     if results:
         code, error = worst_error({code: row[2] for code, row in results.items()})
@@ -210,9 +216,7 @@ def sweep_thd(where):
         note(f"{mvpp} mVpp: transistors THD {thd:.2f} dBc, model HD3 {hd3:.2f} dBc")
         return thd, hd3
 
-    results, failures = run_points(AMPLITUDES_MVPP, measure, lambda mvpp: f"{mvpp} mVpp")
-    write_table(where.run_dir / SWEEPS["thd"].table, SWEEPS["thd"].columns,
-                [(mvpp, *results[mvpp]) for mvpp in sorted(results)])
+    results, failures = run_table(where, "thd", AMPLITUDES_MVPP, measure, lambda mvpp: f"{mvpp} mVpp")
     figures = []
     if results:
         _, thd = worst_dbc({mvpp: row[0] for mvpp, row in results.items()})
@@ -260,9 +264,8 @@ def sweep_mismatch(where):
         sndr, _, _ = model.chirp_sndr(bank, spread, seed)
         return residue, sndr
 
-    results, failures = run_points(range(1, MODEL_DRAWS + 1), measure, lambda seed: f"draw {seed}")
-    write_table(where.run_dir / SWEEPS["mismatch"].table, SWEEPS["mismatch"].columns,
-                [(seed, *results[seed]) for seed in sorted(results)])
+    results, failures = run_table(where, "mismatch", range(1, MODEL_DRAWS + 1), measure,
+                                  lambda seed: f"draw {seed}")
     figures = []
     if results:
         seed, residue = worst_dbc({seed: row[0] for seed, row in results.items()})
