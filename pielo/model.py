@@ -246,6 +246,13 @@ def mismatched(bank, spread, rng):
     return replace(bank, cells=cells, subtractor=subtractor, capacitors=bank.capacitors + extra)
 
 
+def linear(bank):
+    """A copy of the bank without noise or cubics."""
+    quiet = {"noise_hz": None, "noise_a2": None, "g3": 0.0, "g5": 0.0}
+    return replace(bank, cells={name: replace(cell, **quiet) for name, cell in bank.cells.items()},
+                   subtractor=replace(bank.subtractor, **quiet))
+
+
 def residue_db(bank, frequency=2e6):
     """High band against the input pins at one frequency, in dB."""
     response = bank.responses(np.array([frequency]))

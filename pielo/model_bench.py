@@ -248,6 +248,8 @@ def main():
         sndr, gain, delay = model.chirp_sndr(nominal, spread, SEED)
         note(f"model: recombined 100 mVpp chirp against the delayed input: SNDR {sndr:.2f} dB "
              f"(gain {gain:.4f}, delay {delay * 1e9:+.3f} ns, seed {SEED})")
+        alone, _, _ = model.chirp_sndr(model.linear(nominal), model.Spread(gm=0.0, sub=0.0, mim={}), SEED)
+        note(f"model: the same chirp on the linear model without noise or mismatch: SNDR {alone:.2f} dB")
     except MeasurementError as error:
         note(f"model: {error}")
         return 1

@@ -384,3 +384,13 @@ def test_block_line_without_its_figures_fails(tmp_path):
     (tmp_path / "run.log").write_text("block iref_ua 8.9 rpoly_ohm 17562.4 temp_c 27\n")
     with pytest.raises(MeasurementError, match="lacks imbalance_ua"):
         check_block(tmp_path)
+
+
+def test_linear_copy_drops_noise_and_cubics():
+    noisy = ideal_cell(g3=-1e-3, g5=-1e-2, noise_hz=np.array([1e6, 1e8]), noise_a2=np.array([1e-22, 1e-22]))
+    bank = ideal_bank(cells={name: noisy for name, *_ in model.bank_cells()})
+    quiet = model.linear(bank)
+    assert all(cell.g3 == 0 and cell.g5 == 0 and cell.noise_hz is None for cell in quiet.cells.values())
+    assert quiet.cells["bq1.xin"].gm == GM
+    assert bank.cells["bq1.xin"].g3 == -1e-3
+    assert np.all(quiet.output_noise(np.array([1e6, 1e7])) < bank.output_noise(np.array([1e6, 1e7])))
