@@ -223,6 +223,19 @@ locked ones; their runs are in ``doc/corners.md``.
        element. The wired netlists are unchanged.
      - ``make netlist``
      - The four bare netlists build; the MIM arrays come with the layout
+   * - C8
+     - The only cell bench used an ideal 8.5 uA reference, fixed bias voltages and tt models,
+       so a model fitted from it would miss Gm by about 11% at ff_hot and 8% at ss_cold. One
+       degree of excess phase a cell raises the second biquad's Q from 1.307 to about 1.37
+       and fc by about 3%.
+     - major
+     - The model bench fits every element at the corner from block runs with the real bias
+       cell and a CMFB on every held output, and fits Gm as a complex value (one excess-phase
+       pole) over 5 to 50 MHz.
+     - model_agreement at every corner, at code 1000 and the held code;
+       ``tests/test_model.py``; ``make trim-table``
+     - 0.47 to 1.62% at the five corners (ss_hot, code 1101, is the worst); within 2.4% at all
+       16 codes at tt, ss and ff; the fitted pole sits at 2.3 to 2.8 GHz at code 1000
 
 Findings of the layout
 ----------------------

@@ -37,9 +37,11 @@ Every figure below comes from one run of `signoff run signoff/pielo.toml` and on
 ss_cold and ss_hot (ss, 1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (ff, 1.98 V,
 -40 and 85 C, low R and C). The first biquad is drawn, and every bench of the bank simulates
 its extracted netlist (capacitance only) with the other blocks as schematics; the Netlist
-column says which. The bank's run took 17 minutes on 8 cores and ended `SIGNOFF OPEN`, the
-biquad's took 1 minute and ended `SIGNOFF PASS`. Rows not met are listed, with their reasons,
-in `signoff/pending`, which CI prints.
+column says which. The two runs took 24 minutes together on 8 cores, and both ended
+`SIGNOFF PASS`. The two stretch rows that are missed gate nothing, and they are listed with
+their reasons in `signoff/pending`, which CI prints, beside the findings of the crossings. The
+datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum, the
+trim table and the plots.
 
 | Row | Limit | Figure (worst) | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -59,24 +61,20 @@ in `signoff/pending`, which CI prints.
 | bias_startup | at most 1000 ns | 0 ns | all | extracted first biquad | met |
 | headroom (own row), smallest Vds - Vdsat | at least 50 mV | 56.2 mV (bias cell's mirror cascode MP2C) | ff_hot | extracted first biquad | met |
 | headroom_supply (own row), the same at 1.62 and 1.98 V | at least 50 mV | 56.2 mV | ff_hot, 1.98 V | extracted first biquad | met |
-| model_agreement | at most 5 % | none | | | pending, the model is not built |
-| model_sndr (stretch) | at least 40 dB | none | | | not built, gates nothing |
+| model_agreement, at code 1000 and the held code | at most 5 % | 1.62 % (model 22.96 MHz, transistors 23.34 MHz) | ss_hot, code 1101 | model against the extracted first biquad | met |
+| model_sndr (stretch), 100 mVpp chirp | at least 40 dB | 28.3 dB | ss_cold | model | missed, gates nothing |
 
 The drawn biquad passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction,
 and covers 96,860 um2 (`pielo_lp_bq1.area_um2`). The bank's trim search holds code 1000 at tt,
 1101 at ss and 0000 at ff, the bottom of the range (25.16 MHz at trim). The biquad's own search
 holds 1010 at tt, 1111 at ss and 0001 at ff, two codes above the bank's. Its pole is read where
 the phase turns 90 degrees, which the cells' excess phase brings about 6% under the biquad's
-nominal omega0, so at ss it uses the top code. The steps of the trim are 2.9% to 5.1% in fc,
-smallest at code 0000. The common-mode loops' worst is the all-pass output node at every corner
+nominal omega0, so at ss it uses the top code. The steps of the trim are 2.9% to 5.3% in fc,
+smallest at the bottom codes and largest from 1110 to 1111 (the datasheet's trim table). The common-mode loops' worst is the all-pass output node at every corner
 (56.4 to 64.0 deg), and the seven loops with their crossovers are in each cmfb_loop run's log.
 The crossings of the specification's ranges beyond the five corners (supply against
 temperature, and passives against transistors) were run once outside CI with `make crossings`,
-on the schematic before the biquad was drawn; their table is `doc/corners.md`. The whole CI run
-(`bash .ci/run` from a fresh clone with an empty HOME, which installs the Python packages and
-runs `make test`) took 20 minutes on 8 cores on 2026-12-20, on commit 3e0050a: 328 pytest
-cases passed, the bank's configuration ended `SIGNOFF OPEN` with everything that failed on the
-pending list, and the biquad's ended `SIGNOFF PASS`.
+on the schematic before the biquad was drawn; their table is `doc/corners.md`.
 
 ## How it is built
 
@@ -104,6 +102,33 @@ are command benches (`pielo/command.py`), and so is the headroom bench (`pielo/h
 which walks the bank's netlist to every transistor. The leaf cells' own small benches at tt, used while
 designing them, are in `benches/dev/` (the subtractor's runs from `build/`, the bias cell's from
 the repository root).
+
+## Model
+
+`pielo/model.py` is the bank written as the gm-C equations in the half circuit: each gm cell
+a two-port with a complex Gm (one excess-phase pole) and its port admittances, each node its
+MIM capacitors and wiring from the netlists, and the subtractor a two-input cell into its
+loaded output. The `model` bench (`pielo/model_bench.py`) fits those elements at each corner
+from block runs that use the real bias cell and a CMFB on every held output
+(`benches/model_gm.sp`, `model_sub.sp`, `model_mim.sp` and `model_spread.sp`). It then
+compares the model's low-band corner with the transistors' at code 1000 and at the held code,
+and prints the worse error, with the model's noise, HD3, residue, mismatch and recombined chirp
+in its log. In the whole run it agrees within 0.47 to 1.62%, predicts the noise within 1% and
+HD3 within 2 dB of the transistors' THD, and its worst residue over 30 mismatch draws is
+-35.6 dB against the transistors' -36.1 dB. The second circuit fault, the second biquad's
+damping cell with its trim bus reversed, moves the transistors 7.8 to 10.7% away from the model
+and fails model_agreement.
+
+The records too long for CI run on the model and on the transistors as make targets, and
+each writes its record with the command, the date and any failed run into `doc/sweeps/`:
+
+| Target | Record | What it gave on 2026-12-20 |
+|---|---|---|
+| `make trim-table` | fc at all 16 codes at tt, ss and ff (27 C, 1.8 V) | model within 0.8 to 2.4% at every code |
+| `make thd-sweep` | THD against amplitude at tt, 50 to 400 mVpp | -43.1 dBc at 200 mVpp, model within 1 dB |
+| `make noise-spectrum` | low-band noise density at tt, 1 to 100 MHz | 246.5 uVrms (model 245.7 uVrms) over 1 to 25 MHz |
+| `make model-mismatch` | 200 mismatch draws on the model at tt | residue worst -33.8 dB, SNDR 28.9 to 31.3 dB |
+| `make datasheet-plots` | the datasheet's bands, noise and wake-up plots | |
 
 ## Layout
 
@@ -143,7 +168,8 @@ bare in `build/bare/` for the layout's LVS, with the first biquad's SPICE less i
 capacitors. `make layout` draws the first biquad, and `signoff/pielo_lp_bq1.toml` judges it
 alone (DRC, LVS, extraction and its pole frequency, bq1_f0). `make crossings` runs the benches at the crossed
 corners of `signoff/crossings/pielo_crossed.toml`, several at once, and writes
-`build/crossings.md`. It is not part of CI.
+`build/crossings.md`. It is not part of CI, and neither are the sweeps and the datasheet's
+plots of the Model section.
 
 While designing, one bench at one corner is
 `signoff sim signoff/pielo.toml BENCH --corner tt`.
@@ -153,5 +179,5 @@ The plot below is the split bench at tt with the extracted first biquad, drawn b
 
 ![chirp split at tt](doc/split_tt.png)
 
-The design failures met so far are in `doc/failures.md`, and the review of the plan with the
+The datasheet is `doc/datasheet.md`. The design failures met so far are in `doc/failures.md`, and the review of the plan with the
 runs that cover it in `doc/design_review.rst`.

@@ -1,0 +1,265 @@
+# Pielo datasheet
+
+Pielo is a two-band analysis filter bank for the baseband of a duty-cycled impulse-radio UWB
+receiver, on SKY130 (sky130A, 1.8 V devices). It takes a 1 to 100 MHz differential input and
+splits it at 25 MHz into a low band and a high band, so that each band can feed its own slower
+sub-band ADC. The low band is a fourth-order Butterworth gm-C low-pass. The high band is the
+input, delayed by a second-order gm-C all-pass, minus the low band, so the two bands add back to
+the delayed input. Every filter element is the same transconductor cell, so the low-pass and the
+delay track over process, supply and temperature, and one 4-bit trim moves them together. The
+bank sleeps between pulses on its pd pin and needs no clock and no logic.
+
+```
+            +------ low-pass: bq1 (Q 0.541, drawn) -> bq2 (Q 1.307) -----------+--> lop/lon
+ inp/inn ---+                                                                   |
+ (CM = vcm) |                                                         +---------v---------+
+            +--- all-pass, 2nd order, tau(0) = low-pass tau(0) ------>| subtractor: AP-LP |--> hip/hin
+                                                                      +-------------------+
+ t3..t0 -----> every gm cell of the low-pass and the all-pass (degeneration trim)
+ pd ---------> constant-gm bias with start-up -> nbias, pcas, ncas, vcm; one CMFB on every node
+```
+
+## Pins
+
+The subcircuit is `pielo_bank inp inn lop lon hip hin vcm t3 t2 t1 t0 pd vdd vss`.
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | Differential input, 200 mVpp full scale, common mode within 50 mV of vcm |
+| lop, lon | output | Low band, 1 to 25 MHz, for a 500 fF sampler on each pin |
+| hip, hin | output | High band, 25 to 100 MHz, for a 500 fF sampler on each pin |
+| vcm | output | Common-mode reference for the driving stage and the samplers, no DC load |
+| t3..t0 | input | Corner trim, static CMOS levels, t3 the most significant bit (1000 nominal) |
+| pd | input | Power-down, active high, static CMOS level |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | |
+
+The driving stage must take its common mode from vcm. Every testbench drives the inputs from vcm
+through 25 ohm a leg, and the all-pass output's common-mode loop closes through that path, so the
+phase margins below hold for it. Note that vcm is a replica of a few kilohm with 4.2 pF on it
+inside the bank. It can set a common mode but cannot source or sink a steady current. The
+testbenches drive pd and the trim pins through 1 kohm, as from a static CMOS output.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply, vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Input, differential | | | 200 | mVpp |
+| Input common mode, from vcm | -50 | 0 | 50 | mV |
+| Source resistance, differential | | 50 | | ohm |
+| Load on each output | | 500 | | fF |
+
+The rows are judged at five corners of process, supply, temperature and the kit's resistor and
+capacitor corners, except the two supply-current rows, which the specification sets at one corner
+each. The slow process goes with the low supply and high R and C, and the fast process with the
+high supply and low R and C.
+
+| Corner | Process | vdd (V) | Temperature (C) | R and C |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical |
+| ss_cold | ss | 1.62 | -40 | high |
+| ss_hot | ss | 1.62 | 85 | high |
+| ff_cold | ff | 1.98 | -40 | low |
+| ff_hot | ff | 1.98 | 85 | low |
+
+The other crossings of those ranges (ff at 1.62 V, ss at 1.98 V, and each process with the
+other passive corner) were run once outside CI on the schematic. Their table is the Crossed
+corners document, and the two findings there are listed under Rows not met.
+
+## Electrical characteristics
+
+The transistor figures come from the last whole run of the bank's sign-off configuration
+(`signoff run signoff/pielo.toml`, 2026-12-20), read from its table and values. In that run the
+first biquad is its extracted layout (capacitance only) and every other block is a schematic
+with estimated wire loads. The exception is cmfb_loop, which breaks each common-mode loop with
+that node's cells as schematics. Typ is the tt corner, and Min and Max are over the five corners,
+with the corner of each in parentheses. Before trim means code 1000. The THD and noise benches
+run at code 1000 and at the process's held code, and keep the worse of the two.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Chirp split error, worst band | 2 us chirp 1 to 100 MHz, 200 mVpp, before trim | -28.97 (tt) | -28.97 | -27.94 (ss_cold) | at most -20 | dB | split | extracted first biquad |
+| Low-band -3 dB corner | after trim | 23.34 (ss_hot) | 25.07 | 26.08 (ff_cold) | 22.5 to 27.5 | MHz | lp_corner | extracted first biquad |
+| Low-band residue in the high band | 2 MHz, before trim | -49.03 (ss_cold) | -47.74 | -45.18 (ff_hot) | at most -20 | dB | residue | extracted first biquad |
+| Residue under mismatch | 2 MHz, 30 fixed-seed samples at tt, before trim | -66.76 (sample 29) | | -36.08 (sample 30) | at most -20 | dB | residue | extracted first biquad |
+| Low-band THD | 200 mVpp differential at 5 MHz | -44.58 (ff_hot) | -43.09 | -35.23 (ss_cold, code 1101) | at most -34 | dBc | thd | extracted first biquad |
+| Low-band output noise | integrated 1 to 25 MHz, from .noise | 218.5 (ss_cold) | 246.5 | 340.4 (ff_hot, code 0000) | at most 400 | uVrms | noise | extracted first biquad |
+| Wake-up time | from pd release, input at rest, before trim | 249.7 (ff_cold) | 302.1 | 355.1 (ss_hot) | at most 1000 (stretch 300) | ns | wakeup | extracted first biquad |
+| Power-down current | pd high, 1.98 V, 85 C, ff | | | 0.709 (ff_hot) | at most 1 | uA | pd_current | extracted first biquad |
+| Supply current | enabled, input at rest, 1.8 V, 27 C | | 3.82 | | at most 4 | mA | supply | extracted first biquad |
+| CMFB phase margin, worst of seven loops | before trim | 56.4 (ss_cold) | 60.6 | 64.0 (ff_hot) | at least 45 | deg | cmfb_loop | schematic |
+| Bias start-up | vdd ramped from 0 over 10 us, from vdd at 95% | 0 | 0 | 0 | at most 1000 | ns | bias_start | extracted first biquad |
+| Headroom, smallest Vds - Vdsat | code 1000 | 56.2 (ff_hot) | 77.2 | 88.4 (ff_cold) | at least 50 | mV | headroom | extracted first biquad |
+| Headroom, supply crossed | 1.62 and 1.98 V at each corner | 56.2 (ff_hot, 1.98 V) | 68.7 (1.62 V), 84.9 (1.98 V) | 88.4 (ff_cold, 1.98 V) | at least 50 | mV | headroom | extracted first biquad |
+| Model against transistors, low-band corner | code 1000 and the held code, worse of the two | 0.60 (ff_hot) | 0.83 | 1.62 (ss_hot, code 1101) | at most 5 | % | model | model against the bank with the first biquad extracted |
+| Recombined SNDR (stretch) | 100 mVpp chirp, before trim, one seeded draw of noise and mismatch | 28.28 (ss_cold) | 29.77 | 30.28 (ff_cold) | at least 40 | dB | model | model |
+
+The split error is the worst of three errors, each relative to the input: the low band over the
+chirp's 75 to 100 MHz stretch, the high band over its 1 to 5 MHz stretch, and the two bands' sum
+against the all-pass output with a best-fit delay and a best-fit gain within 0.9 to 1.1. A bias
+start-up of 0 ns means that the reference current is already within 2% of final when vdd
+reaches 95%. The two headroom rows are the design's own and are not in the specification.
+
+## Power-down and wake-up
+
+With pd high the bias cell, its start-up branch and the vcm replica are off, and every other
+path from vdd to vss holds a device that is off. The bank then draws 0.71 uA at 1.98 V, 85 C and
+the fast corner. The outputs are not held at a defined level while pd is high (at tt the low
+band's pins sit near 1.17 V and the high band's near 0.51 V), so the samplers must not convert
+until the bank is awake.
+
+After pd falls, the bias restarts, vcm charges and the common-mode loops pull every node back to
+vcm. We count the bank as awake once both bands' common mode stays within 1% of its final value
+and each band's differential offset stays within 2 mV. At tt this takes 302.1 ns from the
+release, and the low band's common mode is the last to settle. On the way the high band's common
+mode drops to about 10 mV and both bands' common modes overshoot to about 1.3 V, and the offsets
+reach 12.5 mV (low band) and 25 mV (high band) for a few tens of nanoseconds. The slowest corner
+is ss_hot at 355.1 ns. The limit of 1 us is met at every corner, and the 300 ns stretch row is
+missed at tt, ss_hot and ff_hot (see Rows not met).
+
+## Trim
+
+The code on t3..t0 shorts segments of the poly degeneration in every gm cell of the low-pass and
+the all-pass. A higher code lowers the degeneration, which raises the cell's Gm and every corner
+frequency with it. The subtractor is not trimmed. The segments are sized for even steps in fc,
+which come out at 2.9% to 5.3% a step in the table below, the smallest at the bottom codes and
+the largest from 1110 to 1111. Code 1000 is nominal, and every row
+taken before trim uses it.
+
+The code is chosen once for each process corner at 27 C and 1.8 V, and is then held over supply
+and temperature. The search is a bisection from the most significant bit in four AC runs of the
+bank, after which the neighbouring code is tried and the one nearer 25 MHz is kept. In the whole
+run the search held 1000 at tt (25.07 MHz at the trim conditions), 1101 at ss (24.63 MHz) and
+0000 at ff (25.16 MHz). Note that ff already holds the lowest code, so the trim has no margin
+left for a process faster than the kit's ff corner.
+
+The table below is the low band's -3 dB corner at every code at the trim conditions, on the
+transistors with the first biquad extracted (`make trim-table`, 2026-12-20, recorded in the
+Trim table record under doc/sweeps). The last column is the model's worst error of the three
+corners at that code.
+
+| Code | tt (MHz) | ss (MHz) | ff (MHz) | Model error, worst of the three (%) |
+|---|---|---|---|---|
+| 0000 | 19.48 | 15.57 | 25.16 | -0.95 |
+| 0001 | 20.05 | 16.03 | 25.90 | -1.37 |
+| 0010 | 20.64 | 16.51 | 26.65 | -1.39 |
+| 0011 | 21.28 | 17.03 | 27.49 | -1.64 |
+| 0100 | 21.93 | 17.54 | 28.31 | -1.31 |
+| 0101 | 22.67 | 18.14 | 29.27 | -1.79 |
+| 0110 | 23.42 | 18.74 | 30.23 | -1.83 |
+| 0111 | 24.26 | 19.43 | 31.31 | -2.16 |
+| 1000 | 25.07 | 20.07 | 32.34 | -0.83 |
+| 1001 | 26.07 | 20.88 | 33.62 | -1.30 |
+| 1010 | 27.08 | 21.69 | 34.91 | -1.31 |
+| 1011 | 28.25 | 22.64 | 36.42 | -1.83 |
+| 1100 | 29.33 | 23.51 | 37.79 | -1.19 |
+| 1101 | 30.72 | 24.64 | 39.58 | -1.72 |
+| 1110 | 32.11 | 25.76 | 41.34 | -1.75 |
+| 1111 | 33.78 | 27.12 | 43.48 | -2.35 |
+
+At ss the top code reaches 27.1 MHz, 8.5% above the target, and at ff the bottom code gives
+25.16 MHz, so the range covers the kit's corners with little to spare at the fast end.
+
+## Model
+
+The Python model (`pielo/model.py`) describes the bank by the gm-C equations in the half
+circuit. Each of the twelve gm cells is a two-port whose Gm has one excess-phase pole, with its
+input and output admittance and its feedback capacitance. Each node holds its MIM capacitors
+and wiring from the netlists (the extracted first biquad's own, where signoff supplies it), the
+CMFB's input capacitance, and the cells on it. The subtractor is a two-input cell into its
+loaded output. The bank's responses, its output noise (each cell's short-circuit noise current
+carried to the output), HD3 (each cell's cubic from its linear input, to first order) and its
+mismatch error (seeded draws of each cell's Gm, the subtractor's pair difference and each
+node's MIM) all come from that one nodal description.
+
+Its parameters are fitted at each corner by the model bench (`pielo/model_bench.py`) from
+block runs that use the real bias cell and a CMFB on every held output: the gm cell at each
+code the comparison needs, the subtractor, one unit of every MIM size, and 16 mismatch copies
+of the cell and the subtractor with the kit's mismatch on. Gm is fitted as a complex value
+from 5 to 50 MHz, and the cubic from tones of 0.1 and 0.2 V peak. At tt the cell reads
+309.4 uS with its pole at 2.47 GHz (0.58 degrees at 25 MHz), and holds 45.9 fF on each output
+and 83.7 fF on each input, the schematic's 20 and 10 fF wiring estimates included.
+
+The bench compares the model's low-band corner with the transistors' at code 1000 and at the
+held code, and prints the worse as model.fc_error_pct. The table below is from the whole run
+of 2026-12-20 (model against the bank with the first biquad extracted). The other figures are
+the model's predictions beside the transistor benches of the same run, at the same code.
+
+| Corner | Code | fc model / transistors (MHz) | Error (%) | Noise model / transistors (uVrms) | HD3 model / THD transistors (dBc) |
+|---|---|---|---|---|---|
+| tt | 1000 | 24.86 / 25.07 | 0.83 | 245.7 / 246.5 | -43.7 / -43.1 |
+| ss_cold | 1000 | 20.41 / 20.56 | 0.71 | 218.1 / 218.5 | -39.7 / -39.2 |
+| ss_cold | 1101 | 24.86 / 25.26 | 1.57 | 176.6 / 177.7 | -36.3 / -35.2 |
+| ss_hot | 1000 | 19.10 / 19.26 | 0.83 | 285.1 / 286.1 | -43.1 / -42.8 |
+| ss_hot | 1101 | 22.96 / 23.34 | 1.62 | 238.8 / 240.5 | -40.5 / -39.8 |
+| ff_cold | 0000 | 25.81 / 26.08 | 1.02 | 257.5 / 259.0 | -47.8 / -47.3 |
+| ff_cold | 1000 | 33.38 / 33.69 | 0.93 | 188.1 / 188.4 | -44.7 / -44.0 |
+| ff_hot | 0000 | 24.10 / 24.25 | 0.60 | 336.9 / 340.4 | -47.9 / -46.0 |
+| ff_hot | 1000 | 30.89 / 31.03 | 0.47 | 252.2 / 253.9 | -46.2 / -44.6 |
+
+The model's residue at 2 MHz is -44.5 to -50.4 dB over the corners against -45.2 to -49.0 dB
+on the transistors, and its worst of 30 mismatch draws is -35.6 to -36.0 dB against -36.1 dB
+for the residue row's 30 transistor samples at tt. Over 200 draws at tt the model's residue
+has a mean of -46.0 dB, a sigma of 5.7 dB and a worst of -33.8 dB (Mismatch on the model
+record under doc/sweeps). The model reads low by 0.5 to 2.4% at every code and corner, more at
+codes with the lower bits set (Trim table record). We have not traced that part. The trim
+ladder of the extracted biquad, which the schematic cell's fit does not see, is one unchecked
+candidate.
+
+A wiring slip that leaves the cells' values alone but breaks the topology shows as a
+disagreement. The planted fault that reverses the trim bus on the second biquad's damping
+cell moves the transistors' corner 7.8 to 10.7% away from the model at the five corners, and
+model_agreement fails.
+
+## Rows not met
+
+| Row | Figure | Limit | Reason |
+|---|---|---|---|
+| wakeup_fast (stretch, gates nothing) | 355.1 ns at ss_hot, 302.1 ns at tt, 300.2 ns at ff_hot | at most 300 ns | The 4.2 pF on vcm, which holds the all-pass output's common-mode loop, sits behind the vcm replica's few kilohm and slows vcm after power-down. A vcm output that can source and sink would give the time back. |
+| model_sndr (stretch, gates nothing) | 28.3 dB at ss_cold, 29.8 dB at tt, 28.9 dB at worst of 200 draws at tt | at least 40 dB | The recombination itself sets it. The high band's 500 fF sampler puts the subtractor's output pole near 290 MHz (19 degrees at 100 MHz), and the subtractor's gain is 0.979 against the low band's 1. The linear model alone, without noise, distortion or mismatch, gives 28.7 dB at tt (model bench log), so noise and distortion are not the limit. A faster subtractor output, at the cost of its current, would move it. |
+| Headroom at the crossings (outside CI) | 31 mV at 85 C and 32 mV at -40 C on the CMFB sense devices, ss devices with low R and C at 1.62 V | at least 50 mV | This crossing is not one of the five corners. Every other row is met there. |
+| Residue under mismatch at the crossings (outside CI) | no figure at ss_hot_highv, ff_highrc_cold and ff_highrc_hot | at most -20 dB | Mismatch samples 3 and 25 put the reference current 30 to 39% over the alive check's constant-gm nominal, which ignores the device corner, so the check refuses those runs. The reference spreads with a sigma of 7.6% over the 30 samples at tt. |
+
+The crossing figures are from the schematic, before the first biquad was drawn.
+
+## Plots
+
+Both bands at code 1000 (before trim) at tt, ss_hot and ff_cold, transistors solid and the
+model dashed. The runs are the model bench at each corner (`make datasheet-plots`, 2026-12-20),
+with the first biquad extracted and the rest schematic. Before trim the low band's corner moves
+from about 19.3 MHz at ss_hot to 33.7 MHz at ff_cold, which is what the trim takes out. From
+60 to 100 MHz the high band sits 1.3 to 1.8 dB under the input at all three corners.
+
+![both bands at three corners](bands.png)
+
+The chirp split at tt from the whole run (split bench, extracted first biquad, 2026-12-20),
+with a split error of -29.0 dB.
+
+![chirp split at tt](split_tt.png)
+
+Low-band output noise density at tt and code 1000, from .noise on the transistors over 1 to
+25 MHz (noise bench, first biquad extracted) and from the model over 1 to 100 MHz (model bench),
+both from `make datasheet-plots` on 2026-12-20. The transistors give 246.5 uVrms over 1 to 25 MHz
+and the model 245.7 uVrms. The density is 53 nV/rtHz at 1 MHz and peaks at 56 nV/rtHz near
+21 MHz.
+
+![low-band noise at tt](noise_tt.png)
+
+Low-band THD against the amplitude of a 5 MHz tone at tt and code 1000, on the transistors
+(THD, harmonics 2 to 9) and on the model (HD3 alone), from `make thd-sweep` on 2026-12-20 with
+the first biquad extracted. The transistors give -43.1 dBc at 200 mVpp and -29.3 dBc at
+400 mVpp, and the model stays within 1 dB of them.
+
+![THD against amplitude](thd_amplitude.png)
+
+Wake-up at tt from pd release with the input at rest (wakeup bench, first biquad extracted,
+`make datasheet-plots`, 2026-12-20). The shaded bands are 1% of each band's final common mode
+and 2 mV of offset, and the dashed line is the measured wake-up at 302.1 ns.
+
+![wake-up at tt](wakeup_tt.png)
+
+The first biquad as drawn, from its GDS with the kit's layer colours.
+
+![first biquad layout](pielo_lp_bq1_layout.png)
