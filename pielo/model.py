@@ -205,6 +205,17 @@ class Bank:
         return abs(harmonic) / abs(node_1[index["lo"]])
 
 
+def group_delay(bank, node, frequency, step=1e-3):
+    """Group delay of a node's response against the input pins, in seconds, by a central difference."""
+    frequency = np.asarray(frequency, dtype=float)
+    phases = []
+    for scale in (1 - step, 1 + step):
+        response = bank.responses(frequency * scale)
+        phases.append(np.angle(response[node] / response["in"]))
+    turned = np.angle(np.exp(1j * (phases[1] - phases[0])))
+    return -turned / (2 * np.pi * frequency * 2 * step)
+
+
 def corner_frequency(bank, frequency):
     """The model's low-band -3 dB corner on a frequency grid, in Hz, measured as lp_corner measures it."""
     from pielo import corner

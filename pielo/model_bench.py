@@ -239,6 +239,12 @@ def main():
 
         # the model's other figures, before trim
         write_tables(nominal, where.run_dir)
+        low = nominal.low_band(np.array([1e6]))[0]
+        delays = {node: model.group_delay(nominal, node, np.array([1e6]))[0] * 1e9 for node in ("lo", "ap")}
+        high = nominal.responses(np.array([100e6]))
+        note(f"model at code 1000: low band {20 * np.log10(abs(low)):+.3f} dB and {delays['lo']:.2f} ns at 1 MHz, "
+             f"all-pass {delays['ap']:.2f} ns at 1 MHz, high band "
+             f"{20 * np.log10(abs(high['hi'][0] / high['in'][0])):+.2f} dB at 100 MHz")
         spread = fitter.spread(NOMINAL_CODE)
         note(f"spread: Gm {100 * spread.gm:.3f}%, subtractor pairs {100 * spread.sub:.3f}%, MIM "
              + ", ".join(f"{node} {100 * sigma:.3f}%" for node, (_, sigma) in sorted(spread.mim.items())))

@@ -394,3 +394,14 @@ def test_linear_copy_drops_noise_and_cubics():
     assert quiet.cells["bq1.xin"].gm == GM
     assert bank.cells["bq1.xin"].g3 == -1e-3
     assert np.all(quiet.output_noise(np.array([1e6, 1e7])) < bank.output_noise(np.array([1e6, 1e7])))
+
+
+def test_group_delays_at_low_frequency_match():
+    # tau(0) of the two biquads, (1/Q1 + 1/Q2) / omega0, against the all-pass's 2 / (Q omega0)
+    omega0 = 2 * np.pi * TARGET_HZ
+    bank = ideal_bank()
+    low = model.group_delay(bank, "lo", np.array([0.1e6]))[0]
+    allpass = model.group_delay(bank, "ap", np.array([0.1e6]))[0]
+    assert low == pytest.approx((1 / BUTTERWORTH_Q[0] + 1 / BUTTERWORTH_Q[1]) / omega0, rel=1e-3)
+    assert allpass == pytest.approx(2 / (0.765 * omega0), rel=1e-3)
+    assert low == pytest.approx(16.6e-9, rel=0.01)

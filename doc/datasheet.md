@@ -199,7 +199,10 @@ the model's predictions beside the transistor benches of the same run, at the sa
 | ff_hot | 0000 | 24.10 / 24.25 | 0.60 | 336.9 / 340.4 | -47.9 / -46.0 |
 | ff_hot | 1000 | 30.89 / 31.03 | 0.47 | 252.2 / 253.9 | -46.2 / -44.6 |
 
-The model's residue at 2 MHz is -44.5 to -50.4 dB over the corners against -45.2 to -49.0 dB
+At tt and code 1000 the model gives the low band -0.037 dB and 16.98 ns of group delay at
+1 MHz against 16.84 ns for the all-pass, and the high band -1.66 dB at 100 MHz (model bench log,
+`signoff sim signoff/pielo.toml model --corner tt`, 2026-12-20). The gain error and the delay
+difference are what leave the low band's residue in the high band. The model's residue at 2 MHz is -44.5 to -50.4 dB over the corners against -45.2 to -49.0 dB
 on the transistors, and its worst of 30 mismatch draws is -35.6 to -36.0 dB against -36.1 dB
 for the residue row's 30 transistor samples at tt. Over 200 draws at tt the model's residue
 has a mean of -46.0 dB, a sigma of 5.7 dB and a worst of -33.8 dB (Mismatch on the model
