@@ -74,7 +74,11 @@ smallest at the bottom codes and largest from 1110 to 1111 (the datasheet's trim
 (56.4 to 64.0 deg), and the seven loops with their crossovers are in each cmfb_loop run's log.
 The crossings of the specification's ranges beyond the five corners (supply against
 temperature, and passives against transistors) were run once outside CI with `make crossings`,
-on the schematic before the biquad was drawn; their table is `doc/corners.md`.
+on the schematic before the biquad was drawn; their table is `doc/corners.md`. The whole CI
+run (`bash .ci/run` from a fresh clone with an empty HOME, which installs the Python packages
+and runs `make test`) took 22 minutes on 8 cores on 2026-12-20, on commit 4334e7d: 420 pytest
+cases passed and both configurations ended `SIGNOFF PASS`, with the same figures as above. The
+commit after it changes only the wording of this README and of the pending list.
 
 ## How it is built
 
@@ -113,7 +117,7 @@ from block runs that use the real bias cell and a CMFB on every held output
 (`benches/model_gm.sp`, `model_sub.sp`, `model_mim.sp` and `model_spread.sp`). It then
 compares the model's low-band corner with the transistors' at code 1000 and at the held code,
 and prints the worse error, with the model's noise, HD3, residue, mismatch and recombined chirp
-in its log. In the whole run it agrees within 0.47 to 1.62%, predicts the noise within 1% and
+in its log. In the whole run it agrees within 0.47 to 1.62%, predicts the noise within 1.1% and
 HD3 within 2 dB of the transistors' THD, and its worst residue over 30 mismatch draws is
 -35.6 dB against the transistors' -36.1 dB. The second circuit fault, the second biquad's
 damping cell with its trim bus reversed, moves the transistors 7.8 to 10.7% away from the model
