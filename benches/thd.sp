@@ -3,7 +3,9 @@
 vdd vdd 0 {vdd}
 .options reltol=1e-5
 
-.param ftone=5e6 amp=0.05
+.param ftone=5e6
+* amp is each leg's peak, a quarter of the differential peak-to-peak
+.param amp=0.05
 vsp sp vcm dc 0 sin(0 {amp} {ftone})
 vsn sn vcm dc 0 sin(0 {-amp} {ftone})
 vpd pd_drive 0 0

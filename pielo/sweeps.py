@@ -19,6 +19,8 @@ SPECTRUM_POINTS_MHZ = (1, 2, 3, 5, 7, 10, 15, 20, 25, 30, 40, 50, 70, 100)
 MODEL_DRAWS = 200
 FAILURES = "failures.txt"
 AMPLITUDE_LINE = re.compile(r"^\.param amp=\S+\s*$", re.M)
+NOISE_LINE = re.compile(r"^noise v\(lop,lon\) vsp lin .*$", re.M)
+SPECTRUM_POINTS = 991
 EXTRACTED = re.compile(r"^\*\s+(\S+?),\s+extracted\b")
 CELL_NOTE = re.compile(r"^\*\s+([a-z]\w*)\s*$")
 
@@ -93,6 +95,14 @@ def amplitude_deck(text, mvpp):
     body, count = AMPLITUDE_LINE.subn(f".param amp={mvpp / 4000:.6g}", text)
     if count != 1:
         raise MeasurementError(f"the THD deck has {count} '.param amp=' lines, not one")
+    return body
+
+
+def spectrum_deck(text, span=SPECTRUM_HZ, points=SPECTRUM_POINTS):
+    """The noise deck's text with its .noise line swept over span."""
+    body, count = NOISE_LINE.subn(f"noise v(lop,lon) vsp lin {points} {span[0]:g} {span[1]:g}", text)
+    if count != 1:
+        raise MeasurementError(f"the noise deck has {count} '.noise' lines on v(lop,lon), not one")
     return body
 
 
@@ -205,7 +215,7 @@ def sweep_thd(where):
     from pielo.command import BENCHES, NOMINAL_CODE, run_deck
     from pielo.post import note
 
-    deck = BENCHES / "thd_amplitude.sp"
+    deck = BENCHES / "thd.sp"
     bank = fitted_bank(where, NOMINAL_CODE)
 
     def measure(mvpp):
@@ -232,8 +242,9 @@ def sweep_noise(where):
     from pielo.runfiles import require_alive
 
     bank = fitted_bank(where, NOMINAL_CODE)
-    folder = run_deck(BENCHES / "noise_spectrum.sp", where.run_dir / "noise_1000", where, NOMINAL_CODE,
-                      where.temp, where.vdd)
+    deck = BENCHES / "noise.sp"
+    folder = run_deck(deck, where.run_dir / "noise_1000", where, NOMINAL_CODE, where.temp, where.vdd,
+                      spectrum_deck(deck.read_text()))
     table = sweep(folder, "noise.txt", ("onoise_spectrum",))
     require_alive(folder)
     frequency, transistors = table["frequency"], table["onoise_spectrum"]
@@ -416,7 +427,7 @@ INTRODUCTIONS = {
                 "Each draw gives the high band against the input at 2 MHz (the residue row's figure) and the "
                 "SNDR of the recombined 100 mVpp chirp with that draw's noise (model_sndr's figure).",
     "noise": "The low band's differential output noise density at nominal code 1000, from .noise on the whole "
-             "bank from 1 to 100 MHz (the noise_spectrum deck), against the model's density on the same points. The "
+             "bank from 1 to 100 MHz (the noise deck, swept to 100 MHz), against the model's density on the same points. The "
              "table samples the spectrum, and the whole of it is in the run folder.",
 }
 

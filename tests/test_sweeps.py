@@ -120,11 +120,25 @@ def test_failed_point_is_listed_and_the_rest_run():
 
 
 def test_amplitude_sets_each_legs_peak_in_the_deck():
-    text = (ROOT / "benches" / "thd_amplitude.sp").read_text()
+    text = (ROOT / "benches" / "thd.sp").read_text()
     deck = sweeps.amplitude_deck(text, 200)
     assert ".param amp=0.05\n" in deck
     assert ".param amp=0.1\n" in sweeps.amplitude_deck(text, 400)
     assert deck.replace(".param amp=0.05", "") == text.replace(".param amp=0.05", "")
+
+
+def test_spectrum_sets_the_noise_sweep_in_the_deck():
+    text = (ROOT / "benches" / "noise.sp").read_text()
+    deck = sweeps.spectrum_deck(text)
+    assert "noise v(lop,lon) vsp lin 991 1e+06 1e+08\n" in deck
+    assert "lin 241 1e6 25e6" in text and "25e6" not in deck
+
+
+@pytest.mark.parametrize("text", ["* noise\n.control\n.endc\n",
+                                  "noise v(lop,lon) vsp lin 2 1e6 2e6\nnoise v(lop,lon) vsp lin 2 1e6 2e6\n"])
+def test_noise_deck_without_one_noise_line_fails(text):
+    with pytest.raises(MeasurementError):
+        sweeps.spectrum_deck(text)
 
 
 @pytest.mark.parametrize("text", ["* thd\n.param ftone=5e6\n", "* thd\n.param amp=1\n.param amp=2\n"])
@@ -282,7 +296,7 @@ def test_thd_sweep_reads_each_amplitude(tmp_path, monkeypatch, capsys):
         rows = "\n".join(f"{t:.6e} {v:.9e}" for t, v in zip(time, lo))
         (folder / "thd.txt").write_text(f"time lo\n{rows}\n")
 
-    monkeypatch.setattr(command, "run_deck", fake_run("thd_amplitude.sp", write))
+    monkeypatch.setattr(command, "run_deck", fake_run("thd.sp", write))
     monkeypatch.setattr(sweeps, "fitted_bank", lambda where, code: Bank())
     assert sweeps.sweep_thd(where_in(tmp_path)) == 0
     table = sweeps.read_sweep_table(tmp_path / "thd_amplitude.txt", sweeps.SWEEPS["thd"])
@@ -303,7 +317,7 @@ def test_noise_spectrum_and_integrals(tmp_path, monkeypatch, capsys):
         rows = "\n".join(f"{f:.6e} 1.0e-08" for f in frequency)
         (folder / "noise.txt").write_text(f"frequency onoise_spectrum\n{rows}\n")
 
-    monkeypatch.setattr(command, "run_deck", fake_run("noise_spectrum.sp", write))
+    monkeypatch.setattr(command, "run_deck", fake_run("noise.sp", write))
     monkeypatch.setattr(sweeps, "fitted_bank", lambda where, code: Bank())
     assert sweeps.sweep_noise(where_in(tmp_path)) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -320,7 +334,7 @@ def test_noise_spectrum_short_of_100_mhz_fails(tmp_path, monkeypatch):
         rows = "\n".join(f"{f:.6e} 1.0e-08" for f in np.linspace(1e6, 25e6, 241))
         (folder / "noise.txt").write_text(f"frequency onoise_spectrum\n{rows}\n")
 
-    monkeypatch.setattr(command, "run_deck", fake_run("noise_spectrum.sp", write))
+    monkeypatch.setattr(command, "run_deck", fake_run("noise.sp", write))
     monkeypatch.setattr(sweeps, "fitted_bank", lambda where, code: Bank())
     with pytest.raises(MeasurementError, match="does not cover"):
         sweeps.sweep_noise(where_in(tmp_path))
