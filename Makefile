@@ -80,32 +80,28 @@ datasheet-plots: deps netlist layout
 
 # Sweeps too long for CI, each written up in doc/sweeps with its failed runs. signoff sim
 # exits 1 on a failed run, so its status is ignored here and pielo.sweeps reads the folder.
+# $(call sweep,BENCH,CORNERS,SWEEP,RECORD[,EXTRA]) runs from the target of the same name.
 SWEEPS_CONFIG := signoff/sweeps/pielo_sweeps.toml
 TRIM_CORNERS := tt,ss_trim,ff_trim
 
-trim-table: deps netlist layout
+define sweep
 	@mkdir -p build/sweeps
-	-signoff sim -j 1 --out build/sweeps/trim-table $(SWEEPS_CONFIG) trim_table --corner $(TRIM_CORNERS) > build/sweeps/trim-table.out 2>&1
-	$(PYTHON) -m pielo.sweeps record trim --config $(SWEEPS_CONFIG) --results build/sweeps/trim-table \
-		--log build/sweeps/trim-table.out --corners $(TRIM_CORNERS) --out doc/sweeps/trim_table.md
+	-signoff sim -j 1 --out build/sweeps/$@ $(SWEEPS_CONFIG) $(1) --corner $(2) > build/sweeps/$@.out 2>&1
+	$(PYTHON) -m pielo.sweeps record $(3) --config $(SWEEPS_CONFIG) --results build/sweeps/$@ \
+		--log build/sweeps/$@.out --corners $(2) --out doc/sweeps/$(4) $(5)
+endef
+
+trim-table: deps netlist layout
+	$(call sweep,trim_table,$(TRIM_CORNERS),trim,trim_table.md)
 
 thd-sweep: deps netlist layout
-	@mkdir -p build/sweeps
-	-signoff sim -j 1 --out build/sweeps/thd-sweep $(SWEEPS_CONFIG) thd_sweep --corner tt > build/sweeps/thd-sweep.out 2>&1
-	$(PYTHON) -m pielo.sweeps record thd --config $(SWEEPS_CONFIG) --results build/sweeps/thd-sweep \
-		--log build/sweeps/thd-sweep.out --corners tt --out doc/sweeps/thd_sweep.md --plot doc/thd_amplitude.png
+	$(call sweep,thd_sweep,tt,thd,thd_sweep.md,--plot doc/thd_amplitude.png)
 
 noise-spectrum: deps netlist layout
-	@mkdir -p build/sweeps
-	-signoff sim -j 1 --out build/sweeps/noise-spectrum $(SWEEPS_CONFIG) noise_spectrum --corner tt > build/sweeps/noise-spectrum.out 2>&1
-	$(PYTHON) -m pielo.sweeps record noise --config $(SWEEPS_CONFIG) --results build/sweeps/noise-spectrum \
-		--log build/sweeps/noise-spectrum.out --corners tt --out doc/sweeps/noise_spectrum.md
+	$(call sweep,noise_spectrum,tt,noise,noise_spectrum.md)
 
 model-mismatch: deps netlist layout
-	@mkdir -p build/sweeps
-	-signoff sim -j 1 --out build/sweeps/model-mismatch $(SWEEPS_CONFIG) model_mismatch --corner tt > build/sweeps/model-mismatch.out 2>&1
-	$(PYTHON) -m pielo.sweeps record mismatch --config $(SWEEPS_CONFIG) --results build/sweeps/model-mismatch \
-		--log build/sweeps/model-mismatch.out --corners tt --out doc/sweeps/model_mismatch.md
+	$(call sweep,model_mismatch,tt,mismatch,model_mismatch.md)
 
 # Crossed corners, outside CI: one folder a run, at most 6 at once, then one table
 CROSSED := signoff/crossings/pielo_crossed.toml
