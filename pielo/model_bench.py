@@ -196,7 +196,7 @@ def mismatch_corner(where, folder):
 
 
 def write_tables(bank, folder):
-    """The model's responses, noise and fitted cell in the run folder, for the datasheet's plots."""
+    """The model's responses and noise for the datasheet's plots, and its fitted cell, in the run folder."""
     frequency = np.logspace(6, 8, 201)
     response = bank.responses(frequency)
     pins = response["in"]

@@ -107,13 +107,14 @@ reaches 95%. The two headroom rows are the design's own and are not in the speci
 With pd high the bias cell, its start-up branch and the vcm replica are off, and every other
 path from vdd to vss holds a device that is off. The bank then draws 0.71 uA at 1.98 V, 85 C and
 the fast corner. The outputs are not held at a defined level while pd is high (at tt the low
-band's pins sit near 1.17 V and the high band's near 0.51 V), so the samplers must not convert
-until the bank is awake.
+band's pins sit near 1.17 V and the high band's near 0.51 V, in the wakeup bench's run of
+`make datasheet-plots` on 2026-12-20), so the samplers must not convert until the bank is awake.
 
 After pd falls, the bias restarts, vcm charges and the common-mode loops pull every node back to
 vcm. We count the bank as awake once both bands' common mode stays within 1% of its final value
 and each band's differential offset stays within 2 mV. At tt this takes 302.1 ns from the
-release, and the low band's common mode is the last to settle. On the way the high band's common
+release in the whole run, and the same in the plot's run, where the low band's common mode is
+the last to settle. On the way the high band's common
 mode drops to about 10 mV and both bands' common modes overshoot to about 1.3 V, and the offsets
 reach 12.5 mV (low band) and 25 mV (high band) for a few tens of nanoseconds. The slowest corner
 is ss_hot at 355.1 ns. The limit of 1 us is met at every corner, and the 300 ns stretch row is
