@@ -76,9 +76,9 @@ The crossings of the specification's ranges beyond the five corners (supply agai
 temperature, and passives against transistors) were run once outside CI with `make crossings`,
 on the schematic before the biquad was drawn; their table is `doc/corners.md`. The whole CI
 run (`bash .ci/run` from a fresh clone with an empty HOME, which installs the Python packages
-and runs `make test`) took 22 minutes on 8 cores on 2026-12-20, on commit 4334e7d: 420 pytest
+and runs `make test`) took 25 minutes on 8 cores on 2026-12-20, on commit 1c03a0b: 423 pytest
 cases passed and both configurations ended `SIGNOFF PASS`, with the same figures as above. The
-commit after it changes only the wording of this README and of the pending list.
+commit after it changes only this paragraph.
 
 ## How it is built
 
