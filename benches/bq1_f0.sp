@@ -12,10 +12,15 @@ vdd vdd 0 {vdd}
 xbias vdd 0 pd nbias pcas ncas vcm pielo_bias
 xdut vdd 0 inp inn midp midn vcm nbias pcas ncas t3 t2 t1 t0 pielo_lp_bq1
 
-* load as in the bank: the second biquad and the wiring between the two
-xload vdd 0 midp midn lop lon vcm nbias pcas ncas t3 t2 t1 t0 pielo_lp_bq2
+* load as in the bank: the second biquad, the wiring between the two, and the low band's
+* output resistor and sampler
+xload vdd 0 midp midn lpp lpn vcm nbias pcas ncas t3 t2 t1 t0 pielo_lp_bq2
 cwmp midp 0 30f
 cwmn midn 0 30f
+cwip lpp 0 15f
+cwin lpn 0 15f
+xrlp lpp lop 0 sky130_fd_pr__res_high_po w=5.73 l=7.5
+xrln lpn lon 0 sky130_fd_pr__res_high_po w=5.73 l=7.5
 cslp lop 0 500f
 csln lon 0 500f
 

@@ -9,7 +9,7 @@
 .param bq1_n1_mim=14.92 bq1_n1_units=4 bq1_n2_mim=20.53 bq1_n2_units=8
 .param bq1_n1_wire=20f bq1_n2_wire=20f bq1_cmc_wire=15f
 * pielo_lp_bq2
-.param bq2_n1_mim=49.40 bq2_n2_mim=33.83
+.param bq2_n1_mim=49.40 bq2_n2_mim=33.50
 .param bq2_n1_wire=20f bq2_n2_wire=20f bq2_cmc_wire=15f
 * pielo_lpf
 .param lpf_mid_wire=30f
@@ -19,6 +19,7 @@
 * pielo_bank
 .param bank_nbias_wire=150f bank_pcas_wire=150f bank_ncas_wire=150f bank_vcm_wire=100f
 .param bank_ap_wire=30f bank_lo_wire=40f bank_hi_wire=30f bank_cmc_wire=15f
+.param bank_lo_int_wire=15f bank_lo_res_l=7.5
 
 * bank fixture: source legs and samplers
 .param source_leg=25 sampler=500f
@@ -145,7 +146,8 @@ cwa3p a3p 0 {bq2_n2_wire}
 cwa3n a3n 0 {bq2_n2_wire}
 cwca3 ca3 0 {bq2_cmc_wire}
 
-* loop 4, bq2 node 2 (low-band output): integrator cell, the sampler, bq2's feedback cell
+* loop 4, bq2 node 2 (low-band output): integrator cell, the sampler behind its resistor,
+* bq2's feedback cell
 * and the subtractor's low-band pair
 xbias4 vdd 0 pd4 nb4 pc4 nc4 vcm4 pielo_bias
 rpd4 pdrive pd4 1k
@@ -164,10 +166,14 @@ xc4p n4p 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n2_mim} l={bq2_n2_mim}
 xc4n n4n 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n2_mim} l={bq2_n2_mim}
 cw4p n4p 0 {bq2_n2_wire}
 cw4n n4n 0 {bq2_n2_wire}
-cwl4p n4p 0 {bank_lo_wire}
-cwl4n n4n 0 {bank_lo_wire}
-cs4p n4p 0 {sampler}
-cs4n n4n 0 {sampler}
+cwi4p n4p 0 {bank_lo_int_wire}
+cwi4n n4n 0 {bank_lo_int_wire}
+xr4p n4p l4p 0 sky130_fd_pr__res_high_po w=5.73 l={bank_lo_res_l}
+xr4n n4n l4n 0 sky130_fd_pr__res_high_po w=5.73 l={bank_lo_res_l}
+cwl4p l4p 0 {bank_lo_wire}
+cwl4n l4n 0 {bank_lo_wire}
+cs4p l4p 0 {sampler}
+cs4n l4n 0 {sampler}
 cwc4 cl4 0 {bq2_cmc_wire}
 vpr4 cl4 cd4 dc 0 ac {1-sw}
 iin4 0 cd4 dc 0 ac {sw}

@@ -1,4 +1,4 @@
-* model_mim: capacitance of each MIM unit that the filters use, for the bank's model
+* model_mim: each MIM unit and poly resistor that the bank's signal path uses, for its model
 * The model bench lists the units from the netlists below, one unit on one 1 V source each.
 .param code3=1 code2=0 code1=0 code0=0
 * units

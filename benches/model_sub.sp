@@ -76,7 +76,7 @@ let vcm_mv = v(vcm)*1e3
 let imbalance_ua = (i(vsoa)+i(vsob))*5e5
 echo "block iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv imbalance_ua $&imbalance_ua"
 
-ac dec 50 1e6 100e6
+ac dec 50 1e6 2e9
 let ya_re = real(i(vsaa))
 let ya_im = imag(i(vsaa))
 let yoa_re = real(i(vsoa))

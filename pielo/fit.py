@@ -8,9 +8,11 @@ from pielo.model import Cell, Subtractor, require_positive
 from pielo.runfiles import MeasurementError, read_table
 
 FIT_BAND_HZ = (5e6, 50e6)
+SUB_BAND_HZ = (5e6, 2e9)
 TONE_HZ = 5e6
 SETTLE_S = 0.6e-6
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+POLY = "sky130_fd_pr__res_high_po"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$", re.I)
 
@@ -25,10 +27,10 @@ def complex_columns(path, names):
     return result
 
 
-def band(frequency):
-    inside = (frequency >= FIT_BAND_HZ[0]) & (frequency <= FIT_BAND_HZ[1])
+def band(frequency, limits=FIT_BAND_HZ):
+    inside = (frequency >= limits[0]) & (frequency <= limits[1])
     if np.count_nonzero(inside) < 5:
-        raise MeasurementError(f"fewer than 5 points between {FIT_BAND_HZ[0]:g} and {FIT_BAND_HZ[1]:g} Hz")
+        raise MeasurementError(f"fewer than 5 points between {limits[0]:g} and {limits[1]:g} Hz")
     return inside
 
 
@@ -45,6 +47,43 @@ def one_pole(frequency, response):
     # a lag gives a > 0; a lead or no phase at all leaves the pole far out
     pole = 1 / a if a > 0 else np.inf
     return g0, pole
+
+
+def zero_two_poles(frequency, response):
+    """g0, zero and two poles of g0 (1 + j f / zero) / ((1 + j f / p1) (1 + j f / p2)) through a
+    complex response, with p1 the lower pole.
+
+    A linear fit of the rational form g0 + c j f = response (1 + a1 j f + a2 (j f)^2) gives the
+    start, and a least-squares fit of the relative error in the three frequencies finishes it.
+    """
+    from scipy.optimize import least_squares
+
+    # frequencies in units of the top one, and the response in units of its first point
+    top = float(frequency[-1])
+    scale = abs(response[0]) if abs(response[0]) > 0 else 1.0
+    x = 1j * frequency / top
+    normal = response / scale
+    rows = np.column_stack([np.ones_like(frequency), x, -x * normal, -x * x * normal])
+    stacked = np.vstack([rows.real, rows.imag])
+    target = np.concatenate([normal.real, normal.imag])
+    (g0, c1, a1, a2), *_ = np.linalg.lstsq(stacked, target, rcond=None)
+    require_positive("a transconductance", g0 * scale)
+    zero = g0 / c1 if c1 > 0 else 100.0
+    discriminant = a1 * a1 - 4 * a2
+    if a2 > 0 and discriminant > 0:
+        poles = [2 / (a1 + sign * np.sqrt(discriminant)) for sign in (1, -1)]
+    else:
+        poles = [1 / a1 if a1 > 0 else 100.0, 100.0]
+    start = np.log([g0, zero, min(poles), max(poles)])
+
+    def error(logs):
+        g, z, p1, p2 = np.exp(logs)
+        model = g * (1 + x / z) / ((1 + x / p1) * (1 + x / p2))
+        relative = model / normal - 1
+        return np.concatenate([relative.real, relative.imag])
+
+    g, z, p1, p2 = np.exp(least_squares(error, start, method="lm").x)
+    return float(g * scale), float(z * top), float(min(p1, p2) * top), float(max(p1, p2) * top)
 
 
 def shunt(frequency, admittance):
@@ -122,16 +161,17 @@ def fit_cell(folder, amplitudes):
 def fit_subtractor(folder, amplitudes):
     folder = Path(folder)
     table = complex_columns(folder / "sub_ac.txt", ("ya", "yoa", "yb", "yob", "yo"))
+    wide = band(table["frequency"], SUB_BAND_HZ)
+    gm_ap, zero, pole, pole2 = zero_two_poles(table["frequency"][wide], -table["yoa"][wide])
+    gm_lo, *_ = zero_two_poles(table["frequency"][wide], table["yob"][wide])
     inside = band(table["frequency"])
     frequency = table["frequency"][inside]
-    gm_ap, pole = one_pole(frequency, -table["yoa"][inside])
-    gm_lo, _ = one_pole(frequency, table["yob"][inside])
     _, c_in = shunt(frequency, 2 * table["ya"][inside])
     g_out, c_out = shunt(frequency, 2 * table["yo"][inside])
     noise_hz, noise_a2 = noise_density(folder / "sub_noise.txt")
     _, g3, g5 = tone_cubic(folder / "sub_tran.txt", amplitudes)
     return Subtractor(gm_ap=gm_ap, gm_lo=gm_lo, pole_hz=pole, c_in=c_in, g_out=g_out, c_out=c_out,
-                      noise_hz=noise_hz, noise_a2=noise_a2, g3=g3, g5=g5)
+                      noise_hz=noise_hz, noise_a2=noise_a2, g3=g3, g5=g5, zero_hz=zero, pole2_hz=pole2)
 
 
 # netlist capacitors
@@ -166,6 +206,38 @@ def mim_units(lines):
             count = parse_value(keys.get("m", "1")) * parse_value(keys.get("mf", "1"))
             units.append((words[1], words[2], parse_value(keys["w"]), parse_value(keys["l"]), count))
     return units
+
+
+def resistor_units(lines):
+    """(net, net, w, l) of every poly resistor instance in the lines."""
+    units = []
+    for line in lines:
+        words = line.split()
+        if words[0].startswith("x") and POLY in words:
+            keys = parameters(words)
+            units.append((words[1], words[2], parse_value(keys["w"]), parse_value(keys["l"])))
+    return units
+
+
+def resistors(lines, nets, unit_values):
+    """Poly resistors on signal nets as (node, sign, node or None, sign, ohms), and their
+    capacitance to the substrate, half at each end, as capacitors.
+
+    unit_values maps (w, l) to (ohms, farads) from the block run.
+    """
+    found, capacitance = [], []
+    for one, two, width, length in resistor_units(lines):
+        a, b = nets.get(one), nets.get(two)
+        if a is None and b is None:
+            continue
+        if (width, length) not in unit_values:
+            raise MeasurementError(f"no block run gave the resistance of a {width:g} x {length:g} um poly resistor")
+        ohms, farads = unit_values[(width, length)]
+        if a is None:
+            a, b = b, None
+        found.append((a[0], a[1], *(b if b else (None, 0)), ohms))
+        capacitance += [(end[0], end[1], None, 0, farads / 2) for end in (a, b) if end]
+    return found, capacitance
 
 
 def capacitors(lines, nets, unit_farads):

@@ -49,7 +49,11 @@ class Cell:
 
 @dataclass(frozen=True)
 class Subtractor:
-    """The dual-pair subtractor: each pair's Gm, its input capacitance, and the loaded output."""
+    """The dual-pair subtractor: each pair's Gm, its input capacitance, and the loaded output.
+
+    Each pair's Gm has the zero of the MIM across its degeneration, the pole that the zero
+    leaves at (1 + gm Rs/2) times its frequency, and one excess-phase pole.
+    """
     gm_ap: float
     gm_lo: float
     pole_hz: float
@@ -60,6 +64,12 @@ class Subtractor:
     noise_a2: np.ndarray = field(default=None, compare=False)
     g3: float = 0.0
     g5: float = 0.0
+    zero_hz: float = np.inf
+    pole2_hz: float = np.inf
+
+    def lag(self, frequency):
+        return (1 + 1j * frequency / self.zero_hz) / ((1 + 1j * frequency / self.pole_hz)
+                                                      * (1 + 1j * frequency / self.pole2_hz))
 
     def noise(self, frequency):
         return interpolated_noise(self, frequency)
@@ -72,8 +82,9 @@ def interpolated_noise(block, frequency):
     return np.interp(np.log(frequency), np.log(block.noise_hz), block.noise_a2)
 
 
-# node names of the bank
-NODES = ("in", "bq1.n1", "mid", "bq2.n1", "lo", "ap.n1", "ap", "hi")
+# node names of the bank: "lpf" is the low-pass output, "lo" the low band's pins behind
+# their series resistors
+NODES = ("in", "bq1.n1", "mid", "bq2.n1", "lpf", "lo", "ap.n1", "ap", "hi")
 
 # Each cell: (name, input node, input sign, output node, output sign). A sign of -1 is a
 # crossed pair, as in the SPICE (xfb takes outn outp, xdamp takes n1n n1p).
@@ -86,13 +97,13 @@ ALLPASS_CELLS = (("xin", "in", 1, "ap.n1", 1),
                  ("xint", "ap.n1", 1, "ap", 1),
                  ("xff", "in", -1, "ap", 1),
                  ("xdamp", "ap", -1, "ap", 1))
-CMFB_NODES = ("bq1.n1", "mid", "bq2.n1", "lo", "ap.n1", "ap", "hi")
+CMFB_NODES = ("bq1.n1", "mid", "bq2.n1", "lpf", "ap.n1", "ap", "hi")
 
 
 def bank_cells():
     """(instance, input, sign, output, sign) for the bank's twelve gm cells."""
     cells = []
-    for block, (source, n1, out) in (("bq1", ("in", "bq1.n1", "mid")), ("bq2", ("mid", "bq2.n1", "lo"))):
+    for block, (source, n1, out) in (("bq1", ("in", "bq1.n1", "mid")), ("bq2", ("mid", "bq2.n1", "lpf"))):
         for name, a, sa, b, sb in BIQUAD_CELLS:
             cells.append((f"{block}.{name}", a.format(**{"in": source, "n1": n1, "out": out}), sa,
                           b.format(**{"in": source, "n1": n1, "out": out}), sb))
@@ -103,12 +114,14 @@ def bank_cells():
 @dataclass
 class Bank:
     """The bank's parts: a Cell per gm instance, the CMFB's input capacitance, the subtractor,
-    and the capacitors between nodes (node, sign, node or None for ground, sign, farads)."""
+    the capacitors between nodes (node, sign, node or None for ground, sign, farads), and the
+    resistors the same way in ohms."""
     cells: dict
     c_cmfb: float
     subtractor: Subtractor
     capacitors: list
     temperature_c: float = 27.0
+    resistors: list = field(default_factory=list)
 
     def admittance(self, frequency):
         """Half-circuit nodal matrix, shape (nodes, nodes, frequencies), with the source's 25 ohm."""
@@ -130,26 +143,29 @@ class Bank:
         for node in CMFB_NODES:
             y[index[node], index[node]] += s * self.c_cmfb
 
-        # subtractor: hi = gm_ap * ap - gm_lo * lo, into its loaded output
+        # subtractor: hi = gm_ap * ap - gm_lo * lpf, into its loaded output
         sub = self.subtractor
-        lag = 1 / (1 + 1j * frequency / sub.pole_hz)
-        hi, ap, lo = index["hi"], index["ap"], index["lo"]
+        lag = sub.lag(frequency)
+        hi, ap, lo = index["hi"], index["ap"], index["lpf"]
         y[hi, ap] += -2 * sub.gm_ap * lag
         y[hi, lo] += 2 * sub.gm_lo * lag
         y[hi, hi] += sub.g_out + s * sub.c_out
         y[ap, ap] += s * sub.c_in
         y[lo, lo] += s * sub.c_in
 
-        # Capacitors come from the netlists, one element for each side, so each counts half.
-        for a, sa, b, sb, farads in self.capacitors:
+        # Capacitors and resistors come from the netlists, one element for each side, so each
+        # counts half.
+        elements = [(a, sa, b, sb, s * farads) for a, sa, b, sb, farads in self.capacitors]
+        elements += [(a, sa, b, sb, np.full(len(frequency), 1 / ohms)) for a, sa, b, sb, ohms in self.resistors]
+        for a, sa, b, sb, admittance in elements:
             i = index[a]
-            y[i, i] += 0.5 * s * farads
+            y[i, i] += 0.5 * admittance
             if b is None:
                 continue
             j = index[b]
-            y[j, j] += 0.5 * s * farads
-            y[i, j] -= 0.5 * s * farads * sa * sb
-            y[j, i] -= 0.5 * s * farads * sa * sb
+            y[j, j] += 0.5 * admittance
+            y[i, j] -= 0.5 * admittance * sa * sb
+            y[j, i] -= 0.5 * admittance * sa * sb
 
         y[index["in"], index["in"]] += 1 / SOURCE_OHM
         return y
@@ -183,6 +199,11 @@ class Bank:
         # 25 ohm a leg: a current 4kT/R into each side, differential (ip - in) twice that
         kelvin = self.temperature_c + 273.15
         total += np.abs(z[out, index["in"]]) ** 2 * 2 * 4 * BOLTZMANN * kelvin / SOURCE_OHM
+
+        # poly resistors, each element one side
+        for a, sa, b, sb, ohms in self.resistors:
+            across = z[out, index[a]] - (sa * sb * z[out, index[b]] if b is not None else 0)
+            total += np.abs(across) ** 2 * 4 * BOLTZMANN * kelvin / ohms
         return total
 
     def hd3(self, amplitude, frequency):
@@ -320,7 +341,7 @@ def recombined(bank, source, rng=None):
         drive = sa * nodes[a]
         injected.append((b, np.fft.rfft(sb * (cell.g3 * drive ** 3 + cell.g5 * drive ** 5) / 2)))
     sub = bank.subtractor
-    pairs = sub.g3 * (nodes["ap"] ** 3 - nodes["lo"] ** 3) + sub.g5 * (nodes["ap"] ** 5 - nodes["lo"] ** 5)
+    pairs = sub.g3 * (nodes["ap"] ** 3 - nodes["lpf"] ** 3) + sub.g5 * (nodes["ap"] ** 5 - nodes["lpf"] ** 5)
     injected.append(("hi", np.fft.rfft(pairs / 2)))
 
     # seeded noise: one-sided density S gives E|X|^2 = S * count / (2 * STEP_S) in a bin
@@ -333,6 +354,14 @@ def recombined(bank, source, rng=None):
             scale = np.sqrt(density * count / (2 * STEP_S) / 2)
             draw = scale * (rng.standard_normal(len(frequency)) + 1j * rng.standard_normal(len(frequency)))
             injected.append((node, draw / 2))
+
+        # each poly resistor's side: its current leaves one node and enters the other
+        for a, sa, b, sb, ohms in bank.resistors:
+            scale = np.sqrt(4 * BOLTZMANN * kelvin / ohms * count / (2 * STEP_S) / 2)
+            draw = scale * (rng.standard_normal(len(frequency)) + 1j * rng.standard_normal(len(frequency)))
+            injected.append((a, draw / 2))
+            if b is not None:
+                injected.append((b, -sa * sb * draw / 2))
 
     bands = {}
     for out in ("lo", "hi"):

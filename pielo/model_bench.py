@@ -26,13 +26,14 @@ NETS = {
     "pielo_lp_bq1": {"inp": ("in", 1), "inn": ("in", -1), "n1p": ("bq1.n1", 1), "n1n": ("bq1.n1", -1),
                      "outp": ("mid", 1), "outn": ("mid", -1)},
     "pielo_lp_bq2": {"inp": ("mid", 1), "inn": ("mid", -1), "n1p": ("bq2.n1", 1), "n1n": ("bq2.n1", -1),
-                     "outp": ("lo", 1), "outn": ("lo", -1)},
+                     "outp": ("lpf", 1), "outn": ("lpf", -1)},
     "pielo_lpf": {"inp": ("in", 1), "inn": ("in", -1), "midp": ("mid", 1), "midn": ("mid", -1),
-                  "outp": ("lo", 1), "outn": ("lo", -1)},
+                  "outp": ("lpf", 1), "outn": ("lpf", -1)},
     "pielo_ap": {"inp": ("in", 1), "inn": ("in", -1), "n1p": ("ap.n1", 1), "n1n": ("ap.n1", -1),
                  "outp": ("ap", 1), "outn": ("ap", -1)},
     "pielo_bank": {"inp": ("in", 1), "inn": ("in", -1), "lop": ("lo", 1), "lon": ("lo", -1),
-                   "app": ("ap", 1), "apn": ("ap", -1), "hip": ("hi", 1), "hin": ("hi", -1)},
+                   "lpp": ("lpf", 1), "lpn": ("lpf", -1), "app": ("ap", 1), "apn": ("ap", -1),
+                   "hip": ("hi", 1), "hin": ("hi", -1)},
 }
 FIXTURE_NETS = {"lop": ("lo", 1), "lon": ("lo", -1), "hip": ("hi", 1), "hin": ("hi", -1)}
 SPICE = {"pielo_lp_bq1": "spice/pielo_lp_bq1.spice", "pielo_lp_bq2": "spice/pielo_lp_bq2.spice",
@@ -84,6 +85,26 @@ def mim_farads(where, sizes, folder, copies=1):
     return {size: np.abs([float(table[f"c{k}_{n}"][0]) for n in range(copies)]) for k, size in enumerate(sizes)}
 
 
+def poly_values(where, sizes, folder):
+    """Resistance and substrate capacitance of each (w, l) poly resistor, from one AC run."""
+    rows = [f"vr{k} nr{k} 0 dc 0 ac 1\nxr{k} nr{k} 0 0 {fit.POLY} w={width:g} l={length:g}"
+            for k, (width, length) in enumerate(sizes)]
+    reads = []
+    for k in range(len(sizes)):
+        reads += [f"let g{k} = -real(i(vr{k}))", f"let c{k} = -2*imag(i(vr{k}))/(2*pi*10e6)"]
+    reads.append("wrdata poly.txt " + " ".join(f"g{k} c{k}" for k in range(len(sizes))))
+    deck = BENCHES / "model_mim.sp"
+    text = deck.read_text().replace("* units", "\n".join(rows)).replace("* tables", "\n".join(reads))
+    run_deck(deck, folder, where, NOMINAL_CODE, where.temp, where.vdd, text)
+    table = read_table(folder / "poly.txt", [f"{kind}{k}" for k in range(len(sizes)) for kind in ("g", "c")])
+    values = {}
+    for k, size in enumerate(sizes):
+        conductance = require_positive(f"the conductance of a {size[0]:g} x {size[1]:g} um poly resistor",
+                                       float(table[f"g{k}"][0]))
+        values[size] = (1 / conductance, abs(float(table[f"c{k}"][0])))
+    return values
+
+
 def mim_nodes(lines):
     """(node, w, l, units) of every MIM on a signal node, from each subcircuit's own net names."""
     found = []
@@ -118,6 +139,21 @@ class Fitter:
         check_block(sub_folder)
         self.subtractor = fit.fit_subtractor(sub_folder, AMPLITUDES)
         self.capacitors = self.node_capacitors()
+        self.resistors = self.node_resistors()
+
+    def node_resistors(self):
+        """The poly resistors on signal nets, with their substrate capacitance added to the nodes."""
+        units = {name: fit.resistor_units(self.lines[name]) for name in NETS}
+        sizes = sorted({(width, length) for found in units.values() for _, _, width, length in found})
+        if not sizes:
+            return []
+        values = poly_values(self.where, sizes, self.where.run_dir / "poly")
+        resistors = []
+        for name, nets in NETS.items():
+            found, capacitance = fit.resistors(self.lines[name], nets, values)
+            resistors += found
+            self.capacitors += capacitance
+        return resistors
 
     def node_capacitors(self):
         capacitors = []
@@ -178,7 +214,7 @@ class Fitter:
         cell, c_cmfb = fit.fit_cell(folder, AMPLITUDES)
         cells = {name: cell for name, *_ in model.bank_cells()}
         return model.Bank(cells=cells, c_cmfb=c_cmfb, subtractor=self.subtractor, capacitors=self.capacitors,
-                          temperature_c=self.where.temp)
+                          temperature_c=self.where.temp, resistors=self.resistors)
 
 
 def mismatch_corner(where, folder):
@@ -211,7 +247,9 @@ def write_tables(bank, folder):
         "c_out_ff": cell.c_out * 1e15, "g_out_us": cell.g_out * 1e6, "c_rev_ff": cell.c_rev * 1e15,
         "g3_ma_per_v3": cell.g3 * 1e3, "g5_ma_per_v5": cell.g5 * 1e3, "c_cmfb_ff": bank.c_cmfb * 1e15,
         "sub_gm_ap_us": sub.gm_ap * 1e6, "sub_gm_lo_us": sub.gm_lo * 1e6, "sub_g_out_us": sub.g_out * 1e6,
-        "sub_c_out_ff": sub.c_out * 1e15, "sub_c_in_ff": sub.c_in * 1e15,
+        "sub_c_out_ff": sub.c_out * 1e15, "sub_c_in_ff": sub.c_in * 1e15, "sub_zero_mhz": sub.zero_hz / 1e6,
+        "sub_pole_mhz": sub.pole_hz / 1e6, "sub_pole2_ghz": sub.pole2_hz / 1e9,
+        "lo_resistors_ohm": [ohms for *_, ohms in bank.resistors],
     }
     (folder / "model.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
@@ -262,6 +300,7 @@ def main():
 
     print(f"fc_error_pct = {worst_error(pairs):.6g}")
     print(f"sndr_db = {sndr:.6g}")
+    print(f"linear_sndr_db = {alone:.6g}")
     return 0
 
 

@@ -36,7 +36,8 @@ def post_split(run_dir):
     start, deviation = result.ap_worst
     note(f"all-pass against input, worst 50 ns window: {deviation:+.2f} dB at {start * 1e9:.0f} ns "
          f"({split.chirp_frequency(start) / 1e6:.1f} MHz)")
-    return [("split_error_db", result.figure())]
+    return [("split_error_db", result.figure()), ("sum_error_db", result.sum_db),
+            ("ap_error_db", abs(result.ap_worst_db))]
 
 
 def post_residue(run_dir):

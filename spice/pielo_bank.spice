@@ -2,10 +2,16 @@
 
 .subckt pielo_bank inp inn lop lon hip hin vcm t3 t2 t1 t0 pd vdd vss
 xbias vdd vss pd nbias pcas ncas vcm pielo_bias
-xlpf vdd vss inp inn lop lon vcm nbias pcas ncas t3 t2 t1 t0 pielo_lpf
+xlpf vdd vss inp inn lpp lpn vcm nbias pcas ncas t3 t2 t1 t0 pielo_lpf
 xap vdd vss inp inn app apn vcm nbias pcas ncas t3 t2 t1 t0 pielo_ap
-xsub vdd vss app apn lop lon hip hin cmcs nbias pcas ncas vcm pielo_sub
+xsub vdd vss app apn lpp lpn hip hin cmcs nbias pcas ncas vcm pielo_sub
 xcms vdd vss hip hin vcm cmcs nbias pcas pielo_cmfb
+
+* The low band reaches its pins through the load's poly, so that with the sampler it
+* takes the high band's output response and the two still sum to the all-pass output.
+* W=5.73 L=7.5, 500 ohm: into 0.54 pF it fits the subtractor's pole and zero.
+xrlp lpp lop vss sky130_fd_pr__res_high_po w=5.73 l=7.5
+xrln lpn lon vss sky130_fd_pr__res_high_po w=5.73 l=7.5
 
 * estimated wiring: bias lines run the length of the bank
 cwnb nbias vss 150f
@@ -14,6 +20,8 @@ cwnc ncas vss 150f
 cwvc vcm vss 100f
 cwap app vss 30f
 cwan apn vss 30f
+cwip lpp vss 15f
+cwin lpn vss 15f
 cwlp lop vss 40f
 cwln lon vss 40f
 cwhp hip vss 30f

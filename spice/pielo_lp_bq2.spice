@@ -1,6 +1,6 @@
 * pielo_lp_bq2: second low-pass biquad, Q 1.307
-* Same loop as the first biquad. The sampler's 500 fF and the subtractor's input are part
-* of node 2, so its MIM is smaller by that much.
+* Same loop as the first biquad. The subtractor's input, and the sampler's 500 fF behind the
+* bank's 500 ohm output resistor, are part of node 2, so its MIM is smaller by that much.
 
 .subckt pielo_lp_bq2 vdd vss inp inn outp outn vcm nbias pcas ncas t3 t2 t1 t0
 
@@ -14,11 +14,12 @@ xcm1 vdd vss n1p n1n vcm cmc1 nbias pcas pielo_cmfb
 xint vdd vss n1p n1n outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm
 xcm2 vdd vss outp outn vcm cmc2 nbias pcas pielo_cmfb
 
-* node capacitors, 4.88 pF and 2.29 pF a side
+* node capacitors, 4.88 pF and 2.24 pF a side; node 2 is 1% under its value before the output
+* resistor, which damps it a little
 xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=49.40 l=49.40
 xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=49.40 l=49.40
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=33.83 l=33.83
-xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=33.83 l=33.83
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=33.50 l=33.50
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=33.50 l=33.50
 
 * estimated wiring
 cw1p n1p vss 20f

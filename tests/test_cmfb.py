@@ -109,6 +109,7 @@ COPIES = {
     "pielo_bank.spice": {
         "bank_nbias_wire": ["cwnb"], "bank_pcas_wire": ["cwpc"], "bank_ncas_wire": ["cwnc"],
         "bank_vcm_wire": ["cwvc"], "bank_ap_wire": ["cwap", "cwan"], "bank_lo_wire": ["cwlp", "cwln"],
+        "bank_lo_int_wire": ["cwip", "cwin"], "bank_lo_res_l": ["xrlp", "xrln"],
         "bank_hi_wire": ["cwhp", "cwhn"], "bank_cmc_wire": ["cwcs"],
     },
 }
@@ -123,13 +124,17 @@ def spice_number(text):
 
 
 def instances(path):
-    """Element name to (value or MIM side, MIM other side) for every C, R and MIM line, and each
-    MIM's count of units."""
+    """Element name to (value or MIM side, MIM other side, or poly length) for every C, R, MIM and
+    poly resistor line, and each MIM's count of units."""
     found = {}
     units = {}
     for line in path.read_text().lower().splitlines():
         tokens = line.split()
         if not tokens or tokens[0][0] not in "crx":
+            continue
+        if tokens[0][0] == "x" and "sky130_fd_pr__res_high_po" in tokens:
+            sizes = dict(token.split("=", 1) for token in tokens if "=" in token)
+            found[tokens[0]] = (spice_number(sizes["l"]),)
             continue
         if tokens[0][0] == "x":
             if "sky130_fd_pr__cap_mim_m3_1" not in tokens:

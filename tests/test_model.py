@@ -26,10 +26,14 @@ def biquad_capacitors(q, hz=TARGET_HZ, gm=GM):
     return math.sqrt(product) * q, math.sqrt(product) / q
 
 
-def ideal_bank(cells=None, sub_gain=1.0, sub_imbalance=1.0):
+# the low band's pins reached from the low-pass output through 1 mohm, with no load on them
+SHORT = [("lpf", 1, "lo", 1, 1e-3), ("lpf", -1, "lo", -1, 1e-3)]
+
+
+def ideal_bank(cells=None, sub_gain=1.0, sub_imbalance=1.0, resistors=SHORT):
     """Butterworth low-pass at 25 MHz and an all-pass of Q 0.765, unit cells, no parasitics."""
     capacitors = []
-    for (n1, out), q in zip((("bq1.n1", "mid"), ("bq2.n1", "lo")), BUTTERWORTH_Q):
+    for (n1, out), q in zip((("bq1.n1", "mid"), ("bq2.n1", "lpf")), BUTTERWORTH_Q):
         c1, c2 = biquad_capacitors(q)
         capacitors += [(n1, 1, None, 0, 2 * c1), (out, 1, None, 0, 2 * c2)]
 
@@ -40,7 +44,8 @@ def ideal_bank(cells=None, sub_gain=1.0, sub_imbalance=1.0):
 
     sub = model.Subtractor(gm_ap=GM, gm_lo=GM * sub_imbalance, pole_hz=math.inf, c_in=0.0, g_out=2 * GM / sub_gain, c_out=0.0)
     cells = cells or {name: ideal_cell() for name, *_ in model.bank_cells()}
-    return model.Bank(cells=cells, c_cmfb=0.0, subtractor=sub, capacitors=capacitors, temperature_c=27.0)
+    return model.Bank(cells=cells, c_cmfb=0.0, subtractor=sub, capacitors=capacitors, temperature_c=27.0,
+                      resistors=list(resistors))
 
 
 def biquad(frequency, q, hz=TARGET_HZ):
@@ -168,6 +173,78 @@ def test_hd3_of_one_cubic_cell():
     hd3 = ideal_bank(cells).hd3(amplitude, 1e6)
     # xin's third-order current against its linear one, 2 Gm
     assert hd3 == pytest.approx(0.02 * amplitude ** 2 / 4 / (2 * GM), rel=0.05)
+
+
+# the low band's output resistor and the subtractor's zero
+
+def test_output_resistor_puts_its_pole_on_the_low_band():
+    # 500 ohm a side into 0.5 pF on the pins: the pins follow the low-pass output through 1 / (1 + s R C)
+    resistors = [("lpf", 1, "lo", 1, 500.0), ("lpf", -1, "lo", -1, 500.0)]
+    bank = ideal_bank(resistors=resistors)
+    bank.capacitors.append(("lo", 1, None, 0, 2 * 0.5e-12))
+    frequency = np.array([10e6, 100e6, 600e6])
+    response = bank.responses(frequency)
+    expected = 1 / (1 + 2j * np.pi * frequency * 500 * 0.5e-12)
+    assert np.allclose(response["lo"] / response["lpf"], expected, rtol=1e-9)
+
+
+def test_output_resistor_noise():
+    # with the input cells silent and the source shorted out by a huge capacitor on the pins'
+    # far side, the pins carry the resistor's own 4kTR a side, twice that differential
+    resistors = [("lpf", 1, "lo", 1, 1e3), ("lpf", -1, "lo", -1, 1e3)]
+    bank = ideal_bank(resistors=resistors)
+    bank.capacitors.append(("lpf", 1, None, 0, 2e-6))
+    density = bank.output_noise(np.array([10e6]))[0]
+    assert density == pytest.approx(2 * 4 * KT * 1e3, rel=1e-3)
+
+
+def test_subtractor_lag_with_zero_and_poles():
+    sub = model.Subtractor(gm_ap=1e-3, gm_lo=1e-3, pole_hz=500e6, c_in=0.0, g_out=1e-3, c_out=0.0,
+                           zero_hz=200e6, pole2_hz=3e9)
+    frequency = np.array([200e6])
+    expected = (1 + 1j) / ((1 + 0.4j) * (1 + 1j / 15))
+    assert sub.lag(frequency)[0] == pytest.approx(expected, rel=1e-12)
+    plain = model.Subtractor(gm_ap=1e-3, gm_lo=1e-3, pole_hz=500e6, c_in=0.0, g_out=1e-3, c_out=0.0)
+    assert plain.lag(frequency)[0] == pytest.approx(1 / (1 + 0.4j), rel=1e-12)
+
+
+@pytest.mark.parametrize("zero, pole, pole2", [(215e6, 540e6, 4e9), (300e6, 450e6, 2.5e9)])
+def test_zero_two_poles_fit(zero, pole, pole2):
+    frequency = np.logspace(np.log10(5e6), np.log10(2e9), 120)
+    x = 1j * frequency
+    response = 2.3e-3 * (1 + x / zero) / ((1 + x / pole) * (1 + x / pole2))
+    g0, z, p1, p2 = fit.zero_two_poles(frequency, response)
+    assert (g0, z, p1, p2) == pytest.approx((2.3e-3, zero, pole, pole2), rel=1e-4)
+
+
+def test_zero_two_poles_fit_refuses_a_dead_pair():
+    frequency = np.logspace(np.log10(5e6), np.log10(2e9), 40)
+    with pytest.raises(MeasurementError, match="not a positive number"):
+        fit.zero_two_poles(frequency, np.zeros(40, dtype=complex))
+
+
+BANK_NETLIST = """* test
+.subckt pielo_bank inp inn lop lon hip hin vcm
+xrlp lpp lop vss sky130_fd_pr__res_high_po w=5.73 l=7.5
+xrln lpn lon vss sky130_fd_pr__res_high_po w=5.73 l=7.5
+xrb nbias vss vss sky130_fd_pr__res_high_po w=1.41 l=75.05
+.ends pielo_bank
+"""
+BANK_NETS = {"lpp": ("lpf", 1), "lpn": ("lpf", -1), "lop": ("lo", 1), "lon": ("lo", -1)}
+
+
+def test_resistors_from_a_netlist():
+    lines = fit.subckt_lines(BANK_NETLIST, "pielo_bank")
+    found, capacitance = fit.resistors(lines, BANK_NETS, {(5.73, 7.5): (498.0, 6e-15)})
+    assert found == [("lpf", 1, "lo", 1, 498.0), ("lpf", -1, "lo", -1, 498.0)]
+    assert sorted(capacitance) == sorted([("lpf", 1, None, 0, 3e-15), ("lo", 1, None, 0, 3e-15),
+                                          ("lpf", -1, None, 0, 3e-15), ("lo", -1, None, 0, 3e-15)])
+
+
+def test_unknown_resistor_size_fails():
+    lines = fit.subckt_lines(BANK_NETLIST, "pielo_bank")
+    with pytest.raises(MeasurementError, match="5.73 x 7.5"):
+        fit.resistors(lines, BANK_NETS, {})
 
 
 # fits of the block runs

@@ -152,10 +152,9 @@ def run(bench, folder, capsys):
 
 
 def figure_value(figures, name):
-    (line,) = figures
-    key, value = (part.strip() for part in line.split("="))
-    assert key == name
-    return float(value)
+    values = dict((part.strip() for part in line.split("=")) for line in figures)
+    assert len(values) == len(figures)
+    return float(values[name])
 
 
 @pytest.mark.parametrize("bench", list(BENCHES))
@@ -261,7 +260,7 @@ def test_lost_high_band_prints_no_split_figure(tmp_path, chirp_bank, capsys):
 def test_split_diagnostics_carry_no_figure(tmp_path, chirp_bank, capsys):
     write_bench("split", tmp_path, chirp_bank)
     code, figures, err = run("split", tmp_path, capsys)
-    assert code == 0 and len(figures) == 1
+    assert code == 0 and len(figures) == 3
     assert len(err.strip().splitlines()) == 4
     assert "=" not in err
 
@@ -395,3 +394,20 @@ def test_module_command_failures(tmp_path):
     assert result.returncode != 0 and "not found" in result.stderr and result.stdout == ""
     result = command(["nobench", "--dir", str(tmp_path)], environment)
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_split_prints_the_sum_and_all_pass_figures(tmp_path, chirp_bank, capsys):
+    from pielo import split
+
+    write_bench("split", tmp_path, chirp_bank)
+    bank = chirp_bank
+    low = 1.1 * bank["lo"]
+    write_table(tmp_path / "split.txt", dict(bank, lo=low))
+    code, figures, err = run("split", tmp_path, capsys)
+    assert code == 0, err
+    assert sorted(line.split("=")[0].strip() for line in figures) == ["ap_error_db", "split_error_db", "sum_error_db"]
+    result = split.measure(bank["time"], bank["vin"], bank["ap"], low, bank["hi"])
+    assert figure_value(figures, "sum_error_db") == pytest.approx(result.sum_db, abs=1e-3)
+    assert -35 < result.sum_db < -20
+    assert figure_value(figures, "ap_error_db") == pytest.approx(abs(result.ap_worst_db), abs=1e-3)
+    assert figure_value(figures, "ap_error_db") >= 0

@@ -198,25 +198,25 @@ C {devices/lab_pin.sym} 2520 830 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2520 800 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {W=4 L=1 m=6: six reference units, 48 uA into MPD;
 six keep its mismatch near 10 mV of output CM} 2640 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1000 0 0 {name=RSA W=5.73 L=11.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1000 0 0 {name=RSA W=5.73 L=18.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 970 0 1 {name=l77 sig_type=std_logic lab=sa1}
 C {devices/lab_pin.sym} 300 1030 0 1 {name=l78 sig_type=std_logic lab=sa2}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {Degeneration. W=5.73 L=11.1, 702 ohm: the load unit
-shortened 1.6% to set the gain to 1.00 with body effect
-and 2/gm. Wide for 0.3% pair matching} 420 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 1000 0 0 {name=RSB W=5.73 L=11.1 model=res_high_po spiceprefix=X mult=1}
+T {Degeneration. W=5.73 L=18.5, 1.12 kohm: gm*Rs/2 near 1.5,
+so the gain moves half as much as gm over corners.
+Wide for 0.3% pair matching} 420 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 1000 0 0 {name=RSB W=5.73 L=18.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 970 0 1 {name=l80 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 1500 1030 0 1 {name=l81 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {as RSA} 1620 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RL1 W=5.73 L=12.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RL1 W=5.73 L=16.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l83 sig_type=std_logic lab=hip}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l84 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {Floating load. W=5.73 L=12.45 a half, R_L 780 ohm:
-gain 1.00 with the degeneration below} 120 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RL2 W=5.73 L=12.45 model=res_high_po spiceprefix=X mult=1}
+T {Floating load. W=5.73 L=16.9 a half, R_L 1.03 kohm:
+gain 1.005 at 27 C, 0.985 to 1.014 over the corners} 120 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RL2 W=5.73 L=16.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 370 0 1 {name=l86 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l87 sig_type=std_logic lab=hin}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l88 sig_type=std_logic lab=vss}
@@ -342,3 +342,14 @@ C {devices/lab_pin.sym} 1800 -330 0 1 {name=l923 lab=vdd}
 C {devices/lab_pin.sym} 1800 -270 0 1 {name=l924 lab=sq2}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l925 lab=vss}
 T {as RQ1} 1760 -252 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1200 0 0 {name=CSA model=cap_mim_m3_1 W=18.1 L=18.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1170 0 1 {name=l930 lab=sa2}
+C {devices/lab_pin.sym} 300 1230 0 1 {name=l931 lab=sa1}
+T {Zero. 18.1 um, 0.66 pF across RSA: the zero sits 14% under
+the output pole (R_L into 0.7 pF with the sampler), so it
+stays under it at the low-C corner; the band then ends
+near gm/C_L, about 500 MHz} 420 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=CSB model=cap_mim_m3_1 W=18.1 L=18.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1170 0 1 {name=l932 lab=sb2}
+C {devices/lab_pin.sym} 1500 1230 0 1 {name=l933 lab=sb1}
+T {as CSA} 1620 1160 0 0 0.2 0.2 {}
