@@ -19,8 +19,8 @@ cwmp midp 0 30f
 cwmn midn 0 30f
 cwip lpp 0 15f
 cwin lpn 0 15f
-xrlp lpp lop 0 sky130_fd_pr__res_high_po w=5.73 l=7.5
-xrln lpn lon 0 sky130_fd_pr__res_high_po w=5.73 l=7.5
+xrlp lpp lop 0 sky130_fd_pr__res_high_po w=5.73 l=9
+xrln lpn lon 0 sky130_fd_pr__res_high_po w=5.73 l=9
 cslp lop 0 500f
 csln lon 0 500f
 

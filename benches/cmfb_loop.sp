@@ -14,12 +14,12 @@
 * pielo_lpf
 .param lpf_mid_wire=30f
 * pielo_ap
-.param ap_n1_mim=49.64 ap_ff_mim=36.97
-.param ap_n1_wire=20f ap_n2_wire=15f ap_cmc_wire=15f
+.param ap_n1_mim=50.13 ap_ff_mim=37.57
+.param ap_n1_wire=20f ap_n2_wire=100f ap_n2_shield_wire=15f ap_cmc_wire=15f
 * pielo_bank
 .param bank_nbias_wire=150f bank_pcas_wire=150f bank_ncas_wire=150f bank_vcm_wire=100f
 .param bank_ap_wire=30f bank_lo_wire=40f bank_hi_wire=30f bank_cmc_wire=15f
-.param bank_lo_int_wire=15f bank_lo_res_l=7.5
+.param bank_lo_int_wire=15f bank_lo_res_l=9
 
 * bank fixture: source legs and samplers
 .param source_leg=25 sampler=500f
@@ -194,7 +194,8 @@ cwh4p h4p 0 {bank_hi_wire}
 cwh4n h4n 0 {bank_hi_wire}
 cwch4 ch4 0 {bank_cmc_wire}
 
-* loop 5, all-pass node 1: input and feedback cells; the all-pass integrator hangs on it
+* loop 5, all-pass node 1: input and feedback cells, its capacitor to the crossed input leg;
+* the all-pass integrator hangs on it
 xbias5 vdd 0 pd5 nb5 pc5 nc5 vcm5 pielo_bias
 rpd5 pdrive pd5 1k
 rt5_3 t3 t5_3 1k
@@ -209,29 +210,31 @@ rs5p vcm5 s5p {source_leg}
 rs5n vcm5 s5n {source_leg}
 
 xin5 vdd 0 s5p s5n n5p n5n cl5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm
-xfb5 vdd 0 vcm5 vcm5 n5p n5n cl5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm
+xfb5 vdd 0 vcm5 vcm5 n5p n5n cl5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm_lean
 xcm5 vdd 0 n5p n5n vcm5 cd5 nb5 pc5 pielo_cmfb
-xc5p n5p 0 sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
-xc5n n5n 0 sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
+xc5p n5p s5n sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
+xc5n n5n s5p sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
 cw5p n5p 0 {ap_n1_wire}
 cw5n n5n 0 {ap_n1_wire}
 cwc5 cl5 0 {ap_cmc_wire}
 vpr5 cl5 cd5 dc 0 ac {1-sw}
 iin5 0 cd5 dc 0 ac {sw}
 
-xla5 vdd 0 n5p n5n a5p a5n ca5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm
-xca5 vdd 0 a5p a5n vcm5 ca5 nb5 pc5 pielo_cmfb
+xla5 vdd 0 n5p n5n a5p a5n ca5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm_lean
+xca5 vdd 0 a5p a5n vcm5 ca5 nb5 pc5 pielo_cmfb_lean
 xcfa5p a5p s5p sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
 xcfa5n a5n s5n sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
 cwa5p a5p 0 {ap_n2_wire}
 cwa5n a5n 0 {ap_n2_wire}
-cwb5p a5p 0 {bank_ap_wire}
-cwb5n a5n 0 {bank_ap_wire}
+cwsa5p a5p s5p {ap_n2_shield_wire}
+cwsa5n a5n s5n {ap_n2_shield_wire}
+cwb5p a5p s5p {bank_ap_wire}
+cwb5n a5n s5n {bank_ap_wire}
 cwca5 ca5 0 {ap_cmc_wire}
 
-* loop 6, all-pass node 2 (its output): integrator, crossed input and damping cells, no
-* capacitor to ground but the feed-forward from the input; the all-pass feedback cell and the
-* subtractor's all-pass pair hang on it
+* loop 6, all-pass node 2 (its output): integrator and damping cells, no capacitor to ground
+* but the feed-forward from the input; the all-pass feedback cell and the subtractor's all-pass
+* pair hang on it
 xbias6 vdd 0 pd6 nb6 pc6 nc6 vcm6 pielo_bias
 rpd6 pdrive pd6 1k
 rt6_3 t3 t6_3 1k
@@ -245,24 +248,25 @@ cwvc6 vcm6 0 {bank_vcm_wire}
 rs6p vcm6 s6p {source_leg}
 rs6n vcm6 s6n {source_leg}
 
-xint6 vdd 0 vcm6 vcm6 n6p n6n cl6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm
-xff6 vdd 0 s6n s6p n6p n6n cl6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm
-xdm6 vdd 0 n6n n6p n6p n6n cl6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm
-xcm6 vdd 0 n6p n6n vcm6 cd6 nb6 pc6 pielo_cmfb
+xint6 vdd 0 vcm6 vcm6 n6p n6n cl6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm_lean
+xdm6 vdd 0 n6n n6p n6p n6n cl6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm_lean
+xcm6 vdd 0 n6p n6n vcm6 cd6 nb6 pc6 pielo_cmfb_lean
 xcf6p n6p s6p sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
 xcf6n n6n s6n sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
 cw6p n6p 0 {ap_n2_wire}
 cw6n n6n 0 {ap_n2_wire}
-cwb6p n6p 0 {bank_ap_wire}
-cwb6n n6n 0 {bank_ap_wire}
+cws6p n6p s6p {ap_n2_shield_wire}
+cws6n n6n s6n {ap_n2_shield_wire}
+cwb6p n6p s6p {bank_ap_wire}
+cwb6n n6n s6n {bank_ap_wire}
 cwc6 cl6 0 {ap_cmc_wire}
 vpr6 cl6 cd6 dc 0 ac {1-sw}
 iin6 0 cd6 dc 0 ac {sw}
 
-xla6 vdd 0 n6n n6p a6p a6n ca6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm
+xla6 vdd 0 n6n n6p a6p a6n ca6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm_lean
 xca6 vdd 0 a6p a6n vcm6 ca6 nb6 pc6 pielo_cmfb
-xcla6p a6p 0 sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
-xcla6n a6n 0 sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
+xcla6p a6p s6n sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
+xcla6n a6n s6p sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
 cwa6p a6p 0 {ap_n1_wire}
 cwa6n a6n 0 {ap_n1_wire}
 cwca6 ca6 0 {ap_cmc_wire}

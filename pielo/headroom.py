@@ -44,6 +44,10 @@ EXCLUDED = {
     },
 }
 
+# The lean cells are the unit cells with smaller devices, so their devices keep the same roles.
+EXCLUDED["pielo_gm_lean"] = EXCLUDED["pielo_gm"]
+EXCLUDED["pielo_cmfb_lean"] = EXCLUDED["pielo_cmfb"]
+
 # In the extracted biquad Magic numbers the devices, so those that are not saturated by design
 # are known by their model and drawn length instead, each unique to its role there.
 EXCLUDED_DRAWN = {

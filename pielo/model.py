@@ -95,7 +95,6 @@ BIQUAD_CELLS = (("xin", "{in}", 1, "{n1}", 1),
 ALLPASS_CELLS = (("xin", "in", 1, "ap.n1", 1),
                  ("xfb", "ap", -1, "ap.n1", 1),
                  ("xint", "ap.n1", 1, "ap", 1),
-                 ("xff", "in", -1, "ap", 1),
                  ("xdamp", "ap", -1, "ap", 1))
 CMFB_NODES = ("bq1.n1", "mid", "bq2.n1", "lpf", "ap.n1", "ap", "hi")
 
@@ -113,15 +112,16 @@ def bank_cells():
 
 @dataclass
 class Bank:
-    """The bank's parts: a Cell per gm instance, the CMFB's input capacitance, the subtractor,
-    the capacitors between nodes (node, sign, node or None for ground, sign, farads), and the
-    resistors the same way in ohms."""
+    """The bank's parts: a Cell per gm instance, the CMFB's input capacitance (with the nodes
+    whose CMFB differs in c_cmfb_at), the subtractor, the capacitors between nodes (node, sign,
+    node or None for ground, sign, farads), and the resistors the same way in ohms."""
     cells: dict
     c_cmfb: float
     subtractor: Subtractor
     capacitors: list
     temperature_c: float = 27.0
     resistors: list = field(default_factory=list)
+    c_cmfb_at: dict = field(default_factory=dict)
 
     def admittance(self, frequency):
         """Half-circuit nodal matrix, shape (nodes, nodes, frequencies), with the source's 25 ohm."""
@@ -141,7 +141,7 @@ class Bank:
 
         # CMFB inputs, one CMFB a node
         for node in CMFB_NODES:
-            y[index[node], index[node]] += s * self.c_cmfb
+            y[index[node], index[node]] += s * self.c_cmfb_at.get(node, self.c_cmfb)
 
         # subtractor: hi = gm_ap * ap - gm_lo * lpf, into its loaded output
         sub = self.subtractor
@@ -278,11 +278,20 @@ def mismatched(bank, spread, rng):
     return replace(bank, cells=cells, subtractor=subtractor, capacitors=bank.capacitors + extra)
 
 
-def linear(bank):
-    """A copy of the bank without noise or cubics."""
-    quiet = {"noise_hz": None, "noise_a2": None, "g3": 0.0, "g5": 0.0}
+def without(bank, noise=False, cubics=False):
+    """A copy of the bank without its cells' noise, or their cubics, or both."""
+    quiet = {}
+    if noise:
+        quiet.update(noise_hz=None, noise_a2=None)
+    if cubics:
+        quiet.update(g3=0.0, g5=0.0)
     return replace(bank, cells={name: replace(cell, **quiet) for name, cell in bank.cells.items()},
                    subtractor=replace(bank.subtractor, **quiet))
+
+
+def linear(bank):
+    """A copy of the bank without noise or cubics."""
+    return without(bank, noise=True, cubics=True)
 
 
 def residue_db(bank, frequency=2e6):

@@ -85,6 +85,42 @@ def mim_farads(where, sizes, folder, copies=1):
     return {size: np.abs([float(table[f"c{k}_{n}"][0]) for n in range(copies)]) for k, size in enumerate(sizes)}
 
 
+# the lean gm cell is fitted with the lean CMFB on its outputs, as it sits on the all-pass output
+LEAN_CMFB = {"pielo_gm_lean": "pielo_cmfb_lean"}
+BLOCKS = {"bq1": "pielo_lp_bq1", "bq2": "pielo_lp_bq2", "ap": "pielo_ap"}
+CMFB_INSTANCES = {"bq1.n1": ("bq1", "xcm1"), "mid": ("bq1", "xcm2"), "bq2.n1": ("bq2", "xcm1"),
+                  "lpf": ("bq2", "xcm2"), "ap.n1": ("ap", "xcm1"), "ap": ("ap", "xcm2")}
+
+
+def instance_models(lines, block):
+    """Each instance's subcircuit name in a block's netlist lines."""
+    return {words[0]: words[-1] for words in (line.split() for line in lines[BLOCKS[block]]) if words[0].startswith("x")}
+
+
+def cell_kinds(lines):
+    """The gm cell kind of each of the bank's gm instances, from the block netlists.
+
+    The extracted first biquad is flat, so its cells are the unit cell it was drawn from.
+    """
+    kinds = {}
+    for name, *_ in model.bank_cells():
+        block, instance = name.split(".")
+        kind = instance_models(lines, block).get(instance, "pielo_gm")
+        if kind not in ("pielo_gm", *LEAN_CMFB):
+            raise MeasurementError(f"{name} is a {kind}, which the model has no fit for")
+        kinds[name] = kind
+    return kinds
+
+
+def cmfb_kinds(lines):
+    """The gm cell kind whose run fits each node's CMFB: the lean cell's where the node has the lean CMFB."""
+    lean = {cmfb: cell for cell, cmfb in LEAN_CMFB.items()}
+    kinds = {}
+    for node, (block, instance) in CMFB_INSTANCES.items():
+        kinds[node] = lean.get(instance_models(lines, block).get(instance, "pielo_cmfb"), "pielo_gm")
+    return kinds
+
+
 def poly_values(where, sizes, folder):
     """Resistance and substrate capacitance of each (w, l) poly resistor, from one AC run."""
     rows = [f"vr{k} nr{k} 0 dc 0 ac 1\nxr{k} nr{k} 0 0 {fit.POLY} w={width:g} l={length:g}"
@@ -206,15 +242,27 @@ class Fitter:
         return model.Spread(gm=float(np.std(gm, ddof=1) / np.mean(gm)),
                             sub=float(np.std(sub, ddof=1) / self.subtractor.gm_lo), mim=mim)
 
-    def bank(self, code):
-        """The model at a trim code, from a gm cell run at that code."""
-        folder = run_deck(BENCHES / "model_gm.sp", self.where.run_dir / f"gm_{code:04b}", self.where, code,
-                          self.where.temp, self.where.vdd)
+    def fitted_cell(self, code, kind):
+        """A gm cell of a kind (the unit or the lean cell) with its kind of CMFB, from its own run."""
+        deck = BENCHES / "model_gm.sp"
+        text = deck.read_text()
+        if kind != "pielo_gm":
+            text = text.replace("pielo_gm", kind).replace("pielo_cmfb", LEAN_CMFB[kind])
+        folder = run_deck(deck, self.where.run_dir / f"{kind.replace('pielo_', '')}_{code:04b}", self.where, code,
+                          self.where.temp, self.where.vdd, text)
         check_block(folder)
-        cell, c_cmfb = fit.fit_cell(folder, AMPLITUDES)
-        cells = {name: cell for name, *_ in model.bank_cells()}
+        return fit.fit_cell(folder, AMPLITUDES)
+
+    def bank(self, code):
+        """The model at a trim code, from a run of each kind of gm cell at that code."""
+        kinds = cell_kinds(self.lines)
+        fitted = {kind: self.fitted_cell(code, kind) for kind in sorted(set(kinds.values()))}
+        unit, c_cmfb = fitted["pielo_gm"]
+        cells = {name: fitted[kinds[name]][0] for name, *_ in model.bank_cells()}
+        c_cmfb_at = {node: fitted[kind][1] for node, kind in cmfb_kinds(self.lines).items()
+                     if kind in fitted and kind != "pielo_gm"}
         return model.Bank(cells=cells, c_cmfb=c_cmfb, subtractor=self.subtractor, capacitors=self.capacitors,
-                          temperature_c=self.where.temp, resistors=self.resistors)
+                          temperature_c=self.where.temp, resistors=self.resistors, c_cmfb_at=c_cmfb_at)
 
 
 def mismatch_corner(where, folder):
@@ -294,6 +342,10 @@ def main():
              f"(gain {gain:.4f}, delay {delay * 1e9:+.3f} ns, seed {SEED})")
         alone, _, _ = model.chirp_sndr(model.linear(nominal), model.Spread(gm=0.0, sub=0.0, mim={}), SEED)
         note(f"model: the same chirp on the linear model without noise or mismatch: SNDR {alone:.2f} dB")
+        quiet, _, _ = model.chirp_sndr(model.without(nominal, noise=True), spread, SEED)
+        clean, _, _ = model.chirp_sndr(model.without(nominal, cubics=True), spread, SEED)
+        note(f"model: the same chirp with mismatch and the cubics, no noise: SNDR {quiet:.2f} dB; "
+             f"with mismatch and noise, no cubics: SNDR {clean:.2f} dB")
     except MeasurementError as error:
         note(f"model: {error}")
         return 1

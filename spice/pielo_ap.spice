@@ -1,35 +1,43 @@
 * pielo_ap: second-order all-pass delay, omega0 = 2*pi*25 MHz, Q 0.765
-* Node 1 integrates the input and node 2; node 2 integrates node 1, less the input, with
-* its own damping cell. Node 2 has no capacitor to ground: its whole capacitance is the
-* feed-forward from the input, which gives the s^2 term at unity gain. Any capacitance
-* to ground there lowers the high-frequency gain, so node 2 carries as little as we can.
-* With unit cells this gives the numerator s^2 - s*omega0/Q + omega0^2 exactly, with
-* Q = sqrt(C2/C1) and omega0 = 2*Gm/sqrt(C1*C2).
+* Node 1 integrates the input and node 2. Its capacitor goes to the crossed input, not to
+* ground, which gives the numerator's -s*omega0/Q term without a feed-forward cell on node 2.
+* Node 2 integrates node 1 with its own damping cell. It has no capacitor to ground: its whole
+* capacitance is the feed-forward from the input, which gives the s^2 term at unity gain, so
+* any capacitance to ground there lowers the high-frequency gain. The cells that touch node 2
+* are the lean cell, and its CMFB the lean CMFB.
+* With unit cells this gives s^2 - s*omega0/Q + omega0^2 over s^2 + s*omega0/Q + omega0^2,
+* with Q = sqrt(C2/C1) and omega0 = 2*Gm/sqrt(C1*C2).
 
 .subckt pielo_ap vdd vss inp inn outp outn vcm nbias pcas ncas t3 t2 t1 t0
 
 * node 1: input, feedback
 xin vdd vss inp inn n1p n1n cmc1 nbias pcas ncas t3 t2 t1 t0 pielo_gm
-xfb vdd vss outn outp n1p n1n cmc1 nbias pcas ncas t3 t2 t1 t0 pielo_gm
+xfb vdd vss outn outp n1p n1n cmc1 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lean
 xcm1 vdd vss n1p n1n vcm cmc1 nbias pcas pielo_cmfb
 
-* node 2: integrator, crossed input, damping
-xint vdd vss n1p n1n outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm
-xff vdd vss inn inp outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm
-xdamp vdd vss outn outp outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm
-xcm2 vdd vss outp outn vcm cmc2 nbias pcas pielo_cmfb
+* node 2: integrator, damping
+xint vdd vss n1p n1n outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lean
+xdamp vdd vss outn outp outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lean
+xcm2 vdd vss outp outn vcm cmc2 nbias pcas pielo_cmfb_lean
 
-* node 1 to ground 4.93 pF a side, node 2 fed from the input 2.73 pF a side
-xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=49.64 l=49.64
-xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=49.64 l=49.64
-xcfp outp inp sky130_fd_pr__cap_mim_m3_1 w=36.97 l=36.97
-xcfn outn inn sky130_fd_pr__cap_mim_m3_1 w=36.97 l=36.97
+* node 1 to the crossed input 4.98 pF a side, node 2 fed from the input 2.80 pF a side
+* Node 1 is 2% over its old MIM for the lean cells' smaller parasitics, so that tau(0) still
+* matches the low-pass; node 2 takes back what the lean cells and the dropped cell left.
+xc1p n1p inn sky130_fd_pr__cap_mim_m3_1 w=50.13 l=50.13
+xc1n n1n inp sky130_fd_pr__cap_mim_m3_1 w=50.13 l=50.13
+xcfp outp inp sky130_fd_pr__cap_mim_m3_1 w=37.57 l=37.57
+xcfn outn inn sky130_fd_pr__cap_mim_m3_1 w=37.57 l=37.57
 
 * estimated wiring
+* Node 2's routes run over a shield driven from the input, so they count as feed-forward;
+* what is left to ground (vias, the cells' drains, the fringe to the neighbours) is taken at
+* 100 fF a side, about what the first biquad's extraction found over its estimates.
 cw1p n1p vss 20f
 cw1n n1n vss 20f
-cw2p outp vss 15f
-cw2n outn vss 15f
+cwfp outp inp 15f
+cwfn outn inn 15f
+cw2p outp vss 100f
+cw2n outn vss 100f
 cwc1 cmc1 vss 15f
 cwc2 cmc2 vss 15f
 .ends pielo_ap

@@ -9,17 +9,15 @@ xcms vdd vss hip hin vcm cmcs nbias pcas pielo_cmfb
 
 * The low band reaches its pins through the load's poly, so that with the sampler it
 * takes the high band's output response and the two still sum to the all-pass output.
-* W=5.73 L=7.5, 500 ohm: into 0.54 pF it fits the subtractor's pole and zero.
-xrlp lpp lop vss sky130_fd_pr__res_high_po w=5.73 l=7.5
-xrln lpn lon vss sky130_fd_pr__res_high_po w=5.73 l=7.5
+* W=5.73 L=9, 580 ohm: into 0.54 pF it fits the subtractor's pole and zero.
+xrlp lpp lop vss sky130_fd_pr__res_high_po w=5.73 l=9
+xrln lpn lon vss sky130_fd_pr__res_high_po w=5.73 l=9
 
 * estimated wiring: bias lines run the length of the bank
 cwnb nbias vss 150f
 cwpc pcas vss 150f
 cwnc ncas vss 150f
 cwvc vcm vss 100f
-cwap app vss 30f
-cwan apn vss 30f
 cwip lpp vss 15f
 cwin lpn vss 15f
 cwlp lop vss 40f
@@ -27,4 +25,8 @@ cwln lon vss 40f
 cwhp hip vss 30f
 cwhn hin vss 30f
 cwcs cmcs vss 15f
+
+* the all-pass output's route to the subtractor, over the input-driven shield
+cwap app inp 30f
+cwan apn inn 30f
 .ends pielo_bank

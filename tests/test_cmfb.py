@@ -104,7 +104,8 @@ COPIES = {
     "pielo_lpf.spice": {"lpf_mid_wire": ["cwmp", "cwmn"]},
     "pielo_ap.spice": {
         "ap_n1_mim": ["xc1p", "xc1n"], "ap_ff_mim": ["xcfp", "xcfn"],
-        "ap_n1_wire": ["cw1p", "cw1n"], "ap_n2_wire": ["cw2p", "cw2n"], "ap_cmc_wire": ["cwc1", "cwc2"],
+        "ap_n1_wire": ["cw1p", "cw1n"], "ap_n2_wire": ["cw2p", "cw2n"], "ap_n2_shield_wire": ["cwfp", "cwfn"],
+        "ap_cmc_wire": ["cwc1", "cwc2"],
     },
     "pielo_bank.spice": {
         "bank_nbias_wire": ["cwnb"], "bank_pcas_wire": ["cwpc"], "bank_ncas_wire": ["cwnc"],

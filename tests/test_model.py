@@ -5,7 +5,7 @@ import pytest
 from scipy.integrate import quad
 
 from pielo import fit, model
-from pielo.model_bench import check_block, mismatch_corner, worst_error
+from pielo.model_bench import cell_kinds, check_block, cmfb_kinds, mismatch_corner, worst_error
 from pielo.runfiles import MeasurementError
 
 GM = 300e-6
@@ -37,9 +37,9 @@ def ideal_bank(cells=None, sub_gain=1.0, sub_imbalance=1.0, resistors=SHORT):
         c1, c2 = biquad_capacitors(q)
         capacitors += [(n1, 1, None, 0, 2 * c1), (out, 1, None, 0, 2 * c2)]
 
-    # all-pass: C1 to ground on node 1, node 2's whole capacitance fed from the input
+    # all-pass: C1 from node 1 to the crossed input, node 2's whole capacitance fed from the input
     c1, c2 = biquad_capacitors(1 / 0.765)
-    capacitors += [("ap.n1", 1, None, 0, 2 * c1), ("ap", 1, "in", 1, 2 * c2)]
+    capacitors += [("ap.n1", 1, "in", -1, 2 * c1), ("ap", 1, "in", 1, 2 * c2)]
     capacitors += [("hi", 1, None, 0, 2e-18)]
 
     sub = model.Subtractor(gm_ap=GM, gm_lo=GM * sub_imbalance, pole_hz=math.inf, c_in=0.0, g_out=2 * GM / sub_gain, c_out=0.0)
@@ -482,3 +482,35 @@ def test_group_delays_at_low_frequency_match():
     assert low == pytest.approx((1 / BUTTERWORTH_Q[0] + 1 / BUTTERWORTH_Q[1]) / omega0, rel=1e-3)
     assert allpass == pytest.approx(2 / (0.765 * omega0), rel=1e-3)
     assert low == pytest.approx(16.6e-9, rel=0.01)
+
+
+# which cell each instance is
+
+def block_lines(ap_text):
+    biquad = ["xin vdd vss inp inn n1p n1n cmc1 nbias pcas ncas t3 t2 t1 t0 pielo_gm",
+              "xcm1 vdd vss n1p n1n vcm cmc1 nbias pcas pielo_cmfb"]
+    return {"pielo_lp_bq1": [], "pielo_lp_bq2": biquad, "pielo_ap": ap_text.lower().splitlines()}
+
+
+AP_LINES = """xin vdd vss inp inn n1p n1n cmc1 nbias pcas ncas t3 t2 t1 t0 pielo_gm
+xfb vdd vss outn outp n1p n1n cmc1 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lean
+xcm1 vdd vss n1p n1n vcm cmc1 nbias pcas pielo_cmfb
+xint vdd vss n1p n1n outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lean
+xdamp vdd vss outn outp outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lean
+xcm2 vdd vss outp outn vcm cmc2 nbias pcas pielo_cmfb_lean
+xc1p n1p inn sky130_fd_pr__cap_mim_m3_1 w=50.13 l=50.13"""
+
+
+def test_cell_kinds_from_the_netlists():
+    kinds = cell_kinds(block_lines(AP_LINES))
+    assert {name for name, kind in kinds.items() if kind == "pielo_gm_lean"} == {"ap.xfb", "ap.xint", "ap.xdamp"}
+    # the flat extracted biquad has no instances, and counts as unit cells
+    assert kinds["bq1.xin"] == kinds["bq2.xin"] == kinds["ap.xin"] == "pielo_gm"
+    assert cmfb_kinds(block_lines(AP_LINES)) == {"bq1.n1": "pielo_gm", "mid": "pielo_gm", "bq2.n1": "pielo_gm",
+                                                  "lpf": "pielo_gm", "ap.n1": "pielo_gm", "ap": "pielo_gm_lean"}
+
+
+def test_unknown_cell_kind_fails():
+    with pytest.raises(MeasurementError, match="ap.xint is a pielo_gm_fast"):
+        cell_kinds(block_lines(AP_LINES.replace("outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lean\nxdamp",
+                                                "outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm_fast\nxdamp")))

@@ -17,7 +17,7 @@ C {devices/ipin.sym} -400 -120 0 0 {name=p10 lab=nbias}
 C {devices/ipin.sym} -400 -100 0 0 {name=p11 lab=pcas}
 C {devices/ipin.sym} -400 -80 0 0 {name=p12 lab=ncas}
 C {devices/ipin.sym} -400 -60 0 0 {name=p13 lab=vcm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MA1 W=30 L=0.25 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MA1 W=24 L=0.25 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -25,9 +25,10 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l1 sig_type=std_logic lab=da1}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l2 sig_type=std_logic lab=app}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l3 sig_type=std_logic lab=sa1}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {AP pair. W=30 L=0.25 nf=3: small enough that the
-all-pass output keeps its high-frequency gain} 140 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=MA2 W=30 L=0.25 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {AP pair. W=24 L=0.25 nf=4: a small gate on the all-pass
+output, which keeps its high-frequency gain, and still Vds
+enough for the tails at ss, -40 C} 140 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=MA2 W=24 L=0.25 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -54,7 +55,7 @@ C {devices/lab_pin.sym} 580 800 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 620 830 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 800 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {as MTA1} 740 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MB1 W=30 L=0.25 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MB1 W=24 L=0.25 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -63,7 +64,7 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l18 sig_type=std_logic lab=lop}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l19 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {LPF pair, crossed: lop drives hip. As MA1} 1340 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=MB2 W=30 L=0.25 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=MB2 W=24 L=0.25 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -169,7 +170,7 @@ C {devices/lab_pin.sym} 2520 230 0 1 {name=l63 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2520 200 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {W=24 L=0.5 m=3: the diode's cascode at the
 cascode density, so pd tracks xp} 2640 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 600 0 0 {name=MR1 W=4.1 L=0.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 600 0 0 {name=MR1 W=3.27 L=0.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -177,9 +178,9 @@ C {devices/lab_pin.sym} 2520 570 0 1 {name=l65 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2480 600 0 0 {name=l66 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2520 630 0 1 {name=l67 sig_type=std_logic lab=pr}
 C {devices/lab_pin.sym} 2520 600 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {Replica. W=4.1 L=0.25: input density (3 x 30/22),
+T {Replica. W=3.27 L=0.25: input density (3 x 24/22),
 gates at vcm, so MNB sees the tails' Vds} 2640 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 600 0 0 {name=MR2 W=4.1 L=0.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 600 0 0 {name=MR2 W=3.27 L=0.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -198,25 +199,25 @@ C {devices/lab_pin.sym} 2520 830 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2520 800 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {W=4 L=1 m=6: six reference units, 48 uA into MPD;
 six keep its mismatch near 10 mV of output CM} 2640 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1000 0 0 {name=RSA W=5.73 L=18.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1000 0 0 {name=RSA W=5.73 L=16.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 970 0 1 {name=l77 sig_type=std_logic lab=sa1}
 C {devices/lab_pin.sym} 300 1030 0 1 {name=l78 sig_type=std_logic lab=sa2}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {Degeneration. W=5.73 L=18.5, 1.12 kohm: gm*Rs/2 near 1.5,
-so the gain moves half as much as gm over corners.
+T {Degeneration. W=5.73 L=16.7, 1.02 kohm: gm*Rs/2 near 1.3,
+so the gain moves less than gm over the corners.
 Wide for 0.3% pair matching} 420 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 1000 0 0 {name=RSB W=5.73 L=18.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 1000 0 0 {name=RSB W=5.73 L=16.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 970 0 1 {name=l80 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 1500 1030 0 1 {name=l81 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {as RSA} 1620 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RL1 W=5.73 L=16.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RL1 W=5.73 L=16.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l83 sig_type=std_logic lab=hip}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l84 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {Floating load. W=5.73 L=16.9 a half, R_L 1.03 kohm:
-gain 1.005 at 27 C, 0.985 to 1.014 over the corners} 120 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RL2 W=5.73 L=16.9 model=res_high_po spiceprefix=X mult=1}
+T {Floating load. W=5.73 L=16.5 a half, R_L 1.01 kohm:
+gain 0.99 to 1.01 over the corners, 1.005 at tt} 120 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RL2 W=5.73 L=16.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 370 0 1 {name=l86 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l87 sig_type=std_logic lab=hin}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l88 sig_type=std_logic lab=vss}
@@ -311,7 +312,7 @@ C {devices/lab_pin.sym} 1820 1670 0 1 {name=l312 sig_type=std_logic lab=hin}
 C {devices/lab_pin.sym} 1780 1700 0 0 {name=l313 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1820 1730 0 1 {name=l314 sig_type=std_logic lab=db2}
 C {devices/lab_pin.sym} 1820 1700 0 1 {name=l315 sig_type=std_logic lab=vss}
-T {NMOS cascodes on ncas, as MA1: no Miller capacitance on the inputs,
+T {NMOS cascodes on ncas, W=30 L=0.25 nf=3: no Miller capacitance on the inputs,
 no kickback of the high band into the low band} 0 1600 0 0 0.3 0.3 {}
 C {devices/capa.sym} 2200 1300 0 0 {name=CW20 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2200 1270 0 1 {name=l330 sig_type=std_logic lab=da1}
@@ -342,14 +343,14 @@ C {devices/lab_pin.sym} 1800 -330 0 1 {name=l923 lab=vdd}
 C {devices/lab_pin.sym} 1800 -270 0 1 {name=l924 lab=sq2}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l925 lab=vss}
 T {as RQ1} 1760 -252 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1200 0 0 {name=CSA model=cap_mim_m3_1 W=18.1 L=18.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1200 0 0 {name=CSA model=cap_mim_m3_1 W=18.9 L=18.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1170 0 1 {name=l930 lab=sa2}
 C {devices/lab_pin.sym} 300 1230 0 1 {name=l931 lab=sa1}
-T {Zero. 18.1 um, 0.66 pF across RSA: the zero sits 14% under
+T {Zero. 18.9 um, 0.72 pF across RSA: the zero sits 14% under
 the output pole (R_L into 0.7 pF with the sampler), so it
 stays under it at the low-C corner; the band then ends
 near gm/C_L, about 500 MHz} 420 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=CSB model=cap_mim_m3_1 W=18.1 L=18.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=CSB model=cap_mim_m3_1 W=18.9 L=18.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1170 0 1 {name=l932 lab=sb2}
 C {devices/lab_pin.sym} 1500 1230 0 1 {name=l933 lab=sb1}
 T {as CSA} 1620 1160 0 0 0.2 0.2 {}

@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -60 100 -60 {}
+L 4 -100 60 100 60 {}
+L 4 -100 -60 -100 60 {}
+L 4 100 -60 100 60 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+L 4 0 -80 0 -60 {}
+T {vdd} 5 -58 0 0 0.2 0.2 {}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+L 4 0 60 0 80 {}
+T {vss} 5 46 0 0 0.2 0.2 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=outp dir=in}
+L 4 -120 -40 -100 -40 {}
+T {outp} -95 -46 0 0 0.2 0.2 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=outn dir=in}
+L 4 -120 -20 -100 -20 {}
+T {outn} -95 -26 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vcm dir=in}
+L 4 -120 0 -100 0 {}
+T {vcm} -95 -6 0 0 0.2 0.2 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=cmc dir=out}
+L 4 100 -40 120 -40 {}
+T {cmc} 95 -46 0 1 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=nbias dir=in}
+L 4 -120 20 -100 20 {}
+T {nbias} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=pcas dir=in}
+L 4 -120 40 -100 40 {}
+T {pcas} -95 34 0 0 0.2 0.2 {}
+T {@symname} 0 -100 0 0 0.25 0.25 {hcenter=true}
+T {@name} 105 -80 0 0 0.25 0.25 {}
