@@ -1,7 +1,7 @@
 # Pielo build and runs
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := pielo_gm pielo_gm_lean pielo_cmfb pielo_cmfb_lean pielo_sub pielo_bias
+CELLS := pielo_gm pielo_gm_lean pielo_gm_lin pielo_cmfb pielo_cmfb_lean pielo_sub pielo_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 BARE := $(CELLS:%=build/bare/%.spice) build/bare/pielo_lp_bq1.spice
 

@@ -14,7 +14,7 @@
 * pielo_lpf
 .param lpf_mid_wire=30f
 * pielo_ap
-.param ap_n1_mim=50.13 ap_ff_mim=37.57
+.param ap_n1_mim=50.38 ap_ff_mim=37.57
 .param ap_n1_wire=20f ap_n2_wire=100f ap_n2_shield_wire=15f ap_cmc_wire=15f
 * pielo_bank
 .param bank_nbias_wire=150f bank_pcas_wire=150f bank_ncas_wire=150f bank_vcm_wire=100f
@@ -209,7 +209,7 @@ cwvc5 vcm5 0 {bank_vcm_wire}
 rs5p vcm5 s5p {source_leg}
 rs5n vcm5 s5n {source_leg}
 
-xin5 vdd 0 s5p s5n n5p n5n cl5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm
+xin5 vdd 0 s5p s5n n5p n5n cl5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm_lin
 xfb5 vdd 0 vcm5 vcm5 n5p n5n cl5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm_lean
 xcm5 vdd 0 n5p n5n vcm5 cd5 nb5 pc5 pielo_cmfb
 xc5p n5p s5n sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
@@ -220,7 +220,7 @@ cwc5 cl5 0 {ap_cmc_wire}
 vpr5 cl5 cd5 dc 0 ac {1-sw}
 iin5 0 cd5 dc 0 ac {sw}
 
-xla5 vdd 0 n5p n5n a5p a5n ca5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm_lean
+xla5 vdd 0 n5p n5n a5p a5n ca5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm_lin
 xca5 vdd 0 a5p a5n vcm5 ca5 nb5 pc5 pielo_cmfb_lean
 xcfa5p a5p s5p sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
 xcfa5n a5n s5n sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
@@ -248,7 +248,7 @@ cwvc6 vcm6 0 {bank_vcm_wire}
 rs6p vcm6 s6p {source_leg}
 rs6n vcm6 s6n {source_leg}
 
-xint6 vdd 0 vcm6 vcm6 n6p n6n cl6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm_lean
+xint6 vdd 0 vcm6 vcm6 n6p n6n cl6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm_lin
 xdm6 vdd 0 n6n n6p n6p n6n cl6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm_lean
 xcm6 vdd 0 n6p n6n vcm6 cd6 nb6 pc6 pielo_cmfb_lean
 xcf6p n6p s6p sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}

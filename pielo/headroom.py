@@ -44,8 +44,9 @@ EXCLUDED = {
     },
 }
 
-# The lean cells are the unit cells with smaller devices, so their devices keep the same roles.
+# The lean and linear cells are the unit cells resized, so their devices keep the same roles.
 EXCLUDED["pielo_gm_lean"] = EXCLUDED["pielo_gm"]
+EXCLUDED["pielo_gm_lin"] = EXCLUDED["pielo_gm"]
 EXCLUDED["pielo_cmfb_lean"] = EXCLUDED["pielo_cmfb"]
 
 # In the extracted biquad Magic numbers the devices, so those that are not saturated by design

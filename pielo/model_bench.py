@@ -85,8 +85,10 @@ def mim_farads(where, sizes, folder, copies=1):
     return {size: np.abs([float(table[f"c{k}_{n}"][0]) for n in range(copies)]) for k, size in enumerate(sizes)}
 
 
-# the lean gm cell is fitted with the lean CMFB on its outputs, as it sits on the all-pass output
-LEAN_CMFB = {"pielo_gm_lean": "pielo_cmfb_lean"}
+# Each kind of gm cell is fitted with the CMFB it sits beside in the bank; the lean CMFB's input
+# capacitance comes from the lean cell's run.
+CELL_CMFB = {"pielo_gm": "pielo_cmfb", "pielo_gm_lean": "pielo_cmfb_lean", "pielo_gm_lin": "pielo_cmfb"}
+CMFB_FIT = {"pielo_cmfb": "pielo_gm", "pielo_cmfb_lean": "pielo_gm_lean"}
 BLOCKS = {"bq1": "pielo_lp_bq1", "bq2": "pielo_lp_bq2", "ap": "pielo_ap"}
 CMFB_INSTANCES = {"bq1.n1": ("bq1", "xcm1"), "mid": ("bq1", "xcm2"), "bq2.n1": ("bq2", "xcm1"),
                   "lpf": ("bq2", "xcm2"), "ap.n1": ("ap", "xcm1"), "ap": ("ap", "xcm2")}
@@ -106,7 +108,7 @@ def cell_kinds(lines):
     for name, *_ in model.bank_cells():
         block, instance = name.split(".")
         kind = instance_models(lines, block).get(instance, "pielo_gm")
-        if kind not in ("pielo_gm", *LEAN_CMFB):
+        if kind not in CELL_CMFB:
             raise MeasurementError(f"{name} is a {kind}, which the model has no fit for")
         kinds[name] = kind
     return kinds
@@ -114,10 +116,12 @@ def cell_kinds(lines):
 
 def cmfb_kinds(lines):
     """The gm cell kind whose run fits each node's CMFB: the lean cell's where the node has the lean CMFB."""
-    lean = {cmfb: cell for cell, cmfb in LEAN_CMFB.items()}
     kinds = {}
     for node, (block, instance) in CMFB_INSTANCES.items():
-        kinds[node] = lean.get(instance_models(lines, block).get(instance, "pielo_cmfb"), "pielo_gm")
+        cmfb = instance_models(lines, block).get(instance, "pielo_cmfb")
+        if cmfb not in CMFB_FIT:
+            raise MeasurementError(f"the CMFB on {node} is a {cmfb}, which the model has no fit for")
+        kinds[node] = CMFB_FIT[cmfb]
     return kinds
 
 
@@ -247,7 +251,7 @@ class Fitter:
         deck = BENCHES / "model_gm.sp"
         text = deck.read_text()
         if kind != "pielo_gm":
-            text = text.replace("pielo_gm", kind).replace("pielo_cmfb", LEAN_CMFB[kind])
+            text = text.replace("pielo_gm", kind).replace("pielo_cmfb", CELL_CMFB[kind])
         folder = run_deck(deck, self.where.run_dir / f"{kind.replace('pielo_', '')}_{code:04b}", self.where, code,
                           self.where.temp, self.where.vdd, text)
         check_block(folder)
@@ -256,11 +260,11 @@ class Fitter:
     def bank(self, code):
         """The model at a trim code, from a run of each kind of gm cell at that code."""
         kinds = cell_kinds(self.lines)
-        fitted = {kind: self.fitted_cell(code, kind) for kind in sorted(set(kinds.values()))}
-        unit, c_cmfb = fitted["pielo_gm"]
+        nodes = cmfb_kinds(self.lines)
+        fitted = {kind: self.fitted_cell(code, kind) for kind in sorted({*kinds.values(), *nodes.values()})}
+        _, c_cmfb = fitted["pielo_gm"]
         cells = {name: fitted[kinds[name]][0] for name, *_ in model.bank_cells()}
-        c_cmfb_at = {node: fitted[kind][1] for node, kind in cmfb_kinds(self.lines).items()
-                     if kind in fitted and kind != "pielo_gm"}
+        c_cmfb_at = {node: fitted[kind][1] for node, kind in nodes.items() if kind != "pielo_gm"}
         return model.Bank(cells=cells, c_cmfb=c_cmfb, subtractor=self.subtractor, capacitors=self.capacitors,
                           temperature_c=self.where.temp, resistors=self.resistors, c_cmfb_at=c_cmfb_at)
 

@@ -3,28 +3,30 @@
 * ground, which gives the numerator's -s*omega0/Q term without a feed-forward cell on node 2.
 * Node 2 integrates node 1 with its own damping cell. It has no capacitor to ground: its whole
 * capacitance is the feed-forward from the input, which gives the s^2 term at unity gain, so
-* any capacitance to ground there lowers the high-frequency gain. The cells that touch node 2
-* are the lean cell, and its CMFB the lean CMFB.
+* any capacitance to ground there lowers the high-frequency gain. The cells whose input is on
+* node 2 are the lean cell, and its CMFB the lean CMFB. The input and integrator cells carry
+* the largest swings that reach the delayed input (the input, and node 1 at up to twice it),
+* so they are the linear cell: the same Gm with about half the third-order current.
 * With unit cells this gives s^2 - s*omega0/Q + omega0^2 over s^2 + s*omega0/Q + omega0^2,
 * with Q = sqrt(C2/C1) and omega0 = 2*Gm/sqrt(C1*C2).
 
 .subckt pielo_ap vdd vss inp inn outp outn vcm nbias pcas ncas t3 t2 t1 t0
 
 * node 1: input, feedback
-xin vdd vss inp inn n1p n1n cmc1 nbias pcas ncas t3 t2 t1 t0 pielo_gm
+xin vdd vss inp inn n1p n1n cmc1 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lin
 xfb vdd vss outn outp n1p n1n cmc1 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lean
 xcm1 vdd vss n1p n1n vcm cmc1 nbias pcas pielo_cmfb
 
 * node 2: integrator, damping
-xint vdd vss n1p n1n outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lean
+xint vdd vss n1p n1n outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lin
 xdamp vdd vss outn outp outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lean
 xcm2 vdd vss outp outn vcm cmc2 nbias pcas pielo_cmfb_lean
 
-* node 1 to the crossed input 4.98 pF a side, node 2 fed from the input 2.80 pF a side
-* Node 1 is 2% over its old MIM for the lean cells' smaller parasitics, so that tau(0) still
-* matches the low-pass; node 2 takes back what the lean cells and the dropped cell left.
-xc1p n1p inn sky130_fd_pr__cap_mim_m3_1 w=50.13 l=50.13
-xc1n n1n inp sky130_fd_pr__cap_mim_m3_1 w=50.13 l=50.13
+* node 1 to the crossed input 5.03 pF a side, node 2 fed from the input 2.80 pF a side
+* Node 1 is tuned for tau(0) to match the low-pass with these cells' parasitics (the 2 MHz
+* residue); node 2 takes back what the lean cells and the dropped cell left.
+xc1p n1p inn sky130_fd_pr__cap_mim_m3_1 w=50.38 l=50.38
+xc1n n1n inp sky130_fd_pr__cap_mim_m3_1 w=50.38 l=50.38
 xcfp outp inp sky130_fd_pr__cap_mim_m3_1 w=37.57 l=37.57
 xcfn outn inn sky130_fd_pr__cap_mim_m3_1 w=37.57 l=37.57
 

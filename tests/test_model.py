@@ -514,3 +514,8 @@ def test_unknown_cell_kind_fails():
     with pytest.raises(MeasurementError, match="ap.xint is a pielo_gm_fast"):
         cell_kinds(block_lines(AP_LINES.replace("outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lean\nxdamp",
                                                 "outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm_fast\nxdamp")))
+
+
+def test_unknown_cmfb_kind_fails():
+    with pytest.raises(MeasurementError, match="the CMFB on ap is a pielo_cmfb_fast"):
+        cmfb_kinds(block_lines(AP_LINES.replace("pielo_cmfb_lean", "pielo_cmfb_fast")))

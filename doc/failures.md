@@ -241,3 +241,42 @@ In the subtractor's block run, the source that reads the low-band pair's output 
 written the other way round from the rest. The fit then gave that pair a negative Gm, which
 the fit refuses (it must be positive), and the model bench stopped with that message. Every
 sense source in the model's decks now reads the current into the cell's pin.
+
+## Recombination: the subtractor's gain over the corners
+With the zero and the low band's resistor in, the bands summed to the all-pass output within
+-48 to -53 dB at tt (an AC run of the bank, `benches/dev/bank_ac.py`) but only -44 to -45 dB at
+ss_cold and ff_hot. The subtractor's W=30 pairs ran at moderate inversion, where their gm
+times the poly resistance moved 4% from ss to ff, so the gain went from 0.98 to 1.02 and the
+high band no longer matched the low band where both carry signal. A pair of half the width
+held the gain within 0.6%, and W=24 with more degeneration (gm*Rs/2 near 1.3) holds it within
+1.2% (0.988 to 1.011).
+
+## Headroom: the subtractor's tails after its pairs shrank
+The W=15 pairs take about 30 mV more gate-source voltage, and their sources pull the tails
+and the replica tail MNB down with them. The headroom bench read 48.6 mV at ss_hot and the
+tails fell to about 40 mV at ss_cold in a block run, against the row's 50 mV. The pairs are
+now W=24, whose tails keep 55.4 mV at ss_cold (`signoff sim signoff/pielo.toml headroom`),
+with the replica pair at the same density.
+
+## Headroom: a narrower cascode in the lean cell
+The first lean cell also halved its PMOS cascodes (W=26.4 at L=0.5), which saves about 10 fF on
+the all-pass output. At the shared pcas level their larger Vsg left the PMOS current
+sources 24 mV at tt and 15 mV at ss_hot. The same W/L at L=0.35 gave the sources their room
+back, but the cascode itself reached -1.2 mV at ff, 85 C, 1.62 V, where its Vdsat is 0.34 V.
+The lean cell keeps the unit cell's cascodes.
+
+## Lean cell: a narrower NMOS cascode
+Halving the lean cell's NMOS cascodes as well (W=6) pushed the input device of the damping cell
+out of saturation, so its Gm fell and the all-pass gained 0.9 dB at 5 MHz at ff_hot, with the
+residue at -11.5 dB (AC run of the bank). The NMOS cascodes stay at W=12.
+
+## Model: the subtractor's fit over 5 MHz to 2 GHz
+The first fit of the subtractor's zero and poles solved the rational form with frequencies
+in hertz up to 2 GHz, and the least-squares matrix lost its small columns. It returned a Gm of
+1e-8 S, and the model's recombined SNDR read 1.4 dB. The fit now works in units of the top
+frequency and of the first point's response, and a test recovers a known zero and two poles.
+
+## Headroom bench: the lean cells' switches
+The headroom bench excludes the trim switches and the vcm MOS capacitor by their cell's name,
+so in the first run with the lean cells it judged them and read -399 mV. The lean cells share
+the unit cells' list of devices that are not saturated by design.
