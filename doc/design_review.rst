@@ -306,6 +306,103 @@ and its result names the run.
      - bias_startup
      - see the README's results
 
+Findings on the plan beyond the specification
+---------------------------------------------
+
+The plan's work beyond the specification (bands that recombine, the all-pass's margin for
+layout, the vcm driver and trim span, the rest of the bank drawn) was read by one more reviewer
+with its netlists, the last whole run's figures and the model, by arithmetic and a small linear
+model. D1 to D5 are its findings, E1 to E4 the cases that review checked against the last whole
+run of the landed bank. The runs named below are the whole run of this change
+(``signoff run signoff/pielo.toml``, 2026-12-20, first biquad extracted), the dev AC bench
+``benches/dev/bank_ac.py`` and the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - D1
+     - Rescaling the all-pass's node 1 with a double integrator cell puts another cell output on
+       node 2, which costs the all-pass 0.14 dB at 100 MHz (past the split's 1 dB at ff_hot)
+       and raises its noise 1.9 dB.
+     - blocking
+     - Node 1 stays at unit scale. Its third harmonic comes down instead through the linear
+       cell (1.3 times the unit cell's current at the same Gm, gm*Rs/2 near 2), used for the
+       all-pass's input and integrator cells.
+     - split (ap_gain), model_sndr
+     - Node 1 at unit scale; model_sndr 39.3 to 40.7 dB with the linear cells (whole run), against 37.9 to 39.6 dB before them
+   * - D2
+     - Node 2 holds 221 to 305 fF of cells a side out of 3.06 pF, so no scaling of unit cells
+       brings the all-pass within 0.5 dB, and the first biquad's extraction found 100 to 180 fF
+       a node over the estimates.
+     - blocking
+     - Node 2's wiring is estimated as drawn (its routes over an input-driven shield count as
+       feed-forward, 100 fF a side more to ground). The all-pass lost its feed-forward cell
+       (node 1's MIM goes to the crossed input, which gives the numerator's middle term), the
+       cells whose input is on node 2 are the lean cell (input pair at L=0.35 with the unit
+       W/L), node 2's CMFB is the lean CMFB (sense devices at L=0.25), and the subtractor's
+       pairs shrank to W=24. The row stays open: see ap_gain in the attempts record.
+     - ap_gain (own row), split
+     - ap_gain 0.80 to 0.92 dB (ff_hot), missed and pending; the split's own 1 dB holds at every corner
+   * - D3
+     - With code 1000 nominal, seven steps of at most 5% reach only 1.407 times fc.
+     - major
+     - Not in this change; the trim span comes with the vcm driver work.
+     - trim span rows (not yet written)
+     - open, on signoff/pending as a row of the plan not yet built
+   * - D4
+     - The subtractor's zero is poly times MIM while the pole it cancels is poly times the fixed
+       sampler, so at the low-capacitance corner the zero moves above the pole and the
+       recombination falls.
+     - major
+     - The degeneration MIM is about 14% over the cancelling value (18.9 um units, 0.72 pF at
+       tt), so the zero stays under the pole at every corner, and the low band's resistor
+       (W=5.73 L=9, 580 ohm) was sized on the AC runs at the five corners.
+     - recombination, model_recombination (own rows)
+     - recombination -43.9 to -51.5 dB, model_recombination 47.5 to 53.3 dB at the five corners
+   * - D5
+     - The cells' gm*R falls with temperature, so a subtractor gain set to 1.000 at 27 C would
+       reach 0.987 at 85 C.
+     - major
+     - Measured on the subtractor alone (an AC run of its block deck), its gain rises with
+       temperature, by 1.2% at ss and 0.2% at ff from -40 to 85 C, and process moves it more
+       than temperature. The pairs at W=24 with gm*Rs/2 near 1.3 hold 0.988 to 1.011 over the
+       five corners (1.005 at tt). ss_cold's 0.988 is under the review's 0.996, and the
+       recombination there is checked on the model and the transistors.
+     - recombination, model_recombination at the cold and hot corners
+     - model_recombination 48.0 dB at ss_cold and 47.5 to 47.9 dB at the hot corners
+   * - E1
+     - The bands missed the all-pass output by -23 to -25 dB at 10 to 30 MHz along the chirp.
+     - major
+     - Subtractor gain near 1.00, the zero on its output pole, and the low band's pins behind a
+       poly resistor of the load's device and width that gives them the same response.
+     - recombination, model_recombination
+     - sum error -43.9 dB (ss_cold) to -51.5 dB (tt) in the split's log, from -28 to -29 dB
+   * - E2
+     - The all-pass was within 0.97 dB of the input at ff_hot against the split's 1 dB.
+     - major
+     - As D2.
+     - split, ap_gain
+     - 0.92 dB at ff_hot with node 2's wiring as drawn (0.97 dB before, with the old estimate)
+   * - E3
+     - The split's best-fit gain reached 0.932 at ss_cold against its 0.9 to 1.1 bound.
+     - minor
+     - Follows from E1: the sum's gain now comes from a subtractor within 1.2% of unity.
+     - split (its log prints the fit gain)
+     - fit gain 0.991 (ss_cold) to 1.002 (ss_hot)
+   * - E4
+     - The high band sat 1.3 to 1.8 dB under the input from 60 to 100 MHz.
+     - minor
+     - The zero raises the subtractor's band to near gm/C_L, about 500 MHz.
+     - model bench (its log), bank_ac dev bench
+     - high band 0.7 to 1.0 dB under the input from 60 to 100 MHz at tt and ss, 1.0 to 1.6 dB at ff before trim, where the low band's corner sits at 31 to 34 MHz (the model bench's AC run of the bank at code 1000)
+
 Changes to the plan since the review
 ------------------------------------
 
@@ -320,3 +417,15 @@ The cells' input pairs have lvt NMOS cascodes on a sixth bias line, ``ncas``, fr
 cell, which raised the cell gain from about 29 to 133 at tt (``benches/dev/gm_tt.sp``; the
 uncascoded figure is from the first-cut SPICE of the cell, which is not kept). After the
 corner work the gain is 217.
+
+For the recombination the all-pass changed its topology. Node 1's capacitor goes to the
+crossed input instead of ground, which gives the numerator's -s*omega0/Q term that the
+feed-forward cell gave, so that cell and its output on node 2 are gone (94 uA with them). The
+term is then C1x*Gm against the denominator's C1*Gd, where C1x is the MIM alone and C1 the whole
+node, so node 1's own parasitics (about 4% of it) leave a small dip near the pole; the whole
+run's all-pass figures include it. Three cell kinds now stand in the bank, all from one
+design: the unit cell, the lean cell (the unit cell's input pair at L=0.35 with its W/L, on
+the cells whose input is on the all-pass output) and the linear cell (1.3 units of every device
+and every resistor of the degeneration 1.18 times, the same Gm with about half the third-order
+current, for the all-pass's input and integrator). The model fits each kind from its own block
+run.

@@ -5,16 +5,20 @@ receiver, on SKY130 (sky130A, 1.8 V devices). It takes a 1 to 100 MHz differenti
 splits it at 25 MHz into a low band and a high band, so that each band can feed its own slower
 sub-band ADC. The low band is a fourth-order Butterworth gm-C low-pass. The high band is the
 input, delayed by a second-order gm-C all-pass, minus the low band, so the two bands add back to
-the delayed input. Every filter element is the same transconductor cell, so the low-pass and the
-delay track over process, supply and temperature, and one 4-bit trim moves them together. The
-bank sleeps between pulses on its pd pin and needs no clock and no logic.
+the delayed input. The low band reaches its pins through a poly resistor that gives it the
+subtractor's own output response, so the sum holds to -44 dB or better along the whole chirp.
+Every filter element is one transconductor design (the unit cell, and a lean and a linear
+resizing of it in the all-pass), so the low-pass and the delay track over process, supply and
+temperature, and one 4-bit trim moves them together. The bank sleeps between pulses on its pd
+pin and needs no clock and no logic.
 
 ```
-            +------ low-pass: bq1 (Q 0.541, drawn) -> bq2 (Q 1.307) -----------+--> lop/lon
- inp/inn ---+                                                                   |
- (CM = vcm) |                                                         +---------v---------+
-            +--- all-pass, 2nd order, tau(0) = low-pass tau(0) ------>| subtractor: AP-LP |--> hip/hin
-                                                                      +-------------------+
+            +------ low-pass: bq1 (Q 0.541, drawn) -> bq2 (Q 1.307) ----+--[580 ohm]--> lop/lon
+ inp/inn ---+                                                            |
+ (CM = vcm) |                                                  +---------v---------+
+            +--- all-pass, 2nd order, tau(0) = low-pass ------>| subtractor: AP-LP |--> hip/hin
+                 tau(0)                                        | zero on its pole  |
+                                                               +-------------------+
  t3..t0 -----> every gm cell of the low-pass and the all-pass (degeneration trim)
  pd ---------> constant-gm bias with start-up -> nbias, pcas, ncas, vcm; one CMFB on every node
 ```
@@ -37,7 +41,8 @@ The subcircuit is `pielo_bank inp inn lop lon hip hin vcm t3 t2 t1 t0 pd vdd vss
 The driving stage must take its common mode from vcm. Every testbench drives the inputs from vcm
 through 25 ohm a leg, and the all-pass output's common-mode loop closes through that path, so the
 phase margins below hold for it. Note that vcm is a replica of a few kilohm with 4.2 pF on it
-inside the bank. It can set a common mode but cannot source or sink a steady current. The
+inside the bank, and the all-pass's MIMs reach it through the input legs. It can set a common
+mode but cannot source or sink a steady current. The
 testbenches drive pd and the trim pins through 1 kohm, as from a static CMOS output.
 
 ## Operating conditions
@@ -80,50 +85,59 @@ run at code 1000 and at the process's held code, and keep the worse of the two.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Chirp split error, worst band | 2 us chirp 1 to 100 MHz, 200 mVpp, before trim | -28.97 (tt) | -28.97 | -27.94 (ss_cold) | at most -20 | dB | split | extracted first biquad |
+| Chirp split error, worst band | 2 us chirp 1 to 100 MHz, 200 mVpp, before trim | -43.29 (tt) | -43.29 | -32.97 (ff_cold) | at most -20 | dB | split | extracted first biquad |
+| Bands' sum against the all-pass output | as above | -51.46 (tt) | -51.46 | -43.90 (ss_cold) | at most -38 (own row) | dB | split | extracted first biquad |
+| All-pass output against the input, worst 50 ns window | as above, node 2's wiring estimated as drawn | 0.80 (ss_hot) | 0.85 | 0.92 (ff_hot) | at most 0.85 (own row, missed) | dB | split | extracted first biquad |
 | Low-band -3 dB corner | after trim | 23.34 (ss_hot) | 25.07 | 26.08 (ff_cold) | 22.5 to 27.5 | MHz | lp_corner | extracted first biquad |
-| Low-band residue in the high band | 2 MHz, before trim | -49.03 (ss_cold) | -47.74 | -45.18 (ff_hot) | at most -20 | dB | residue | extracted first biquad |
-| Residue under mismatch | 2 MHz, 30 fixed-seed samples at tt, before trim | -66.76 (sample 29) | | -36.08 (sample 30) | at most -20 | dB | residue | extracted first biquad |
-| Low-band THD | 200 mVpp differential at 5 MHz | -44.58 (ff_hot) | -43.09 | -35.23 (ss_cold, code 1101) | at most -34 | dBc | thd | extracted first biquad |
-| Low-band output noise | integrated 1 to 25 MHz, from .noise | 218.5 (ss_cold) | 246.5 | 340.4 (ff_hot, code 0000) | at most 400 | uVrms | noise | extracted first biquad |
-| Wake-up time | from pd release, input at rest, before trim | 249.7 (ff_cold) | 302.1 | 355.1 (ss_hot) | at most 1000 (stretch 300) | ns | wakeup | extracted first biquad |
-| Power-down current | pd high, 1.98 V, 85 C, ff | | | 0.709 (ff_hot) | at most 1 | uA | pd_current | extracted first biquad |
-| Supply current | enabled, input at rest, 1.8 V, 27 C | | 3.82 | | at most 4 | mA | supply | extracted first biquad |
-| CMFB phase margin, worst of seven loops | before trim | 56.4 (ss_cold) | 60.6 | 64.0 (ff_hot) | at least 45 | deg | cmfb_loop | schematic |
+| Low-band residue in the high band | 2 MHz, before trim | -53.06 (ff_hot) | -48.85 | -38.22 (ss_cold) | at most -20 | dB | residue | extracted first biquad |
+| Residue under mismatch | 2 MHz, 30 fixed-seed samples at tt, before trim | -65.08 (sample 5) | | -36.18 (sample 6) | at most -20 | dB | residue | extracted first biquad |
+| Low-band THD | 200 mVpp differential at 5 MHz | -44.94 (ff_hot) | -43.51 | -35.72 (ss_cold, code 1101) | at most -34 | dBc | thd | extracted first biquad |
+| Low-band output noise | integrated 1 to 25 MHz, from .noise | 219.1 (ss_cold) | 246.7 | 340.4 (ff_hot, code 0000) | at most 400 | uVrms | noise | extracted first biquad |
+| Wake-up time | from pd release, input at rest, before trim | 297.3 (ss_cold) | 367.5 | 408.3 (ss_hot) | at most 1000 (stretch 300) | ns | wakeup | extracted first biquad |
+| Power-down current | pd high, 1.98 V, 85 C, ff | | | 0.633 (ff_hot) | at most 1 | uA | pd_current | extracted first biquad |
+| Supply current | enabled, input at rest, 1.8 V, 27 C | | 3.74 | | at most 4 | mA | supply | extracted first biquad |
+| CMFB phase margin, worst of seven loops | before trim | 56.4 (ss_cold) | 58.0 | 60.1 (ss_hot) | at least 45 | deg | cmfb_loop | schematic |
 | Bias start-up | vdd ramped from 0 over 10 us, from vdd at 95% | 0 | 0 | 0 | at most 1000 | ns | bias_start | extracted first biquad |
-| Headroom, smallest Vds - Vdsat | code 1000 | 56.2 (ff_hot) | 77.2 | 88.4 (ff_cold) | at least 50 | mV | headroom | extracted first biquad |
-| Headroom, supply crossed | 1.62 and 1.98 V at each corner | 56.2 (ff_hot, 1.98 V) | 68.7 (1.62 V), 84.9 (1.98 V) | 88.4 (ff_cold, 1.98 V) | at least 50 | mV | headroom | extracted first biquad |
-| Model against transistors, low-band corner | code 1000 and the held code, worse of the two | 0.60 (ff_hot) | 0.83 | 1.62 (ss_hot, code 1101) | at most 5 | % | model | model against the bank with the first biquad extracted |
-| Recombined SNDR (stretch) | 100 mVpp chirp, before trim, one seeded draw of noise and mismatch | 28.28 (ss_cold) | 29.77 | 30.28 (ff_cold) | at least 40 | dB | model | model |
+| Headroom, smallest Vds - Vdsat | code 1000 | 52.3 (ss_cold) | 77.2 | 77.2 (tt) | at least 50 | mV | headroom | extracted first biquad |
+| Headroom, supply crossed | 1.62 and 1.98 V at each corner | 52.3 (ss_cold, 1.62 V) | 68.7 (1.62 V), 84.9 (1.98 V) | 84.9 (tt, 1.98 V) | at least 50 | mV | headroom | extracted first biquad |
+| Model against transistors, low-band corner | code 1000 and the held code, worse of the two | 0.64 (ff_hot) | 0.87 | 1.68 (ss_hot, code 1101) | at most 5 | % | model | model against the bank with the first biquad extracted |
+| Recombined SNDR (stretch) | 100 mVpp chirp, before trim, one seeded draw of noise and mismatch | 39.28 (ss_hot) | 40.22 | 40.74 (ff_cold) | at least 40 | dB | model | model |
+| Recombined SNR of the linear model | the same chirp, no noise, distortion or mismatch | 47.54 (ss_hot) | 53.29 | 53.29 (tt) | at least 44 (own row) | dB | model | model |
 
 The split error is the worst of three errors, each relative to the input: the low band over the
 chirp's 75 to 100 MHz stretch, the high band over its 1 to 5 MHz stretch, and the two bands' sum
-against the all-pass output with a best-fit delay and a best-fit gain within 0.9 to 1.1. A bias
-start-up of 0 ns means that the reference current is already within 2% of final when vdd
-reaches 95%. The two headroom rows are the design's own and are not in the specification.
+against the all-pass output with a best-fit delay and a best-fit gain within 0.9 to 1.1. The
+sum's figure is also a row of its own, since before trim the band errors (the low band at
+75 to 100 MHz at ff, the high band at 1 to 5 MHz at ss_hot) set the worst. The all-pass row
+holds 0.15 dB of the split's 1 dB for the drawn all-pass; it is missed at ff_cold (0.91 dB) and
+ff_hot. A bias start-up of 0 ns means that the reference current is already within 2% of final
+when vdd reaches 95%. The headroom, recombination and all-pass rows are the design's own and
+are not in the specification. Min and Max are the least and the greatest figure of the corners.
 
 ## Power-down and wake-up
 
 With pd high the bias cell, its start-up branch and the vcm replica are off, and every other
-path from vdd to vss holds a device that is off. The bank then draws 0.71 uA at 1.98 V, 85 C and
+path from vdd to vss holds a device that is off. The bank then draws 0.63 uA at 1.98 V, 85 C and
 the fast corner. The outputs are not held at a defined level while pd is high (at tt the low
-band's pins sit near 1.17 V and the high band's near 0.51 V, in the wakeup bench's run of
-`make datasheet-plots` on 2026-12-20), so the samplers must not convert until the bank is awake.
+band's pins sit near 1.17 V and the high band's near 0.51 V, in the whole run's wakeup bench),
+so the samplers must not convert until the bank is awake.
 
 After pd falls, the bias restarts, vcm charges and the common-mode loops pull every node back to
 vcm. We count the bank as awake once both bands' common mode stays within 1% of its final value
-and each band's differential offset stays within 2 mV. At tt this takes 302.1 ns from the
-release in the whole run, and the same in the plot's run, where the low band's common mode is
-the last to settle. On the way the high band's common
-mode drops to about 10 mV and both bands' common modes overshoot to about 1.3 V, and the offsets
-reach 12.5 mV (low band) and 25 mV (high band) for a few tens of nanoseconds. The slowest corner
-is ss_hot at 355.1 ns. The limit of 1 us is met at every corner, and the 300 ns stretch row is
-missed at tt, ss_hot and ff_hot (see Rows not met).
+and each band's differential offset stays within 2 mV. At tt this takes 367.5 ns from the
+release in the whole run, where the low band's common mode is the last to settle. On the way
+the high band's common mode drops to about 3 mV and both bands' common modes overshoot to about
+1.2 V, and the offsets reach 13.5 mV (low band) and 16 mV (high band) for a few tens of
+nanoseconds. The slowest corner is ss_hot at 408.3 ns. Since the all-pass's node 1 MIMs go to
+the input, their common mode drags vcm on the way back, which made the wake-up about 60 ns
+slower than before at tt and ss_hot. The limit of 1 us is met at every corner, and the 300 ns
+stretch row is missed at every corner but ss_cold (see Rows not met).
 
 ## Trim
 
 The code on t3..t0 shorts segments of the poly degeneration in every gm cell of the low-pass and
-the all-pass. A higher code lowers the degeneration, which raises the cell's Gm and every corner
+the all-pass (the linear cell's segments are 1.18 times the unit cell's, so its steps are the
+same). A higher code lowers the degeneration, which raises the cell's Gm and every corner
 frequency with it. The subtractor is not trimmed. The segments are sized for even steps in fc,
 which come out at 2.9% to 5.3% a step in the table below, the smallest at the bottom codes and
 the largest from 1110 to 1111. Code 1000 is nominal, and every row
@@ -138,7 +152,9 @@ left for a process faster than the kit's ff corner.
 
 The table below is the low band's -3 dB corner at every code at the trim conditions, on the
 transistors with the first biquad extracted (`make trim-table`, 2026-12-20, recorded in the
-Trim table record under doc/sweeps). The last column is the model's worst error of the three
+Trim table record under doc/sweeps). It was made before the subtractor and the all-pass changed
+for the recombination and was not rerun; the low-pass and its trim ladder did not change, and
+the whole run's held codes and corners at trim are those of the table. The last column is the model's worst error of the three
 corners at that code.
 
 | Code | tt (MHz) | ss (MHz) | ff (MHz) | Model error, worst of the three (%) |
@@ -167,19 +183,22 @@ At ss the top code reaches 27.1 MHz, 8.5% above the target, and at ff the bottom
 
 The Python model (`pielo/model.py`) describes the bank by the gm-C equations in the half
 circuit. Each of the twelve gm cells is a two-port whose Gm has one excess-phase pole, with its
-input and output admittance and its feedback capacitance. Each node holds its MIM capacitors
-and wiring from the netlists (the extracted first biquad's own, where signoff supplies it), the
-CMFB's input capacitance, and the cells on it. The subtractor is a two-input cell into its
-loaded output. The bank's responses, its output noise (each cell's short-circuit noise current
+input and output admittance and its feedback capacitance, fitted for each of the three kinds
+of cell (unit, lean and linear). Each node holds its MIM capacitors, poly resistors and wiring
+from the netlists (the extracted first biquad's own, where signoff supplies it), its CMFB's
+input capacitance, and the cells on it. The subtractor is a two-input cell whose Gm has its
+zero and two poles, into its loaded output, and the low band's output resistor stands between
+the low-pass output and the pins. The bank's responses, its output noise (each cell's short-circuit noise current
 carried to the output), HD3 (each cell's cubic from its linear input, to first order) and its
 mismatch error (seeded draws of each cell's Gm, the subtractor's pair difference and each
 node's MIM) all come from that one nodal description.
 
 Its parameters are fitted at each corner by the model bench (`pielo/model_bench.py`) from
-block runs that use the real bias cell and a CMFB on every held output: the gm cell at each
-code the comparison needs, the subtractor, one unit of every MIM size, and 16 mismatch copies
-of the cell and the subtractor with the kit's mismatch on. Gm is fitted as a complex value
-from 5 to 50 MHz, and the cubic from tones of 0.1 and 0.2 V peak. At tt the cell reads
+block runs that use the real bias cell and a CMFB on every held output: each kind of gm cell at
+each code the comparison needs, the subtractor, one unit of every MIM size and poly resistor,
+and 16 mismatch copies of the unit cell and the subtractor with the kit's mismatch on (the lean
+and linear cells take the unit cell's spread). Gm is fitted as a complex value from 5 to 50 MHz,
+the subtractor's from 5 MHz to 2 GHz, and the cubic from tones of 0.1 and 0.2 V peak. At tt the cell reads
 309.4 uS with its pole at 2.47 GHz (0.58 degrees at 25 MHz), and holds 45.9 fF on each output
 and 83.7 fF on each input, the schematic's 20 and 10 fF wiring estimates included.
 
@@ -190,77 +209,87 @@ the model's predictions beside the transistor benches of the same run, at the sa
 
 | Corner | Code | fc model / transistors (MHz) | Error (%) | Noise model / transistors (uVrms) | HD3 model / THD transistors (dBc) |
 |---|---|---|---|---|---|
-| tt | 1000 | 24.86 / 25.07 | 0.83 | 245.7 / 246.5 | -43.7 / -43.1 |
-| ss_cold | 1000 | 20.41 / 20.56 | 0.71 | 218.1 / 218.5 | -39.7 / -39.2 |
-| ss_cold | 1101 | 24.86 / 25.26 | 1.57 | 176.6 / 177.7 | -36.3 / -35.2 |
-| ss_hot | 1000 | 19.10 / 19.26 | 0.83 | 285.1 / 286.1 | -43.1 / -42.8 |
-| ss_hot | 1101 | 22.96 / 23.34 | 1.62 | 238.8 / 240.5 | -40.5 / -39.8 |
-| ff_cold | 0000 | 25.81 / 26.08 | 1.02 | 257.5 / 259.0 | -47.8 / -47.3 |
-| ff_cold | 1000 | 33.38 / 33.69 | 0.93 | 188.1 / 188.4 | -44.7 / -44.0 |
-| ff_hot | 0000 | 24.10 / 24.25 | 0.60 | 336.9 / 340.4 | -47.9 / -46.0 |
-| ff_hot | 1000 | 30.89 / 31.03 | 0.47 | 252.2 / 253.9 | -46.2 / -44.6 |
+| tt | 1000 | 24.85 / 25.07 | 0.87 | 245.8 / 246.7 | -44.0 / -43.5 |
+| ss_cold | 1000 | 20.42 / 20.57 | 0.74 | 218.6 / 219.1 | -40.1 / -39.6 |
+| ss_cold | 1101 | 24.85 / 25.26 | 1.63 | 177.0 / 178.4 | -36.6 / -35.7 |
+| ss_hot | 1000 | 19.10 / 19.27 | 0.86 | 285.8 / 286.9 | -43.5 / -43.2 |
+| ss_hot | 1101 | 22.94 / 23.34 | 1.68 | 239.3 / 241.3 | -40.8 / -40.3 |
+| ff_cold | 0000 | 25.80 / 26.08 | 1.06 | 257.3 / 259.0 | -48.1 / -47.6 |
+| ff_cold | 1000 | 33.32 / 33.65 | 0.97 | 188.3 / 188.7 | -44.9 / -44.4 |
+| ff_hot | 0000 | 24.10 / 24.25 | 0.64 | 336.6 / 340.4 | -48.2 / -46.4 |
+| ff_hot | 1000 | 30.84 / 31.00 | 0.52 | 252.3 / 254.0 | -46.5 / -44.9 |
 
-At tt and code 1000 the model gives the low band -0.037 dB and 16.98 ns of group delay at
-1 MHz against 16.84 ns for the all-pass, and the high band -1.66 dB at 100 MHz (model bench log,
-`signoff sim signoff/pielo.toml model --corner tt`, 2026-12-20). The gain error and the delay
-difference are what leave the low band's residue in the high band. The model's residue at 2 MHz is -44.5 to -50.4 dB over the corners against -45.2 to -49.0 dB
-on the transistors, and its worst of 30 mismatch draws is -35.6 to -36.0 dB against -36.1 dB
-for the residue row's 30 transistor samples at tt. Over 200 draws at tt the model's residue
-has a mean of -46.0 dB, a sigma of 5.7 dB and a worst of -33.8 dB (Mismatch on the model
-record under doc/sweeps). The model reads low by 0.5 to 2.4% at every code and corner, more at
-codes with the lower bits set (Trim table record). We have not traced that part. The trim
-ladder of the extracted biquad, which the schematic cell's fit does not see, is one unchecked
-candidate.
+At tt and code 1000 the model gives the low band -0.037 dB and 17.25 ns of group delay at
+1 MHz against 16.93 ns for the all-pass, and the high band -0.94 dB at 100 MHz (the whole run's
+model bench log). The low band's delay now includes its output resistor's 0.3 ns, which the
+sum's best-fit delay takes up; the gain error and the delay difference inside the bank are what
+leave the low band's residue in the high band. The model's residue at 2 MHz is -39.0 to
+-53.0 dB over the corners against -38.2 to -53.1 dB on the transistors, and its worst of 30
+mismatch draws is -30.9 dB (ss_cold) to -37.4 dB, -34.9 dB at tt against -36.2 dB for the
+residue row's 30 transistor samples there. The 200-draw record of the model's mismatch (Mismatch
+on the model record under doc/sweeps) and the trim table were made before this change and were
+not rerun. The model reads low by 0.5 to 2.4% at every code and corner in that table, more at
+codes with the lower bits set, and in the whole run by 0.5 to 1.7%. We have not traced that
+part. The trim ladder of the extracted biquad, which the schematic cell's fit does not see, is
+one unchecked candidate.
+
+The recombined chirp's SNDR is 39.3 to 40.7 dB, and the model bench logs its parts: 47.5 to
+53.3 dB on the linear model, 42.5 to 46.7 dB with the cubics and mismatch but no noise, and 39.7
+to 42.2 dB with noise and mismatch but no cubics. The hot corners are noise-limited, ss_cold by
+the all-pass's cubics, as the attempts record for model_sndr explains.
 
 A wiring slip that leaves the cells' values alone but breaks the topology shows as a
 disagreement. The planted fault that reverses the trim bus on the second biquad's damping
-cell moves the transistors' corner 7.8 to 10.7% away from the model at the five corners, and
-model_agreement fails.
+cell makes model_agreement fail in the whole run's fault check.
 
 ## Rows not met
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
-| wakeup_fast (stretch, gates nothing) | 355.1 ns at ss_hot, 302.1 ns at tt, 300.2 ns at ff_hot | at most 300 ns | The 4.2 pF on vcm, which holds the all-pass output's common-mode loop, sits behind the vcm replica's few kilohm and slows vcm after power-down. A vcm output that can source and sink would give the time back. |
-| model_sndr (stretch, gates nothing) | 28.3 dB at ss_cold, 29.8 dB at tt, 28.9 dB at worst of 200 draws at tt | at least 40 dB | The recombination itself sets it. The high band's 500 fF sampler puts the subtractor's output pole near 290 MHz (19 degrees at 100 MHz), and the subtractor's gain is 0.979 against the low band's 1. The linear model alone, without noise, distortion or mismatch, gives 28.7 dB at tt (model bench log), so noise and distortion are not the limit. A faster subtractor output, at the cost of its current, would move it. |
+| ap_gain (own row) | 0.92 dB at ff_hot, 0.91 dB at ff_cold, 0.80 to 0.85 dB at tt and ss | at most 0.85 dB | With node 2's wiring estimated as drawn, node 2 still holds about 0.43 pF a side to ground against 2.8 pF of feed-forward. The lean cells, the lean CMFB, the smaller subtractor pairs and the all-pass without its feed-forward cell took it from 1.01 dB (AC at 100 MHz, ff_hot) to 0.86 dB; about 60 fF more is left for the all-pass's drawing to find (the ap_gain attempts record). The split's own 1 dB is met at every corner. |
+| wakeup_fast (stretch, gates nothing) | 408.3 ns at ss_hot, 367.5 ns at tt, 312.8 and 313.7 ns at ff | at most 300 ns | vcm is a replica of a few kilohm that carries 4.2 pF of MOS capacitors, the feed-forward MIMs and now node 1's MIMs of the all-pass through the input legs, so it recovers slowly after power-down. A vcm driver that can source and sink would give the time back. |
+| model_sndr (stretch, gates nothing) | 39.3 dB at ss_hot, 39.5 dB at ff_hot, 40.1 to 40.7 dB at the other corners | at least 40 dB | The hot corners are limited by the all-pass cells' and the subtractor's noise (39.7 and 39.8 dB without the cubics). Halving it needs about 0.4 mA more, past what the supply row leaves with margin (the model_sndr attempts record). |
 | Headroom at the crossings (outside CI) | 31 mV at 85 C and 32 mV at -40 C on the CMFB sense devices, ss devices with low R and C at 1.62 V | at least 50 mV | This crossing is not one of the five corners. Every other row is met there. |
 | Residue under mismatch at the crossings (outside CI) | no figure at ss_hot_highv, ff_highrc_cold and ff_highrc_hot | at most -20 dB | Mismatch samples 3 and 25 put the reference current 30 to 39% over the alive check's constant-gm nominal, which ignores the device corner, so the check refuses those runs. The reference spreads with a sigma of 7.6% over the 30 samples at tt. |
 
-The crossing figures are from the schematic, before the first biquad was drawn.
+The crossing figures are from the schematic, before the first biquad was drawn and before the
+recombination changed the subtractor, the all-pass and its cells; they were not rerun.
 
 ## Plots
 
 Both bands at code 1000 (before trim) at tt, ss_hot and ff_cold, transistors solid and the
-model dashed. The runs are the model bench at each corner (`make datasheet-plots`, 2026-12-20),
-with the first biquad extracted and the rest schematic. Before trim the low band's corner moves
-from about 19.3 MHz at ss_hot to 33.7 MHz at ff_cold, which is what the trim takes out. From
-60 to 100 MHz the high band sits 1.3 to 1.8 dB under the input at all three corners.
+model dashed. The runs are the whole run's model bench at each corner (2026-12-20), with the
+first biquad extracted and the rest schematic, drawn by `python3 -m pielo.datasheet_plots`
+from those run folders. Before trim the low band's corner moves from about 19.3 MHz at ss_hot
+to 33.6 MHz at ff_cold, which is what the trim takes out. From 60 to 100 MHz the high band sits
+0.7 to 1.0 dB under the input at tt and ss_hot, and 1.0 to 1.6 dB at ff_cold, where the low
+band's corner before trim reaches into that stretch.
 
 ![both bands at three corners](bands.png)
 
 The chirp split at tt from the whole run (split bench, extracted first biquad, 2026-12-20),
-with a split error of -29.0 dB.
+with a split error of -43.3 dB and the bands' sum within -51.5 dB of the all-pass output.
 
 ![chirp split at tt](split_tt.png)
 
 Low-band output noise density at tt and code 1000, from .noise on the transistors over 1 to
 25 MHz (noise bench, first biquad extracted) and from the model over 1 to 100 MHz (model bench),
-both from `make datasheet-plots` on 2026-12-20. The transistors give 246.5 uVrms over 1 to 25 MHz
-and the model 245.7 uVrms. The density is 53 nV/rtHz at 1 MHz and peaks at 56 nV/rtHz near
+both from the whole run of 2026-12-20. The transistors give 246.7 uVrms over 1 to 25 MHz and
+the model 245.8 uVrms. The density is 54 nV/rtHz at 1 MHz and peaks at 56 nV/rtHz near
 21 MHz.
 
 ![low-band noise at tt](noise_tt.png)
 
 Low-band THD against the amplitude of a 5 MHz tone at tt and code 1000, on the transistors
 (THD, harmonics 2 to 9) and on the model (HD3 alone), from `make thd-sweep` on 2026-12-20 with
-the first biquad extracted. The transistors give -43.1 dBc at 200 mVpp and -29.3 dBc at
+the first biquad extracted, before this change (the low-pass did not change). The transistors give -43.1 dBc at 200 mVpp and -29.3 dBc at
 400 mVpp, and the model stays within 1 dB of them.
 
 ![THD against amplitude](thd_amplitude.png)
 
-Wake-up at tt from pd release with the input at rest (wakeup bench, first biquad extracted,
-`make datasheet-plots`, 2026-12-20). The shaded bands are 1% of each band's final common mode
-and 2 mV of offset, and the dashed line is the measured wake-up at 302.1 ns.
+Wake-up at tt from pd release with the input at rest (the whole run's wakeup bench, first
+biquad extracted, 2026-12-20). The shaded bands are 1% of each band's final common mode and
+2 mV of offset, and the dashed line is the measured wake-up at 367.5 ns.
 
 ![wake-up at tt](wakeup_tt.png)
 

@@ -280,3 +280,11 @@ frequency and of the first point's response, and a test recovers a known zero an
 The headroom bench excludes the trim switches and the vcm MOS capacitor by their cell's name,
 so in the first run with the lean cells it judged them and read -399 mV. The lean cells share
 the unit cells' list of devices that are not saturated by design.
+
+## Wake-up slower with node 1's capacitor on the input
+Once the all-pass's node 1 MIMs went from ground to the crossed input, their 5 pF a side reach
+vcm through the input legs, as the feed-forward MIMs of node 2 already did. After power-down,
+node 1's common mode comes back from the rail through them and drags vcm, which is a replica
+of a few kilohm. The wake-up went from 355 to 408 ns at ss_hot and from 302 to 368 ns at tt
+(whole runs), still within the 1 us row; the 300 ns stretch row was already missed. It is left
+to the vcm driver that the plan puts next, which removes the replica's weakness at its cause.

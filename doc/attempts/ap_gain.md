@@ -23,14 +23,15 @@ on the schematic with the first biquad extracted.
 | 2 | the same | | | -0.89 | split |
 | 2a | As 2, the lean cascodes at L=0.35 with the unit W/L | -0.80 | -0.74 | -0.88 | split |
 | 3 | As 2 with the unit cell's cascodes in the lean cell, subtractor pairs W=24, linear cells for xin and xint | -0.81 | -0.78 | -0.86 | AC |
+| 3 | the same | -0.85 | -0.80 | -0.92 | whole run, split (ss_hot -0.80, ff_cold -0.91) |
 
 Step 1 alone fails the split's own 1 dB check at ff_hot, so the as-drawn estimate went into the
 netlist only together with step 2. Step 2 missed the headroom row: the half-width cascodes take
 more Vsg at the shared pcas level and left the lean cells' PMOS current sources 24 mV at tt and
 15 mV at ss_hot. Step 2a gave them their room back, but its cascodes reached -1.2 mV at ff,
 85 C, 1.62 V (headroom_supply). Step 3 keeps the unit cascodes and meets both headroom rows
-(55.4 mV at worst, the subtractor's tails at ss_cold); it is what the netlist holds, and the
-whole run's figures are in the README.
+(52.3 mV at worst in the whole run, the subtractor's tails at ss_cold); it is what the netlist
+holds. The whole run misses the row at ff_cold (0.91 dB) and ff_hot (0.92 dB).
 
 Two more changes were tried and dropped. Input pairs at L=0.25 (same W/L) in the lean cell gave
 another 0.03 dB at ff_hot but left the all-pass's Gm off the low-pass's by enough to put the
