@@ -15,8 +15,7 @@ CORNER` with the first biquad extracted; attempt 3's row is the whole run of 202
 | 3 | Linear cells (1.3 times the current, gm*Rs/2 near 2) for the all-pass's input and integrator | 40.2 | 40.1 | 39.3 | 40.7 | 39.5 |
 
 After attempt 1 the linear model gives 45.5 to 54.6 dB over the corners, so the recombination no
-longer limits
-the row. Attempt 2 takes one cell's noise and cubic out of the all-pass. Its log splits what is
+longer limits the row. Attempt 2 takes one cell's noise and cubic out of the all-pass. Its log splits what is
 left: at ss_cold the chirp gives 38.9 dB with the cubics alone and 42.1 dB with the noise alone,
 at ss_hot 42.3 and 40.1 dB. The cubics that do not cancel in the sum are the all-pass's, mostly
 its input cell (driven by the whole input) and its integrator (node 1 swings up to twice the
