@@ -196,27 +196,26 @@ def parameters(words):
     return {key: value for key, value in (word.split("=", 1) for word in words if "=" in word)}
 
 
-def mim_units(lines):
-    """(w, l, count) of every MIM instance in the lines, with m or mf multiplying."""
-    units = []
+def devices(lines, model):
+    """(net, net, w, l, parameters) of every instance of a kit device in the lines."""
+    found = []
     for line in lines:
         words = line.split()
-        if words[0].startswith("x") and MIM in words:
+        if words[0].startswith("x") and model in words:
             keys = parameters(words)
-            count = parse_value(keys.get("m", "1")) * parse_value(keys.get("mf", "1"))
-            units.append((words[1], words[2], parse_value(keys["w"]), parse_value(keys["l"]), count))
-    return units
+            found.append((words[1], words[2], parse_value(keys["w"]), parse_value(keys["l"]), keys))
+    return found
+
+
+def mim_units(lines):
+    """(w, l, count) of every MIM instance in the lines, with m or mf multiplying."""
+    return [(one, two, width, length, parse_value(keys.get("m", "1")) * parse_value(keys.get("mf", "1")))
+            for one, two, width, length, keys in devices(lines, MIM)]
 
 
 def resistor_units(lines):
     """(net, net, w, l) of every poly resistor instance in the lines."""
-    units = []
-    for line in lines:
-        words = line.split()
-        if words[0].startswith("x") and POLY in words:
-            keys = parameters(words)
-            units.append((words[1], words[2], parse_value(keys["w"]), parse_value(keys["l"])))
-    return units
+    return [(one, two, width, length) for one, two, width, length, _ in devices(lines, POLY)]
 
 
 def resistors(lines, nets, unit_values):
