@@ -361,9 +361,12 @@ run of the landed bank. The runs named below are the whole run of this change
        sampler, so at the low-capacitance corner the zero moves above the pole and the
        recombination falls.
      - major
-     - The degeneration MIM is about 14% over the cancelling value (18.9 um units, 0.72 pF at
-       tt), so the zero stays under the pole at every corner, and the low band's resistor
-       (W=5.73 L=9, 580 ohm) was sized on the AC runs at the five corners.
+     - The degeneration MIM (18.9 um, 0.72 pF at tt) and the low band's resistor (W=5.73 L=9,
+       580 ohm) were chosen on AC runs of the bank at the five corners for the best sum at the
+       worst corner. That puts the zero 7% under the pole at tt, 17% under at ss_cold and 3 to 5%
+       over at ff (the model bench's subtractor fit). A MIM large enough to keep the zero under
+       the pole at ff as well (about 5% more) cost ss_cold more than it gave ff. Both are to be
+       retuned on the subtractor's extraction, with the drawn output's wiring.
      - recombination, model_recombination (own rows)
      - recombination -43.9 to -51.5 dB, model_recombination 47.5 to 53.3 dB at the five corners
    * - D5

@@ -346,10 +346,11 @@ T {as RQ1} 1760 -252 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1200 0 0 {name=CSA model=cap_mim_m3_1 W=18.9 L=18.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1170 0 1 {name=l930 lab=sa2}
 C {devices/lab_pin.sym} 300 1230 0 1 {name=l931 lab=sa1}
-T {Zero. 18.9 um, 0.72 pF across RSA: the zero sits 14% under
-the output pole (R_L into 0.7 pF with the sampler), so it
-stays under it at the low-C corner; the band then ends
-near gm/C_L, about 500 MHz} 420 1160 0 0 0.2 0.2 {}
+T {Zero. 18.9 um, 0.72 pF across RSA: the zero sits 7% under
+the output pole (R_L into 0.7 pF with the sampler) at tt,
+17% under at ss_cold and 5% over at ff_hot, the MIM that
+gives the best sum at the worst corner; the band then
+ends near gm/C_L, about 500 MHz} 420 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=CSB model=cap_mim_m3_1 W=18.9 L=18.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1170 0 1 {name=l932 lab=sb2}
 C {devices/lab_pin.sym} 1500 1230 0 1 {name=l933 lab=sb1}

@@ -85,7 +85,9 @@ common-mode loops' worst is the all-pass's node 1 at four corners and its output
 The split error is now set by the bands themselves before trim: the low band over 75 to 100 MHz
 at ff (its corner sits at 31 to 34 MHz at code 1000) and the high band over 1 to 5 MHz at ss_hot
 (-38.0 dB). The bands' sum misses the all-pass output by -43.9 dB at ss_cold and -51.5 dB at tt
-(from -28 to -29 dB before), and the split's best-fit gain is 0.991 to 1.002. The all-pass
+(from -28 to -29 dB before), and the split's best-fit gain is 0.991 to 1.002. The recombination
+row holds that sum figure (the split post script's sum_error_db), not split_error_db, whose
+band errors before trim are a property of the filters rather than of the sum. The all-pass
 output is 0.80 to 0.92 dB under the input at 97.5 MHz, with node 2's wiring estimated as it
 will be drawn (its routes over a shield driven from the input counted as feed-forward, 100 fF a
 side more to ground). That misses our own 0.85 dB at ff_cold (0.91 dB) and ff_hot (0.92 dB);
@@ -97,7 +99,12 @@ The crossings of the specification's ranges beyond the five corners (supply agai
 temperature, and passives against transistors) were run once outside CI with `make crossings`,
 on the schematic before the biquad was drawn and before the subtractor, the all-pass and the
 cells changed here; their table is `doc/corners.md`, and they were not rerun for this change.
-The sweeps of the Model section were not rerun either. CI_PARAGRAPH
+The sweeps of the Model section were not rerun either. The whole CI run (`bash .ci/run` from a
+fresh clone with an empty HOME and shared/ beside it, which installs the Python packages and
+runs `make test`) took 13 minutes on 8 cores on 2026-12-20, on commit 095fa16: 435 pytest cases
+passed, the bank's configuration ended `SIGNOFF OPEN` (ap_gain pending) and the biquad's
+`SIGNOFF PASS`, with values identical to the whole run above. The commits after it change only
+documents and schematic text.
 
 ## How it is built
 
@@ -108,7 +115,7 @@ The sweeps of the Model section were not rerun either. CI_PARAGRAPH
 | pielo_gm_lin | leaf, xschem | `xschem/pielo_gm_lin.sch`: pielo_gm at 1.3 times every device and 1.18 times its degeneration, the same Gm with about half the third-order current, for the all-pass's input and integrator |
 | pielo_cmfb | leaf, xschem | `xschem/pielo_cmfb.sch`: differential-difference amplifier whose cascoded diode is the master of the node's loads, a dummy diode that evens the sense pairs' drains, and a MOS capacitor on vcm |
 | pielo_cmfb_lean | leaf, xschem | `xschem/pielo_cmfb_lean.sch`: pielo_cmfb with its sense devices at W=2 L=0.25, on the all-pass output |
-| pielo_sub | leaf, xschem | `xschem/pielo_sub.sch`: dual degenerated pair with a floating poly load and a MIM across each pair's degeneration, whose zero sits 14% under the output pole |
+| pielo_sub | leaf, xschem | `xschem/pielo_sub.sch`: dual degenerated pair with a floating poly load and a MIM across each pair's degeneration, whose zero sits on the output pole (7% under it at tt) |
 | pielo_bias | leaf, xschem | `xschem/pielo_bias.sch`: constant-gm beta multiplier, static start-up, vcm and cascode replicas, pd |
 | pielo_lp_bq1, pielo_lp_bq2, pielo_lpf, pielo_ap, pielo_bank | SPICE | `spice/` |
 | pielo_lp_bq1 | layout, Magic Tcl | `layout/pielo_lp_bq1.tcl`: four gm cells and two CMFBs in one row, the two MIM arrays above, bias and trim tracks below |
