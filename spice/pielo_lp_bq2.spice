@@ -1,6 +1,6 @@
 * pielo_lp_bq2: second low-pass biquad, Q 1.307
 * Same loop as the first biquad. The subtractor's input, and the sampler's 500 fF behind the
-* bank's 500 ohm output resistor, are part of node 2, so its MIM is smaller by that much.
+* bank's 580 ohm output resistor, are part of node 2, so its MIM is smaller by that much.
 
 .subckt pielo_lp_bq2 vdd vss inp inn outp outn vcm nbias pcas ncas t3 t2 t1 t0
 

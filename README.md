@@ -103,8 +103,7 @@ The sweeps of the Model section were not rerun either. The whole CI run (`bash .
 fresh clone with an empty HOME and shared/ beside it, which installs the Python packages and
 runs `make test`) took 13 minutes on 8 cores on 2026-12-20, on commit 095fa16: 435 pytest cases
 passed, the bank's configuration ended `SIGNOFF OPEN` (ap_gain pending) and the biquad's
-`SIGNOFF PASS`, with values identical to the whole run above. The commits after it change only
-documents and schematic text.
+`SIGNOFF PASS`, with values identical to the whole run above.
 
 ## How it is built
 
