@@ -101,9 +101,10 @@ on the schematic before the biquad was drawn and before the subtractor, the all-
 cells changed here; their table is `doc/corners.md`, and they were not rerun for this change.
 The sweeps of the Model section were not rerun either. The whole CI run (`bash .ci/run` from a
 fresh clone with an empty HOME and shared/ beside it, which installs the Python packages and
-runs `make test`) took 13 minutes on 8 cores on 2026-12-20, on commit 095fa16: 435 pytest cases
+runs `make test`) took 11 minutes on 8 cores on 2026-12-21, on commit 01f2057: 435 pytest cases
 passed, the bank's configuration ended `SIGNOFF OPEN` (ap_gain pending) and the biquad's
-`SIGNOFF PASS`, with values identical to the whole run above.
+`SIGNOFF PASS`, with values identical to the whole run above. The commit after it changes only
+this paragraph.
 
 ## How it is built
 
