@@ -9,7 +9,7 @@
 .param code3=1 code2=0 code1=0 code0=0
 vdd vdd 0 {vdd}
 
-xbias vdd 0 pd nbias pcas ncas vcm pielo_bias
+xbias vdd 0 pd nbias pcas ncas vcm vcm pielo_bias
 xdut vdd 0 inp inn midp midn vcm nbias pcas ncas t3 t2 t1 t0 pielo_lp_bq1
 
 * load as in the bank: the second biquad, the wiring between the two, and the low band's

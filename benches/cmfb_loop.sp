@@ -1,4 +1,5 @@
-* cmfb_loop: common-mode loop gain of every node, by double injection in its cmc line
+* cmfb_loop: common-mode loop gain of every node, by double injection in its cmc line, and
+* of the vcm driver, by double injection at its sense pin
 * Each loop has its own bias cell. A next-stage cell that hangs on the node drives a copy of
 * its own node, closed by its own CMFB, and inputs from other filter nodes rest at vcm.
 * The input legs ride on vcm as in the bench fixture, so the all-pass output reaches vcm
@@ -41,7 +42,7 @@ vtemp tprobe 0 0
 rtemp tprobe 0 1k
 
 * loop 1, bq1 node 1: input, feedback and damping cells; bq1's integrator hangs on it
-xbias1 vdd 0 pd1 nb1 pc1 nc1 vcm1 pielo_bias
+xbias1 vdd 0 pd1 nb1 pc1 nc1 vcm1 vcm1 pielo_bias
 rpd1 pdrive pd1 1k
 rt1_3 t3 t1_3 1k
 rt1_2 t2 t1_2 1k
@@ -75,7 +76,7 @@ cwa1n a1n 0 {bq1_n2_wire}
 cwca1 ca1 0 {bq1_cmc_wire}
 
 * loop 2, bq1 node 2: integrator cell; bq1's feedback cell and bq2's input cell hang on it
-xbias2 vdd 0 pd2 nb2 pc2 nc2 vcm2 pielo_bias
+xbias2 vdd 0 pd2 nb2 pc2 nc2 vcm2 vcm2 pielo_bias
 rpd2 pdrive pd2 1k
 rt2_3 t3 t2_3 1k
 rt2_2 t2 t2_2 1k
@@ -115,7 +116,7 @@ cwb2n b2n 0 {bq2_n1_wire}
 cwcb2 cb2 0 {bq2_cmc_wire}
 
 * loop 3, bq2 node 1: input, feedback and damping cells; bq2's integrator hangs on it
-xbias3 vdd 0 pd3 nb3 pc3 nc3 vcm3 pielo_bias
+xbias3 vdd 0 pd3 nb3 pc3 nc3 vcm3 vcm3 pielo_bias
 rpd3 pdrive pd3 1k
 rt3_3 t3 t3_3 1k
 rt3_2 t2 t3_2 1k
@@ -149,7 +150,7 @@ cwca3 ca3 0 {bq2_cmc_wire}
 * loop 4, bq2 node 2 (low-band output): integrator cell, the sampler behind its resistor,
 * bq2's feedback cell
 * and the subtractor's low-band pair
-xbias4 vdd 0 pd4 nb4 pc4 nc4 vcm4 pielo_bias
+xbias4 vdd 0 pd4 nb4 pc4 nc4 vcm4 vcm4 pielo_bias
 rpd4 pdrive pd4 1k
 rt4_3 t3 t4_3 1k
 rt4_2 t2 t4_2 1k
@@ -186,7 +187,7 @@ cwa4p a4p 0 {bq2_n1_wire}
 cwa4n a4n 0 {bq2_n1_wire}
 cwca4 ca4 0 {bq2_cmc_wire}
 
-xsub4 vdd 0 vcm4 vcm4 n4p n4n h4p h4n ch4 nb4 pc4 nc4 vcm4 pielo_sub
+xsub4 vdd 0 vcm4 vcm4 n4p n4n h4p h4n ch4 nb4 pc4 nc4 vcm4 pd4 pielo_sub
 xch4 vdd 0 h4p h4n vcm4 ch4 nb4 pc4 pielo_cmfb
 csh4p h4p 0 {sampler}
 csh4n h4n 0 {sampler}
@@ -196,7 +197,7 @@ cwch4 ch4 0 {bank_cmc_wire}
 
 * loop 5, all-pass node 1: input and feedback cells, its capacitor to the crossed input leg;
 * the all-pass integrator hangs on it
-xbias5 vdd 0 pd5 nb5 pc5 nc5 vcm5 pielo_bias
+xbias5 vdd 0 pd5 nb5 pc5 nc5 vcm5 vcm5 pielo_bias
 rpd5 pdrive pd5 1k
 rt5_3 t3 t5_3 1k
 rt5_2 t2 t5_2 1k
@@ -235,7 +236,7 @@ cwca5 ca5 0 {ap_cmc_wire}
 * loop 6, all-pass node 2 (its output): integrator and damping cells, no capacitor to ground
 * but the feed-forward from the input; the all-pass feedback cell and the subtractor's all-pass
 * pair hang on it
-xbias6 vdd 0 pd6 nb6 pc6 nc6 vcm6 pielo_bias
+xbias6 vdd 0 pd6 nb6 pc6 nc6 vcm6 vcm6 pielo_bias
 rpd6 pdrive pd6 1k
 rt6_3 t3 t6_3 1k
 rt6_2 t2 t6_2 1k
@@ -271,7 +272,7 @@ cwa6p a6p 0 {ap_n1_wire}
 cwa6n a6n 0 {ap_n1_wire}
 cwca6 ca6 0 {ap_cmc_wire}
 
-xsub6 vdd 0 n6p n6n vcm6 vcm6 h6p h6n ch6 nb6 pc6 nc6 vcm6 pielo_sub
+xsub6 vdd 0 n6p n6n vcm6 vcm6 h6p h6n ch6 nb6 pc6 nc6 vcm6 pd6 pielo_sub
 xch6 vdd 0 h6p h6n vcm6 ch6 nb6 pc6 pielo_cmfb
 csh6p h6p 0 {sampler}
 csh6n h6n 0 {sampler}
@@ -280,14 +281,14 @@ cwh6n h6n 0 {bank_hi_wire}
 cwch6 ch6 0 {bank_cmc_wire}
 
 * loop 7, subtractor output (high band) with its samplers
-xbias7 vdd 0 pd7 nb7 pc7 nc7 vcm7 pielo_bias
+xbias7 vdd 0 pd7 nb7 pc7 nc7 vcm7 vcm7 pielo_bias
 rpd7 pdrive pd7 1k
 cwnb7 nb7 0 {bank_nbias_wire}
 cwpc7 pc7 0 {bank_pcas_wire}
 cwnc7 nc7 0 {bank_ncas_wire}
 cwvc7 vcm7 0 {bank_vcm_wire}
 
-xsub7 vdd 0 vcm7 vcm7 vcm7 vcm7 n7p n7n cl7 nb7 pc7 nc7 vcm7 pielo_sub
+xsub7 vdd 0 vcm7 vcm7 vcm7 vcm7 n7p n7n cl7 nb7 pc7 nc7 vcm7 pd7 pielo_sub
 xcm7 vdd 0 n7p n7n vcm7 cd7 nb7 pc7 pielo_cmfb
 cs7p n7p 0 {sampler}
 cs7n n7n 0 {sampler}
@@ -296,6 +297,53 @@ cw7n n7n 0 {bank_hi_wire}
 cwc7 cl7 0 {bank_cmc_wire}
 vpr7 cl7 cd7 dc 0 ac {1-sw}
 iin7 0 cd7 dc 0 ac {sw}
+
+* loop 8, the vcm driver, broken at its sense pin, with loop 6's circuit as its load: the
+* input legs on vcm reach the all-pass nodes through their MIMs
+xbias8 vdd 0 pd8 nb8 pc8 nc8 vcm8 vs8 pielo_bias
+vpr8 vs8 vcm8 dc 0 ac {1-sw}
+iin8 0 vcm8 dc 0 ac {sw}
+rpd8 pdrive pd8 1k
+rt8_3 t3 t8_3 1k
+rt8_2 t2 t8_2 1k
+rt8_1 t1 t8_1 1k
+rt8_0 t0 t8_0 1k
+cwnb8 nb8 0 {bank_nbias_wire}
+cwpc8 pc8 0 {bank_pcas_wire}
+cwnc8 nc8 0 {bank_ncas_wire}
+cwvc8 vcm8 0 {bank_vcm_wire}
+rs8p vcm8 s8p {source_leg}
+rs8n vcm8 s8n {source_leg}
+
+xint8 vdd 0 vcm8 vcm8 n8p n8n cl8 nb8 pc8 nc8 t8_3 t8_2 t8_1 t8_0 pielo_gm_lin
+xdm8 vdd 0 n8n n8p n8p n8n cl8 nb8 pc8 nc8 t8_3 t8_2 t8_1 t8_0 pielo_gm_lean
+xcm8 vdd 0 n8p n8n vcm8 cd8 nb8 pc8 pielo_cmfb_lean
+xcf8p n8p s8p sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
+xcf8n n8n s8n sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
+cw8p n8p 0 {ap_n2_wire}
+cw8n n8n 0 {ap_n2_wire}
+cws8p n8p s8p {ap_n2_shield_wire}
+cws8n n8n s8n {ap_n2_shield_wire}
+cwb8p n8p s8p {bank_ap_wire}
+cwb8n n8n s8n {bank_ap_wire}
+cwc8 cl8 0 {ap_cmc_wire}
+vcl8 cl8 cd8 0
+
+xla8 vdd 0 n8n n8p a8p a8n ca8 nb8 pc8 nc8 t8_3 t8_2 t8_1 t8_0 pielo_gm_lean
+xca8 vdd 0 a8p a8n vcm8 ca8 nb8 pc8 pielo_cmfb
+xcla8p a8p s8n sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
+xcla8n a8n s8p sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
+cwa8p a8p 0 {ap_n1_wire}
+cwa8n a8n 0 {ap_n1_wire}
+cwca8 ca8 0 {ap_cmc_wire}
+
+xsub8 vdd 0 n8p n8n vcm8 vcm8 h8p h8n ch8 nb8 pc8 nc8 vcm8 pd8 pielo_sub
+xch8 vdd 0 h8p h8n vcm8 ch8 nb8 pc8 pielo_cmfb
+csh8p h8p 0 {sampler}
+csh8n h8n 0 {sampler}
+cwh8p h8p 0 {bank_hi_wire}
+cwh8n h8n 0 {bank_hi_wire}
+cwch8 ch8 0 {bank_cmc_wire}
 
 .control
 set wr_singlescale
@@ -359,6 +407,13 @@ let node_mv = (v(n7p)+v(n7n))*500
 echo "loop sub"
 echo "alive iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&node_mv"
 
+let iref_ua = @m.xbias8.xref.msky130_fd_pr__nfet_01v8[id]*1e6
+let vcm_mv = v(vcm8)*1e3
+let node_mv = (v(n8p)+v(n8n))*500
+let load_mv = (v(a8p)+v(a8n))*500
+echo "loop vcm"
+echo "alive iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
+
 * voltage injection, then current injection
 ac dec 40 1e4 3e9
 let tv1 = -v(cd1)/v(cl1)
@@ -368,6 +423,7 @@ let tv4 = -v(cd4)/v(cl4)
 let tv5 = -v(cd5)/v(cl5)
 let tv6 = -v(cd6)/v(cl6)
 let tv7 = -v(cd7)/v(cl7)
+let tv8 = -v(vcm8)/v(vs8)
 alterparam sw=1
 reset
 ac dec 40 1e4 3e9
@@ -420,5 +476,12 @@ let ti = (1+i(vpr7))/(-i(vpr7))
 let ti_re = real(ti)
 let ti_im = imag(ti)
 wrdata loop_sub.txt tv_re tv_im ti_re ti_im
+
+let tv_re = real(ac1.tv8)
+let tv_im = imag(ac1.tv8)
+let ti = (1+i(vpr8))/(-i(vpr8))
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_vcm.txt tv_re tv_im ti_re ti_im
 .endc
 .end

@@ -9,7 +9,7 @@
 .param code3=1 code2=0 code1=0 code0=0
 .param amp1=0.05 amp2=0.1 ftone=5e6
 vdd vdd 0 {vdd}
-xbias vdd 0 pd nbias pcas ncas vcm pielo_bias
+xbias vdd 0 pd nbias pcas ncas vcm vcm pielo_bias
 vpd pd_drive 0 0
 .include $ROOT/benches/pins.spice
 

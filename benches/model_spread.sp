@@ -9,7 +9,7 @@
 
 .param code3=1 code2=0 code1=0 code0=0
 vdd vdd 0 {vdd}
-xbias vdd 0 pd nbias pcas ncas vcm pielo_bias
+xbias vdd 0 pd nbias pcas ncas vcm vcm pielo_bias
 vpd pd_drive 0 0
 .include $ROOT/benches/pins.spice
 evcm vcmx 0 vcm 0 1
@@ -23,7 +23,7 @@ vgop# vcmx gop# 0
 vgon# vcmx gon# 0
 xgcm# vdd 0 vcm vcm vcm gcmc# nbias pcas pielo_cmfb
 * subtractor with one signal on both pairs, so that its output is the pairs' difference
-xs# vdd 0 sp sn sp sn sop# son# scmc# nbias pcas ncas vcm pielo_sub
+xs# vdd 0 sp sn sp sn sop# son# scmc# nbias pcas ncas vcm pd pielo_sub
 vsop# vcmx sop# 0
 vson# vcmx son# 0
 xscm# vdd 0 vcm vcm vcm scmc# nbias pcas pielo_cmfb

@@ -9,7 +9,7 @@
 .param code3=1 code2=0 code1=0 code0=0
 .param amp1=0.05 amp2=0.1 ftone=5e6
 vdd vdd 0 {vdd}
-xbias vdd 0 pd nbias pcas ncas vcm pielo_bias
+xbias vdd 0 pd nbias pcas ncas vcm vcm pielo_bias
 vpd pd_drive 0 0
 .include $ROOT/benches/pins.spice
 
@@ -22,7 +22,7 @@ vaa aa vcmx dc 0 ac 0.5
 vab ab vcmx dc 0 ac -0.5
 vsaa aa appa 0
 vsab ab apna 0
-xa vdd 0 appa apna vcm vcm hipa hina cmca nbias pcas ncas vcm pielo_sub
+xa vdd 0 appa apna vcm vcm hipa hina cmca nbias pcas ncas vcm pd pielo_sub
 vsoa oa hipa 0
 vsob ob hina 0
 voa oa vcmx 0
@@ -36,7 +36,7 @@ vba ba vcmx dc 0 ac 0.5
 vbb bb vcmx dc 0 ac -0.5
 vsba ba lopb 0
 vsbb bb lonb 0
-xb vdd 0 vcm vcm lopb lonb hipb hinb cmcb nbias pcas ncas vcm pielo_sub
+xb vdd 0 vcm vcm lopb lonb hipb hinb cmcb nbias pcas ncas vcm pd pielo_sub
 vsobp vcmx hipb 0
 vsobn vcmx hinb 0
 xcmb vdd 0 vcm vcm vcm cmcb nbias pcas pielo_cmfb
@@ -44,7 +44,7 @@ xcmb vdd 0 vcm vcm vcm cmcb nbias pcas pielo_cmfb
 * output driven
 vsca vcmx appc 0
 vscb vcmx lopc 0
-xc vdd 0 appc vcm lopc vcm hipc hinc cmcc nbias pcas ncas vcm pielo_sub
+xc vdd 0 appc vcm lopc vcm hipc hinc cmcc nbias pcas ncas vcm pd pielo_sub
 vsoc oc hipc 0
 vsod od hinc 0
 voc oc vcmx dc 0 ac 0.5
@@ -54,13 +54,13 @@ xcmc vdd 0 oc od vcm cmcc nbias pcas pielo_cmfb
 * two tone amplitudes on the all-pass pair for the cubic
 vt1p t1p vcmx dc 0 sin(0 {amp1} {ftone})
 vt1n t1n vcmx dc 0 sin(0 {-amp1} {ftone})
-xt1 vdd 0 t1p t1n vcm vcm outpt1 outnt1 cmct1 nbias pcas ncas vcm pielo_sub
+xt1 vdd 0 t1p t1n vcm vcm outpt1 outnt1 cmct1 nbias pcas ncas vcm pd pielo_sub
 vsot1p vcmx outpt1 0
 vsot1n vcmx outnt1 0
 xcmt1 vdd 0 vcm vcm vcm cmct1 nbias pcas pielo_cmfb
 vt2p t2p vcmx dc 0 sin(0 {amp2} {ftone})
 vt2n t2n vcmx dc 0 sin(0 {-amp2} {ftone})
-xt2 vdd 0 t2p t2n vcm vcm outpt2 outnt2 cmct2 nbias pcas ncas vcm pielo_sub
+xt2 vdd 0 t2p t2n vcm vcm outpt2 outnt2 cmct2 nbias pcas ncas vcm pd pielo_sub
 vsot2p vcmx outpt2 0
 vsot2n vcmx outnt2 0
 xcmt2 vdd 0 vcm vcm vcm cmct2 nbias pcas pielo_cmfb

@@ -19,6 +19,11 @@ EXCLUDED = {
     "pielo_cmfb": {
         "xcv": "MOS capacitor on vcm, no drain current",
     },
+    "pielo_sub": {
+        "xmip": "pd inverter",
+        "xmin": "pd inverter",
+        "xmpu": "power-down pull-up, off when enabled",
+    },
     "pielo_bias": {
         "xmh": "power switch, in triode",
         "xmip": "pd inverter",
@@ -31,6 +36,10 @@ EXCLUDED = {
         "xmd6": "power-down pull-down, off when enabled",
         "xmd7": "power-down pull-down, off when enabled",
         "xmd8": "power-down pull-down, off when enabled",
+        "xmd9": "power-down pull-down, off when enabled",
+        "xmd10": "power-down pull-down, off when enabled",
+        "xmd11": "power-down pull-up, off when enabled",
+        "xmcv": "MOS capacitor on vcm, no drain current",
         "xms1": "static start-up branch, off once started",
         "xms2": "static start-up branch, off once started",
         "xms3": "static start-up branch, off once started",

@@ -10,7 +10,7 @@
 * With unit cells this gives s^2 - s*omega0/Q + omega0^2 over s^2 + s*omega0/Q + omega0^2,
 * with Q = sqrt(C2/C1) and omega0 = 2*Gm/sqrt(C1*C2).
 
-.subckt pielo_ap vdd vss inp inn outp outn vcm nbias pcas ncas t3 t2 t1 t0
+.subckt pielo_ap vdd vss inp inn outp outn vcm nbias pcas ncas t3 t2 t1 t0 pd
 
 * node 1: input, feedback
 xin vdd vss inp inn n1p n1n cmc1 nbias pcas ncas t3 t2 t1 t0 pielo_gm_lin
@@ -42,4 +42,12 @@ cw2p outp vss 100f
 cw2n outn vss 100f
 cwc1 cmc1 vss 15f
 cwc2 cmc2 vss 15f
+* power-down: both nodes to vss, as the inputs (on vcm) and vcm are
+* The nodes float high otherwise, and falling 0.5 to 1.8 V at release they drag the inputs
+* below ground through node 1's and the feed-forward MIMs, which held the wake-up for 200 ns.
+* Minimum switches: each adds about 0.3 fF to its node.
+xpd1p n1p pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xpd1n n1n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xpd2p outp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xpd2n outn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends pielo_ap

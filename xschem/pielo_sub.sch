@@ -17,6 +17,7 @@ C {devices/ipin.sym} -400 -120 0 0 {name=p10 lab=nbias}
 C {devices/ipin.sym} -400 -100 0 0 {name=p11 lab=pcas}
 C {devices/ipin.sym} -400 -80 0 0 {name=p12 lab=ncas}
 C {devices/ipin.sym} -400 -60 0 0 {name=p13 lab=vcm}
+C {devices/ipin.sym} -400 -40 0 0 {name=p14 lab=pd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MA1 W=24 L=0.25 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -156,7 +157,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l58 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 2520 30 0 1 {name=l59 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2520 30 0 1 {name=l59 sig_type=std_logic lab=pdd}
 C {devices/lab_pin.sym} 2520 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {Local diode. W=18.8 L=1 m=3: three MPF units,
 1% narrow to cancel the high band CM offset at tt} 2640 -40 0 0 0.2 0.2 {}
@@ -164,7 +165,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=MPDC W=24 L=0.5 nf=2 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2520 170 0 1 {name=l61 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2520 170 0 1 {name=l61 sig_type=std_logic lab=pdd}
 C {devices/lab_pin.sym} 2480 200 0 0 {name=l62 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 2520 230 0 1 {name=l63 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2520 200 0 1 {name=l64 sig_type=std_logic lab=vdd}
@@ -265,7 +266,7 @@ C {devices/capa.sym} -40 1460 0 0 {name=CW14 spice_ignore="tcleval($::bare)" m=1
 C {devices/lab_pin.sym} -40 1430 0 1 {name=l115 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} -40 1490 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 80 1460 0 0 {name=CW15 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 80 1430 0 1 {name=l117 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 80 1430 0 1 {name=l117 sig_type=std_logic lab=pdd}
 C {devices/lab_pin.sym} 80 1490 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 200 1460 0 0 {name=CW16 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 200 1430 0 1 {name=l119 sig_type=std_logic lab=pr}
@@ -355,3 +356,32 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=CSB model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 1500 1170 0 1 {name=l932 lab=sb2}
 C {devices/lab_pin.sym} 1500 1230 0 1 {name=l933 lab=sb1}
 T {as CSA} 1620 1160 0 0 0.2 0.2 {}
+T {power-down} 0 2030 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 120 2120 0 0 {name=MIP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 140 2090 0 1 {name=l934 lab=vdd}
+C {devices/lab_pin.sym} 100 2120 0 0 {name=l935 lab=pd}
+C {devices/lab_pin.sym} 140 2150 0 1 {name=l936 lab=pdbl}
+C {devices/lab_pin.sym} 140 2120 0 1 {name=l937 lab=vdd}
+T {local pd inverter} 80 2168 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2120 0 0 {name=MIN W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 2090 0 1 {name=l938 lab=pdbl}
+C {devices/lab_pin.sym} 460 2120 0 0 {name=l939 lab=pd}
+C {devices/lab_pin.sym} 500 2150 0 1 {name=l940 lab=vss}
+C {devices/lab_pin.sym} 500 2120 0 1 {name=l941 lab=vss}
+T {local pd inverter} 440 2168 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2120 0 0 {name=MPU W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 2090 0 1 {name=l942 lab=vdd}
+C {devices/lab_pin.sym} 820 2120 0 0 {name=l943 lab=pdbl}
+C {devices/lab_pin.sym} 860 2150 0 1 {name=l944 lab=pg}
+C {devices/lab_pin.sym} 860 2120 0 1 {name=l945 lab=vdd}
+T {pg to vdd: with the high band's pins at vss in
+power-down, a floating pg let the sources leak 1 uA} 800 2168 0 0 0.18 0.18 {}

@@ -46,6 +46,9 @@ L 4 -120 180 -100 180 {}
 T {ncas} -95 174 0 0 0.2 0.2 {}
 B 5 -122.5 197.5 -117.5 202.5 {name=vcm dir=in}
 L 4 -120 200 -100 200 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=pd dir=in}
+L 4 -120 220 -100 220 {}
+T {pd} -95 215 0 0 0.2 0.2 {}
 T {vcm} -95 194 0 0 0.2 0.2 {}
 T {@symname} -60 -45 0 0 0.25 0.25 {}
 T {@name} -60 225 0 0 0.2 0.2 {}

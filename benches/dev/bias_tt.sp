@@ -9,7 +9,7 @@
 * ramp to 10 us, pd high from 20 us, released at 25 us
 vdd vdd 0 dc {vsup} pwl(0 0 10u {vsup} 27u {vsup})
 vpd pd 0 dc 0 pwl(0 0 20u 0 20.001u {vsup} 25u {vsup} 25.001u 0)
-xbias vdd 0 pd nbias pcas ncas vcm pielo_bias
+xbias vdd 0 pd nbias pcas ncas vcm vcm pielo_bias
 
 * bank loads
 cnb nbias 0 12p
