@@ -17,6 +17,7 @@ let vcm_mv = v(vcm)*1e3
 let lo_cm_mv = (v(lop)+v(lon))*500
 let hi_cm_mv = (v(hip)+v(hin))*500
 let last = length(vcm_mv) - 1
+let probe_ua = @rprobe_unit[i]*1e6
 let rpoly_ohm = -1/i(vrpoly)
 let rpoly_end = rpoly_ohm[last]
 let temp_c = @rtemp[temp]
@@ -24,7 +25,7 @@ let iref_end = iref_ua[last]
 let vcm_end = vcm_mv[last]
 let lo_end = lo_cm_mv[last]
 let hi_end = hi_cm_mv[last]
-echo "alive iref_ua $&iref_end rpoly_ohm $&rpoly_end temp_c $&temp_c vcm_mv $&vcm_end lo_cm_mv $&lo_end hi_cm_mv $&hi_end"
+echo "alive iref_ua $&iref_end probe_ua $&probe_ua rpoly_ohm $&rpoly_end temp_c $&temp_c vcm_mv $&vcm_end lo_cm_mv $&lo_end hi_cm_mv $&hi_end"
 linearize
 let vdd = v(vdd)
 let iref = @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id]

@@ -32,17 +32,21 @@ rsn sn inn 25
 vpd pd_drive 0 0
 .include $ROOT/benches/pins.spice
 
+* the alive check's probe, after every other device, so that under mismatch they keep their draws
+.include $ROOT/benches/alive_probe.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
 let iref_ua = @m.xbias.xref.msky130_fd_pr__nfet_01v8[id]*1e6
+let probe_ua = @rprobe_unit[i]*1e6
 let rpoly_ohm = -1/i(vrpoly)
 let temp_c = @rtemp[temp]
 let vcm_mv = v(vcm)*1e3
 let lo_cm_mv = (v(midp)+v(midn))*500
 let hi_cm_mv = (v(lop)+v(lon))*500
-set alive_op = "iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&lo_cm_mv hi_cm_mv $&hi_cm_mv"
+set alive_op = "iref_ua $&iref_ua probe_ua $&probe_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&lo_cm_mv hi_cm_mv $&hi_cm_mv"
 
 ac dec 200 1e6 100e6
 let h = (v(midp)-v(midn))/(v(inp)-v(inn))

@@ -297,10 +297,14 @@ cwc7 cl7 0 {bank_cmc_wire}
 vpr7 cl7 cd7 dc 0 ac {1-sw}
 iin7 0 cd7 dc 0 ac {sw}
 
+* the alive check's probe, after every other device, so that under mismatch they keep their draws
+.include $ROOT/benches/alive_probe.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
+let probe_ua = @rprobe_unit[i]*1e6
 let rpoly_ohm = -1/i(vrpoly)
 let temp_c = @rtemp[temp]
 
@@ -310,7 +314,7 @@ let vcm_mv = v(vcm1)*1e3
 let node_mv = (v(n1p)+v(n1n))*500
 let load_mv = (v(a1p)+v(a1n))*500
 echo "loop bq1_n1"
-echo "alive iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
+echo "alive iref_ua $&iref_ua probe_ua $&probe_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
 
 let iref_ua = @m.xbias2.xref.msky130_fd_pr__nfet_01v8[id]*1e6
 let vcm_mv = v(vcm2)*1e3
@@ -318,15 +322,15 @@ let node_mv = (v(n2p)+v(n2n))*500
 let load_mv = (v(a2p)+v(a2n))*500
 let other_mv = (v(b2p)+v(b2n))*500
 echo "loop bq1_n2"
-echo "alive iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
-echo "alive iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&other_mv"
+echo "alive iref_ua $&iref_ua probe_ua $&probe_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
+echo "alive iref_ua $&iref_ua probe_ua $&probe_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&other_mv"
 
 let iref_ua = @m.xbias3.xref.msky130_fd_pr__nfet_01v8[id]*1e6
 let vcm_mv = v(vcm3)*1e3
 let node_mv = (v(n3p)+v(n3n))*500
 let load_mv = (v(a3p)+v(a3n))*500
 echo "loop bq2_n1"
-echo "alive iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
+echo "alive iref_ua $&iref_ua probe_ua $&probe_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
 
 let iref_ua = @m.xbias4.xref.msky130_fd_pr__nfet_01v8[id]*1e6
 let vcm_mv = v(vcm4)*1e3
@@ -334,15 +338,15 @@ let node_mv = (v(n4p)+v(n4n))*500
 let load_mv = (v(a4p)+v(a4n))*500
 let other_mv = (v(h4p)+v(h4n))*500
 echo "loop bq2_n2"
-echo "alive iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
-echo "alive iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&other_mv"
+echo "alive iref_ua $&iref_ua probe_ua $&probe_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
+echo "alive iref_ua $&iref_ua probe_ua $&probe_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&other_mv"
 
 let iref_ua = @m.xbias5.xref.msky130_fd_pr__nfet_01v8[id]*1e6
 let vcm_mv = v(vcm5)*1e3
 let node_mv = (v(n5p)+v(n5n))*500
 let load_mv = (v(a5p)+v(a5n))*500
 echo "loop ap_n1"
-echo "alive iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
+echo "alive iref_ua $&iref_ua probe_ua $&probe_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
 
 let iref_ua = @m.xbias6.xref.msky130_fd_pr__nfet_01v8[id]*1e6
 let vcm_mv = v(vcm6)*1e3
@@ -350,14 +354,14 @@ let node_mv = (v(n6p)+v(n6n))*500
 let load_mv = (v(a6p)+v(a6n))*500
 let other_mv = (v(h6p)+v(h6n))*500
 echo "loop ap_n2"
-echo "alive iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
-echo "alive iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&other_mv"
+echo "alive iref_ua $&iref_ua probe_ua $&probe_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&load_mv"
+echo "alive iref_ua $&iref_ua probe_ua $&probe_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&other_mv"
 
 let iref_ua = @m.xbias7.xref.msky130_fd_pr__nfet_01v8[id]*1e6
 let vcm_mv = v(vcm7)*1e3
 let node_mv = (v(n7p)+v(n7n))*500
 echo "loop sub"
-echo "alive iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&node_mv"
+echo "alive iref_ua $&iref_ua probe_ua $&probe_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv lo_cm_mv $&node_mv hi_cm_mv $&node_mv"
 
 * voltage injection, then current injection
 ac dec 40 1e4 3e9

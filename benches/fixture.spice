@@ -20,3 +20,6 @@ cslp lop 0 500f
 csln lon 0 500f
 cshp hip 0 500f
 cshn hin 0 500f
+
+* the alive check's probe, after every other device, so that under mismatch they keep their draws
+.include $ROOT/benches/alive_probe.spice

@@ -65,16 +65,20 @@ vsot2p vcmx outpt2 0
 vsot2n vcmx outnt2 0
 xcmt2 vdd 0 vcm vcm vcm cmct2 nbias pcas pielo_cmfb
 
+* the alive check's probe, after every other device, so that under mismatch they keep their draws
+.include $ROOT/benches/alive_probe.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
 let iref_ua = @m.xbias.xref.msky130_fd_pr__nfet_01v8[id]*1e6
+let probe_ua = @rprobe_unit[i]*1e6
 let rpoly_ohm = -1/i(vrpoly)
 let temp_c = @rtemp[temp]
 let vcm_mv = v(vcm)*1e3
 let imbalance_ua = (i(vsoa)+i(vsob))*5e5
-echo "block iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv imbalance_ua $&imbalance_ua"
+echo "block iref_ua $&iref_ua probe_ua $&probe_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv imbalance_ua $&imbalance_ua"
 
 ac dec 50 1e6 2e9
 let ya_re = real(i(vsaa))

@@ -13,8 +13,8 @@ rt2 t2_drive t2 1k
 rt1 t1_drive t1 1k
 rt0 t0_drive t0 1k
 
-* copy of the bias cell's resistor and a temperature probe, from which the alive check
-* computes the reference current a live constant-gm bias gives here
+* copy of the bias cell's resistor and a temperature probe, by which the alive check bounds
+* its probe of the bias core with the constant-gm law
 vrpoly rpoly 0 1
 xrpoly rpoly 0 0 sky130_fd_pr__res_high_po w=1.41 l=75.05
 vtemp tprobe 0 0
