@@ -45,7 +45,8 @@ def check_block(folder):
     """A block run is alive when its reference current is near nominal and the CMFB has set the
     loads: the held outputs then take little DC current."""
     for record in read_alive(Path(folder) / "run.log", tag="block"):
-        missing = [key for key in ("iref_ua", "iref_nom_ua", "imbalance_ua") if key not in record]
+        missing = ["probe_ua" if key == "iref_nom_ua" else key
+                   for key in ("iref_ua", "iref_nom_ua", "imbalance_ua") if key not in record]
         if missing:
             raise MeasurementError(f"{folder}: block line lacks {', '.join(missing)}")
         ratio = record["iref_ua"] / record["iref_nom_ua"]

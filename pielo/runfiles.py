@@ -13,11 +13,19 @@ IREF_RANGE = (0.7, 1.3)
 CM_WINDOW_MV = 50.0
 AC_GAIN_WINDOW_DB = 1.0
 
-# reference current of the bias cell at tt, 27 C, and its resistor there
+# The bias cell's reference current over the alive probe's current at tt, 27 C and 1.8 V
+# (headroom bench, schematic netlist: 8.91186 uA over 4.30666 uA). It changes with the core.
+PROBE_RATIO = 2.0693
+
+# constant-gm law: reference current at tt, 27 C, and the resistor there
 REFERENCE_UA = 9.03
 REFERENCE_OHM = 17562.0
 REFERENCE_KELVIN = 300.15
 TEMPERATURE_EXPONENT = 0.9
+
+# The probe's nominal is 0.88 to 1.19 of the law over the corners, crossings and mismatch
+# samples run so far; outside this range the probe itself is broken.
+LAW_RANGE = (0.75, 1.33)
 
 
 class MeasurementError(Exception):
@@ -109,20 +117,46 @@ def read_alive(log_path, tag="alive"):
                 record[name] = parse_number(cell)
             except ValueError as error:
                 raise MeasurementError(f"{log_path}: bad alive line '{line.strip()}' ({name}: {error})") from None
-        if "iref_nom_ua" not in record and "rpoly_ohm" in record and "temp_c" in record:
-            record["iref_nom_ua"] = reference_nominal_ua(record["rpoly_ohm"], record["temp_c"])
+        if "iref_nom_ua" not in record and "probe_ua" in record:
+            lacking = [name for name in ("rpoly_ohm", "temp_c") if name not in record]
+            if lacking:
+                raise MeasurementError(f"{log_path}: {tag} line '{line.strip()}' has probe_ua but lacks "
+                                       f"{', '.join(lacking)}, so the probe cannot be checked")
+            record["iref_nom_ua"] = reference_nominal_ua(record["probe_ua"], record["rpoly_ohm"], record["temp_c"])
         records.append(record)
     if not records:
         raise MeasurementError(f"{log_path}: no {tag} line, so the bank cannot be shown alive")
     return records
 
 
-def reference_nominal_ua(rpoly_ohm, temp_c):
-    """The constant-gm reference current a live bias gives, in uA.
+def reference_nominal_ua(probe_ua, rpoly_ohm, temp_c):
+    """The reference current a live bias cell gives in this run, in uA.
+
+    probe_ua is the alive probe's current (benches/alive_probe.spice), a wide copy of the cell's
+    constant-gm core with ideal mirrors in the same run, so it carries the run's device corner,
+    poly and temperature, and PROBE_RATIO turns it into the cell's reference current. Over the
+    five corners and seven crossings, each also at 1.62 and 1.98 V, a live cell without mismatch
+    gives 0.98 to 1.02 of this (headroom bench), where the constant-gm law alone gave 0.88 to
+    1.12. The law still bounds the probe, so that a broken probe can't pass a dead bank.
+    """
+    if probe_ua <= 0:
+        raise MeasurementError(f"alive line has probe_ua {probe_ua:g}, not positive")
+    nominal = PROBE_RATIO * probe_ua
+    law = constant_gm_ua(rpoly_ohm, temp_c)
+    if not LAW_RANGE[0] <= nominal / law <= LAW_RANGE[1]:
+        raise MeasurementError(
+            f"alive probe gives a nominal of {nominal:g} uA, {100 * nominal / law:.0f}% of the constant-gm "
+            f"law's {law:g} uA (75 to 133% needed), so the probe is not working")
+    return nominal
+
+
+def constant_gm_ua(rpoly_ohm, temp_c):
+    """The constant-gm reference current for the run's poly and temperature, in uA.
 
     The beta multiplier sets gm*R, so the current goes as 1/R^2 of the poly. The mobility adds
     about T^0.9 (the bias cell at tt gives 0.810 at -40 C and 1.186 at 85 C of its 27 C value
-    in I*R^2). rpoly_ohm is a copy of the cell's resistor measured in the same run.
+    in I*R^2). rpoly_ohm is a copy of the cell's resistor measured in the same run. The law
+    knows nothing of the device corner.
     """
     if rpoly_ohm <= 0:
         raise MeasurementError(f"alive line has rpoly_ohm {rpoly_ohm:g}, not positive")
@@ -133,6 +167,7 @@ def reference_nominal_ua(rpoly_ohm, temp_c):
 def check_alive(record, need_ac=False):
     """Raises unless the record shows a live bank."""
     missing = [key for key in ALIVE_KEYS if key not in record]
+    missing = ["probe_ua" if key == "iref_nom_ua" else key for key in missing]
     if missing:
         raise MeasurementError(f"alive line lacks {', '.join(missing)}")
     if record["iref_nom_ua"] <= 0:

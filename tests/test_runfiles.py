@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from pielo.runfiles import (MeasurementError, check_alive, read_alive, read_table, reference_nominal_ua,
-                             require_alive, time_columns)
+from pielo.runfiles import (PROBE_RATIO, MeasurementError, check_alive, constant_gm_ua, read_alive, read_table,
+                             reference_nominal_ua, require_alive, time_columns)
 
 GOOD_TABLE = """ time            vin             lo             
  0.00000000e+00  0.00000000e+00  1.11022302e-16 
@@ -127,26 +127,67 @@ def test_every_alive_line_is_checked(tmp_path):
         require_alive(tmp_path)
 
 
-def test_reference_nominal_follows_the_constant_gm_law():
-    assert reference_nominal_ua(17562.0, 27.0) == pytest.approx(9.03, rel=1e-9)
-    assert reference_nominal_ua(17562.0 / 1.15, 27.0) == pytest.approx(9.03 * 1.15 ** 2, rel=1e-9)
-    assert reference_nominal_ua(17562.0, 85.0) == pytest.approx(9.03 * (358.15 / 300.15) ** 0.9, rel=1e-9)
-    assert reference_nominal_ua(17562.0, -40.0) < 9.03 < reference_nominal_ua(17562.0, 85.0)
+def test_constant_gm_law():
+    assert constant_gm_ua(17562.0, 27.0) == pytest.approx(9.03, rel=1e-9)
+    assert constant_gm_ua(17562.0 / 1.15, 27.0) == pytest.approx(9.03 * 1.15 ** 2, rel=1e-9)
+    assert constant_gm_ua(17562.0, 85.0) == pytest.approx(9.03 * (358.15 / 300.15) ** 0.9, rel=1e-9)
+    assert constant_gm_ua(17562.0, -40.0) < 9.03 < constant_gm_ua(17562.0, 85.0)
 
 
-def test_alive_line_with_the_resistor_and_temperature(tmp_path):
+def test_reference_nominal_is_the_probe_scaled():
+    assert reference_nominal_ua(4.30666, 17562.4, 27.0) == pytest.approx(PROBE_RATIO * 4.30666, rel=1e-12)
+    assert reference_nominal_ua(4.30666, 17562.4, 27.0) == pytest.approx(8.912, rel=1e-3)
+
+
+@pytest.mark.parametrize("probe_ua, message", [
+    (0.0, "not positive"),
+    (-4.3, "not positive"),
+    (1e-6, "probe is not working"),
+    (3.2, "probe is not working"),
+    (5.9, "probe is not working"),
+])
+def test_probe_out_of_the_law_fails(probe_ua, message):
+    with pytest.raises(MeasurementError, match=message):
+        reference_nominal_ua(probe_ua, 17562.4, 27.0)
+
+
+def test_alive_line_with_the_probe(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("alive iref_ua 12.3 rpoly_ohm 15500 vcm_mv 908 lo_cm_mv 929 hi_cm_mv 930 temp_c 85\n")
+    log.write_text("alive iref_ua 12.3 probe_ua 6.0 rpoly_ohm 15500 vcm_mv 908 lo_cm_mv 929 hi_cm_mv 930 temp_c 85\n")
     [record] = read_alive(log)
-    assert record["iref_nom_ua"] == pytest.approx(reference_nominal_ua(15500, 85), rel=1e-12)
+    assert record["iref_nom_ua"] == pytest.approx(reference_nominal_ua(6.0, 15500, 85), rel=1e-12)
     check_alive(record)
-    log.write_text("alive iref_ua 0.01 rpoly_ohm 15500 vcm_mv 908 lo_cm_mv 929 hi_cm_mv 930 temp_c 85\n")
+    log.write_text("alive iref_ua 0.01 probe_ua 6.0 rpoly_ohm 15500 vcm_mv 908 lo_cm_mv 929 hi_cm_mv 930 temp_c 85\n")
     with pytest.raises(MeasurementError, match="dead bank: iref"):
         check_alive(read_alive(log)[0])
 
 
+def test_alive_line_without_the_probe_fails(tmp_path):
+    write(tmp_path, "alive iref_ua 12.3 rpoly_ohm 15500 vcm_mv 908 lo_cm_mv 929 hi_cm_mv 930 temp_c 85\n", "run.log")
+    with pytest.raises(MeasurementError, match="lacks probe_ua"):
+        require_alive(tmp_path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("alive iref_ua 9 probe_ua 4.3 vcm_mv 870 lo_cm_mv 870 hi_cm_mv 870 temp_c 27", "lacks rpoly_ohm"),
+    ("alive iref_ua 9 probe_ua 4.3 rpoly_ohm 17562 vcm_mv 870 lo_cm_mv 870 hi_cm_mv 870", "lacks temp_c"),
+])
+def test_probe_without_the_law_fails(tmp_path, line, message):
+    write(tmp_path, line + "\n", "run.log")
+    with pytest.raises(MeasurementError, match=message):
+        require_alive(tmp_path)
+
+
 def test_alive_line_with_a_bad_resistor_fails(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("alive iref_ua 9 rpoly_ohm -1 vcm_mv 870 lo_cm_mv 870 hi_cm_mv 870 temp_c 27\n")
+    log.write_text("alive iref_ua 9 probe_ua 4.3 rpoly_ohm -1 vcm_mv 870 lo_cm_mv 870 hi_cm_mv 870 temp_c 27\n")
     with pytest.raises(MeasurementError, match="rpoly_ohm"):
         read_alive(log)
+
+
+def test_dead_bank_with_a_dead_probe_fails(tmp_path):
+    write(tmp_path, "alive iref_ua 1e-9 probe_ua 5e-10 rpoly_ohm 17562 vcm_mv 870 lo_cm_mv 870 hi_cm_mv 870 temp_c 27\n",
+          "run.log")
+    with pytest.raises(MeasurementError, match="probe is not working"):
+        require_alive(tmp_path)
+
