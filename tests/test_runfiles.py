@@ -1,9 +1,13 @@
 """Run-folder reader and alive-line checks."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from pielo.runfiles import (PROBE_RATIO, MeasurementError, check_alive, constant_gm_ua, read_alive, read_table,
-                             reference_nominal_ua, require_alive, time_columns)
+from pielo.runfiles import (IREF_RANGE, PROBE_RATIO, MeasurementError, check_alive, constant_gm_ua, read_alive,
+                             read_table, reference_nominal_ua, require_alive, time_columns)
+
+CASES = Path(__file__).resolve().parent / "cases" / "alive"
 
 GOOD_TABLE = """ time            vin             lo             
  0.00000000e+00  0.00000000e+00  1.11022302e-16 
@@ -191,3 +195,16 @@ def test_dead_bank_with_a_dead_probe_fails(tmp_path):
     with pytest.raises(MeasurementError, match="probe is not working"):
         require_alive(tmp_path)
 
+
+def test_live_bank_at_a_crossing_passes():
+    [record] = read_alive(CASES / "live_ff_highrc_cold_sample_3.log")
+    law = constant_gm_ua(record["rpoly_ohm"], record["temp_c"])
+    assert record["iref_ua"] / law > IREF_RANGE[1]
+    check_alive(record, need_ac=True)
+    assert record["iref_ua"] / record["iref_nom_ua"] == pytest.approx(1.212, abs=1e-3)
+
+
+def test_powered_down_bank_at_a_crossing_fails():
+    [record] = read_alive(CASES / "dead_ff_highrc_cold_pd_high.log")
+    with pytest.raises(MeasurementError, match="dead bank: iref"):
+        check_alive(record, need_ac=True)
