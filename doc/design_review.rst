@@ -98,7 +98,7 @@ Findings on the plan
        split's fit gain is bounded to 0.9 to 1.1.
      - a dead-bank case for every bench in ``tests/test_post.py``; bias_startup with its DC
        sweep of vdd
-     - The dead-bank cases pass in pytest; a live bank reads 100% of its nominal reference current at tt and 92% at ff_hot (residue deck)
+     - The dead-bank cases pass in pytest; a live bank reads 100% of its nominal reference current at tt and 92% at ff_hot (residue deck). With the nominal from a probe of the bias core in every bench it reads 98 to 102% at the five corners and seven crossings (headroom deck) and 89 to 121% over the mismatch samples at three crossings (residue deck)
 
 Findings of the second reading
 ------------------------------

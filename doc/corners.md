@@ -37,15 +37,15 @@ and by the cmfb_loop run of its two nodes.
 | bank: low-pass, all-pass, subtractor | residue | ff_cold_lowv | residue | -46.2797 dB | at most -20 dB | met |
 | bank: low-pass, all-pass, subtractor | residue | ff_cold_lowv | residue_mismatch | -35.042 (worst of 30) dB | at most -20 dB | met |
 | bank: low-pass, all-pass, subtractor | residue | ss_hot_highv | residue | -49.6609 dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ss_hot_highv | residue_mismatch | dB | at most -20 dB | no figure: mismatch sample 3 fails the alive check (reference current over 130% of its nominal); the bank is live |
+| bank: low-pass, all-pass, subtractor | residue | ss_hot_highv | residue_mismatch | -36.2227 (worst of 30) dB | at most -20 dB | met (rerun with the probe's nominal, below) |
 | bank: low-pass, all-pass, subtractor | residue | ss_lowrc_cold | residue | -45.6846 dB | at most -20 dB | met |
 | bank: low-pass, all-pass, subtractor | residue | ss_lowrc_cold | residue_mismatch | -35.274 (worst of 30) dB | at most -20 dB | met |
 | bank: low-pass, all-pass, subtractor | residue | ss_lowrc_hot | residue | -39.0047 dB | at most -20 dB | met |
 | bank: low-pass, all-pass, subtractor | residue | ss_lowrc_hot | residue_mismatch | -31.773 (worst of 30) dB | at most -20 dB | met |
 | bank: low-pass, all-pass, subtractor | residue | ff_highrc_cold | residue | -52.6131 dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ff_highrc_cold | residue_mismatch | dB | at most -20 dB | no figure: mismatch samples 3 and 25 fail the alive check (reference current over 130% of its nominal); the bank is live |
+| bank: low-pass, all-pass, subtractor | residue | ff_highrc_cold | residue_mismatch | -31.7197 (worst of 30) dB | at most -20 dB | met (rerun with the probe's nominal, below) |
 | bank: low-pass, all-pass, subtractor | residue | ff_highrc_hot | residue | -49.2123 dB | at most -20 dB | met |
-| bank: low-pass, all-pass, subtractor | residue | ff_highrc_hot | residue_mismatch | dB | at most -20 dB | no figure: mismatch sample 3 fails the alive check (reference current over 130% of its nominal); the bank is live |
+| bank: low-pass, all-pass, subtractor | residue | ff_highrc_hot | residue_mismatch | -32.707 (worst of 30) dB | at most -20 dB | met (rerun with the probe's nominal, below) |
 | low-pass | thd | ff_hot_lowv | thd | -45.4453 dBc | at most -34 dBc | met |
 | low-pass | thd | ff_cold_lowv | thd | -44.5691 dBc | at most -34 dBc | met |
 | low-pass | thd | ss_hot_highv | thd | -39.4968 dBc | at most -34 dBc | met |
@@ -126,20 +126,26 @@ C3). The ff process at 1.62 V was where the loads and the subtractor's CM part r
 margin next, so the project's own row `headroom_supply` now runs the headroom bench at 1.62 and
 1.98 V at every locked corner.
 
-Three results above are not met:
+Two results above are not met:
 
 - headroom at ss devices with low R and C (31 mV at 85 C, 32 mV at -40 C): the CMFB's sense
   devices on the vcm side. These crossings have the highest vcm (near 1.0 V) and, with
   regular-Vt loads, a low `cmc`, which squeezes the sense devices from both sides. Every other
   row is met there. It is listed in `signoff/pending`.
-- residue_mismatch at ss_hot_highv, ff_highrc_cold and ff_highrc_hot: mismatch sample 3 (and 25
-  at ff_highrc_cold) takes the bias cell's reference current 30 to 39% over the nominal that the
-  alive check computes from the constant-gm law, which ignores the device corner. The live
-  bank is judged dead there. The beta multiplier's reference spreads with a sigma of 7.6% over
-  the 30 samples at tt (the whole run's residue samples), which is the design side of this. It
-  is listed in `signoff/pending`.
 - wakeup_fast (stretch) at five crossings, 300 to 369 ns, and supply_current at the two low-R
   crossings (5.3 mA), where the row does not hold (it is set at tt alone).
+
+The first run gave residue_mismatch no figure at ss_hot_highv, ff_highrc_cold and ff_highrc_hot.
+Mismatch samples took the bias cell's reference current 30 to 39% over the alive check's
+constant-gm nominal, which ignores the device corner, and the check judged the live bank dead.
+The nominal now comes from a probe of the bias core in every bench (Design failures, "Alive
+check at the crossings under mismatch"). We reran residue at those three crossings on the
+present design with `signoff sim -j 2 signoff/crossings/pielo_crossed.toml residue --corner
+CROSSING` (schematic netlists), and the three rows above are that run. Every sample gives a
+figure, and the reference reads 89 to 121% of the probe's nominal over the 90 samples, with a
+sigma of 6.8 to 9.5% a crossing. On the same design the constant-gm nominal still refuses
+samples 3 and 25 at ff_highrc_cold (139% and 134%) and sample 3 at ff_highrc_hot (131%), and
+takes sample 3 at ss_hot_highv at 129.9%.
 
 The thinnest margin met at a crossing is THD at ff devices with high R and C, -40 C:
 -34.5 dBc at the held code 1101 against -34 dBc.

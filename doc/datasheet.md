@@ -71,7 +71,9 @@ high supply and low R and C.
 
 The other crossings of those ranges (ff at 1.62 V, ss at 1.98 V, and each process with the
 other passive corner) were run once outside CI on the schematic. Their table is the Crossed
-corners document, and the two findings there are listed under Rows not met.
+corners document, and its open finding, the headroom at ss devices with low R and C, is listed
+under Rows not met. Residue under mismatch there gives a figure at every crossing since the
+alive check takes its nominal from a probe of the bias core (-31.7 dB worst, ff_highrc_cold).
 
 ## Electrical characteristics
 
@@ -250,7 +252,6 @@ cell makes model_agreement fail in the whole run's fault check.
 | wakeup_fast (stretch, gates nothing) | 408.3 ns at ss_hot, 367.5 ns at tt, 312.8 and 313.7 ns at ff | at most 300 ns | vcm is a replica of a few kilohm that carries 4.2 pF of MOS capacitors, the feed-forward MIMs and now node 1's MIMs of the all-pass through the input legs, so it recovers slowly after power-down. A vcm driver that can source and sink would give the time back. |
 | model_sndr (stretch, gates nothing) | 39.3 dB at ss_hot, 39.5 dB at ff_hot, 40.1 to 40.7 dB at the other corners | at least 40 dB | The hot corners are limited by the all-pass cells' and the subtractor's noise (39.7 and 39.8 dB without the cubics). Halving it needs about 0.4 mA more, past what the supply row leaves with margin (the model_sndr attempts record). |
 | Headroom at the crossings (outside CI) | 31 mV at 85 C and 32 mV at -40 C on the CMFB sense devices, ss devices with low R and C at 1.62 V | at least 50 mV | This crossing is not one of the five corners. Every other row is met there. |
-| Residue under mismatch at the crossings (outside CI) | no figure at ss_hot_highv, ff_highrc_cold and ff_highrc_hot | at most -20 dB | Mismatch samples 3 and 25 put the reference current 30 to 39% over the alive check's constant-gm nominal, which ignores the device corner, so the check refuses those runs. The reference spreads with a sigma of 7.6% over the 30 samples at tt. |
 
 The crossing figures are from the schematic, before the first biquad was drawn and before the
 recombination changed the subtractor, the all-pass and its cells; they were not rerun.

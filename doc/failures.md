@@ -288,3 +288,14 @@ node 1's common mode comes back from the rail through them and drags vcm, which 
 of a few kilohm. The wake-up went from 355 to 408 ns at ss_hot and from 302 to 368 ns at tt
 (whole runs), still within the 1 us row; the 300 ns stretch row was already missed. It is left
 to the vcm driver that the plan puts next, which removes the replica's weakness at its cause.
+
+## Alive check at the crossings under mismatch
+The alive check's constant-gm nominal followed the poly and the temperature but not the device
+corner, so a live bank read 91% of it at ff and 108% at ss, and the bias core's own mismatch
+came on top (a sigma of 6.8 to 9.5% over 30 samples). In the residue bench at ff devices with
+high R and C and 1.98 V, samples 3 and 25 at -40 C read 139% and 134% of that nominal and sample
+3 at 85 C read 131%, so residue_mismatch gave no figure there. Every bench now holds a probe of
+the bias core, 16 cores wide with ideal 5:1 mirrors and a start current, and the nominal is its
+current times the cell's ratio to it at tt. A live bank reads 98 to 102% of the new nominal at
+the five corners and seven crossings (headroom bench, schematic), and those three samples read
+121%, 117% and 115% of it (residue bench, schematic).
