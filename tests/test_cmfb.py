@@ -90,7 +90,7 @@ def test_no_crossover_fails():
 # The loop deck copies each node's capacitors from the level files; these keep them in step.
 ROOT = Path(__file__).resolve().parent.parent
 LOOP_DECK = ROOT / "benches" / "cmfb_loop.sp"
-SEVEN_LOOPS = {"bq1_n1", "bq1_n2", "bq2_n1", "bq2_n2", "ap_n1", "ap_n2", "sub"}
+LOOPS = {"bq1_n1", "bq1_n2", "bq2_n1", "bq2_n2", "ap_n1", "ap_n2", "sub", "vcm"}
 
 COPIES = {
     "pielo_lp_bq1.spice": {
@@ -186,4 +186,4 @@ def test_loop_deck_writes_every_named_loop():
     (bench,) = [bench for bench in configuration["bench"] if bench["name"] == "cmfb_loop"]
     named = set(re.search(r"--loops (\S+)", bench["post"]).group(1).split(","))
     written = set(re.findall(r"^wrdata loop_(\w+)\.txt", LOOP_DECK.read_text(), re.MULTILINE))
-    assert named == written == SEVEN_LOOPS
+    assert named == written == LOOPS

@@ -139,8 +139,8 @@ def test_constant_gm_law():
 
 
 def test_reference_nominal_is_the_probe_scaled():
-    assert reference_nominal_ua(4.30666, 17562.4, 27.0) == pytest.approx(PROBE_RATIO * 4.30666, rel=1e-12)
-    assert reference_nominal_ua(4.30666, 17562.4, 27.0) == pytest.approx(8.912, rel=1e-3)
+    assert reference_nominal_ua(13.1753, 17562.4, 27.0) == pytest.approx(PROBE_RATIO * 13.1753, rel=1e-12)
+    assert reference_nominal_ua(13.1753, 17562.4, 27.0) == pytest.approx(8.882, rel=1e-3)
 
 
 @pytest.mark.parametrize("probe_ua, message", [
@@ -157,11 +157,11 @@ def test_probe_out_of_the_law_fails(probe_ua, message):
 
 def test_alive_line_with_the_probe(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("alive iref_ua 12.3 probe_ua 6.0 rpoly_ohm 15500 vcm_mv 908 lo_cm_mv 929 hi_cm_mv 930 temp_c 85\n")
+    log.write_text("alive iref_ua 12.3 probe_ua 18.2 rpoly_ohm 15500 vcm_mv 908 lo_cm_mv 929 hi_cm_mv 930 temp_c 85\n")
     [record] = read_alive(log)
-    assert record["iref_nom_ua"] == pytest.approx(reference_nominal_ua(6.0, 15500, 85), rel=1e-12)
+    assert record["iref_nom_ua"] == pytest.approx(reference_nominal_ua(18.2, 15500, 85), rel=1e-12)
     check_alive(record)
-    log.write_text("alive iref_ua 0.01 probe_ua 6.0 rpoly_ohm 15500 vcm_mv 908 lo_cm_mv 929 hi_cm_mv 930 temp_c 85\n")
+    log.write_text("alive iref_ua 0.01 probe_ua 18.2 rpoly_ohm 15500 vcm_mv 908 lo_cm_mv 929 hi_cm_mv 930 temp_c 85\n")
     with pytest.raises(MeasurementError, match="dead bank: iref"):
         check_alive(read_alive(log)[0])
 
