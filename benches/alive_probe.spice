@@ -5,8 +5,8 @@
 * and the bank's devices then keep the draws they had without the probe.
 
 * the core's MN1, MN2 and R1 (pielo_bias), and its mirror ratio I(MN1) / I(MN2)
-.param probe_w1=36 probe_w2=36 probe_l=1 probe_mirror=5
-.param probe_rw=1.41 probe_rl=23.85
+.param probe_w1=18 probe_w2=18 probe_l=0.5 probe_mirror=5
+.param probe_rw=1.41 probe_rl=23.95
 * 16 cores in one device each, fingers rather than m copies, for a quarter of the core's mismatch
 .param probe_scale=16
 

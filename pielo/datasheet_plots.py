@@ -28,7 +28,7 @@ GRID = 0.3
 CORNER_COLOURS = {"tt": "tab:green", "ss_hot": "tab:blue", "ff_cold": "tab:red"}
 OTHER_COLOURS = ("tab:purple", "tab:orange", "tab:brown", "tab:gray")
 EXTRACTED_MARK = "* pielo_lp_bq1, extracted by magic"
-WAKE_VIEW_S = (-50e-9, 800e-9)
+WAKE_VIEW_S = (-100e-9, 400e-9)
 FREQUENCY_TICKS_MHZ = (1, 2, 5, 10, 20, 50, 100)
 
 
@@ -274,6 +274,8 @@ def plot_wakeup(record, png_path, command="python3 -m pielo.datasheet_plots"):
     offset_axis.set_xlabel("time from pd release (ns)")
     offset_axis.annotate(f"awake at {t_wake_ns:.1f} ns ({wake.limiting} last)", xy=(t_wake_ns, 0),
                          xytext=(6, -30), textcoords="offset points", fontsize=8)
+    cm_axis.annotate("power-down: pins held at vss", xy=(view_ns[0], 0), xytext=(4, 6), textcoords="offset points",
+                     fontsize=8)
     date = run_date(record.files)
     cm_axis.set_title(f"Wake-up at {record.run.corner} from pd release, input at rest, code {NOMINAL}; wakeup bench, "
                       f"{date}\ntransistors: {record.netlist}; shaded: 1% of final common mode, 2 mV offset",

@@ -14,8 +14,8 @@ CM_WINDOW_MV = 50.0
 AC_GAIN_WINDOW_DB = 1.0
 
 # The bias cell's reference current over the alive probe's current at tt, 27 C and 1.8 V
-# (headroom bench, schematic netlist: 8.88205 uA over 13.1753 uA). It changes with the core.
-PROBE_RATIO = 0.67414
+# (headroom bench, schematic netlist: 8.90881 uA over 12.9801 uA). It changes with the core.
+PROBE_RATIO = 0.68634
 
 # constant-gm law: reference current at tt, 27 C, and the resistor there
 REFERENCE_UA = 9.03

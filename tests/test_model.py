@@ -415,7 +415,7 @@ def test_subtractor_gain_error_limits_the_sndr():
 def block_log(folder, iref_ua=8.9, imbalance_ua=0.4):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text(
-        f"block iref_ua {iref_ua} probe_ua 13.175 rpoly_ohm 17562.4 temp_c 27 vcm_mv 913 imbalance_ua {imbalance_ua}\n")
+        f"block iref_ua {iref_ua} probe_ua 12.98 rpoly_ohm 17562.4 temp_c 27 vcm_mv 913 imbalance_ua {imbalance_ua}\n")
     return folder
 
 
@@ -458,7 +458,7 @@ def test_mismatch_header_without_the_switch_fails(tmp_path):
 
 
 def test_block_line_without_its_figures_fails(tmp_path):
-    (tmp_path / "run.log").write_text("block iref_ua 8.9 probe_ua 13.175 rpoly_ohm 17562.4 temp_c 27\n")
+    (tmp_path / "run.log").write_text("block iref_ua 8.9 probe_ua 12.98 rpoly_ohm 17562.4 temp_c 27\n")
     with pytest.raises(MeasurementError, match="lacks imbalance_ua"):
         check_block(tmp_path)
 

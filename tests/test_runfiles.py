@@ -139,8 +139,8 @@ def test_constant_gm_law():
 
 
 def test_reference_nominal_is_the_probe_scaled():
-    assert reference_nominal_ua(13.1753, 17562.4, 27.0) == pytest.approx(PROBE_RATIO * 13.1753, rel=1e-12)
-    assert reference_nominal_ua(13.1753, 17562.4, 27.0) == pytest.approx(8.882, rel=1e-3)
+    assert reference_nominal_ua(12.9801, 17562.4, 27.0) == pytest.approx(PROBE_RATIO * 12.9801, rel=1e-12)
+    assert reference_nominal_ua(12.9801, 17562.4, 27.0) == pytest.approx(8.909, rel=1e-3)
 
 
 @pytest.mark.parametrize("probe_ua, message", [

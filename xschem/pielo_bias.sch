@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 100 580 0 0 {name=l33 lab=vbc}
 C {devices/lab_pin.sym} 140 610 0 1 {name=l34 lab=d1}
 C {devices/lab_pin.sym} 140 580 0 1 {name=l35 lab=vss}
 T {holds MN1 at the Vds of MN2} 80 628 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 580 0 0 {name=MN1 W=36 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 580 0 0 {name=MN1 W=18 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -103,8 +103,7 @@ C {devices/lab_pin.sym} 500 550 0 1 {name=l36 lab=d1}
 C {devices/lab_pin.sym} 460 580 0 0 {name=l37 lab=ng}
 C {devices/lab_pin.sym} 500 610 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 500 580 0 1 {name=l39 lab=vss}
-T {L=1 at the gm input's density: the K pair's
-area sets the reference spread} 440 628 0 0 0.18 0.18 {}
+T {three gm input fingers at 3.54 uA/um} 440 628 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 580 0 0 {name=MC2 W=18 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -114,7 +113,7 @@ C {devices/lab_pin.sym} 820 580 0 0 {name=l41 lab=vbc}
 C {devices/lab_pin.sym} 860 610 0 1 {name=l42 lab=d2}
 C {devices/lab_pin.sym} 860 580 0 1 {name=l43 lab=vss}
 T {cascode for supply rejection} 800 628 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 580 0 0 {name=MN2 W=36 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 580 0 0 {name=MN2 W=18 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -123,7 +122,7 @@ C {devices/lab_pin.sym} 1180 580 0 0 {name=l45 lab=ng}
 C {devices/lab_pin.sym} 1220 610 0 1 {name=l46 lab=rs}
 C {devices/lab_pin.sym} 1220 580 0 1 {name=l47 lab=vss}
 T {same finger at a fifth of the density, K = 5} 1160 628 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 580 0 0 {name=R1 W=1.41 L=23.85 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1560 580 0 0 {name=R1 W=1.41 L=23.95 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1560 550 0 1 {name=l48 lab=rs}
 C {devices/lab_pin.sym} 1560 610 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 1540 580 0 0 {name=l50 lab=vss}
@@ -249,7 +248,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 140 2050 0 1 {name=l99 lab=vddm}
-C {devices/lab_pin.sym} 100 2080 0 0 {name=l100 lab=pg2}
+C {devices/lab_pin.sym} 100 2080 0 0 {name=l100 lab=pg}
 C {devices/lab_pin.sym} 140 2110 0 1 {name=l101 lab=pv}
 C {devices/lab_pin.sym} 140 2080 0 1 {name=l102 lab=vdd}
 T {three units, 12.75 uA: the driver below
@@ -506,7 +505,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 140 3970 0 1 {name=l600 lab=vdd}
-C {devices/lab_pin.sym} 100 4000 0 0 {name=l601 lab=pg2}
+C {devices/lab_pin.sym} 100 4000 0 0 {name=l601 lab=pg}
 C {devices/lab_pin.sym} 140 4030 0 1 {name=l602 lab=ncas}
 C {devices/lab_pin.sym} 140 4000 0 1 {name=l603 lab=vdd}
 T {four units from vdd, clearly under the sink, no cascode (ncas is too high

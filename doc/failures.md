@@ -299,3 +299,39 @@ the bias core, 16 cores wide with ideal 5:1 mirrors and a start current, and the
 current times the cell's ratio to it at tt. A live bank reads 98 to 102% of the new nominal at
 the five corners and seven crossings (headroom bench, schematic), and those three samples read
 121%, 117% and 115% of it (residue bench, schematic).
+
+## Wake-up held by the all-pass at ground
+Before the vcm driver, a release from power-down at tt gave 9 times the reference current for
+about 20 ns: pg was held at vss in power-down, so every mirror unit opened fully, and the pg
+line (34 units, 3.6 pF) settled through the one-unit diode of the core in about 200 ns. The
+overshoot pulled pcas to 0.13 V. The all-pass outputs then fell to ground and dragged the
+inputs, and with them vcm, 0.47 V below ground through node 1's and the feed-forward MIMs. With
+its inputs and its outputs at ground, every cell of the all-pass was off and its CMFB had no
+reference, so it stayed there until vcm's replica had charged the MIMs with its own 51 uA, near
+350 ns (dev decks from the whole run's wakeup folders). The fix has three parts: the consumers
+moved to a second mirror line with a four-unit diode, the all-pass nodes and both bands' pins
+sit at vss in power-down, so that at release they rise with the inputs, and vcm has a driver
+that sources and sinks 80 uA.
+
+## Power-down current with the high band's pins at vss
+Holding hip and hin at vss in power-down raised pd_current at ff_hot from 0.63 to 1.13 uA.
+The subtractor's gate line pg floats in power-down and drifted up from 1.1 V over the whole
+window, so its wide PMOS sources (W=228) and their lvt cascodes leaked a decaying current into
+the held pins. A local inverter now pulls pg to vdd in power-down, and pd_current is 0.74 uA.
+Pulling pcas low instead, so that every cmc line sits on its CMFB diode, made it worse (1.27
+uA): the pcas replica then pulls vddm down, and the 80 um header leaks with its full Vds.
+
+## vcm driver's input device at ss and 1.62 V
+The first driver had regular-Vt PMOS mirror devices, whose Vsg near 1 V at ss, -40 C left the
+diode side's input device 21 to 29 mV of headroom at ss and -42 mV at ff_hot with 1.62 V. The
+mirror is lvt now; the worst device in the bias cell is the core's diode cascode at ff_hot (51
+mV, headroom bench).
+
+## vcm above the old replica at ff
+With the replica and the ncas chain on the second mirror line, and that line fed from an NMOS
+mirror whose drain follows pg2 over 0.7 V, vcm at ff_hot came out 23 mV over the old replica
+and the second biquad's input devices kept 44 mV at ff devices with high R and C, 85 C. The
+line's NMOS mirror has a cascode on vbc now, the replica and the ncas chain are back on pg, and
+the core's input devices keep L=0.5 so that the reference current follows process as before.
+vcm is then within 2 mV of the old replica at ss and 7 to 16 mV over it at tt and ff, of which
+the driver's systematic offset is 3 to 7 mV (bias cell alone at the five corners).

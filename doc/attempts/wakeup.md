@@ -22,3 +22,23 @@ Attempt 4's figures are from `signoff sim` at tt and ss_hot. The capacitor on vc
 moved the stretch row out of reach again: vcm now carries 4.2 pF behind its replica's few
 kilohm. A vcm output with a low impedance of its own (a buffer that sinks and sources) would
 hold the all-pass loop without the capacitor and give the time back.
+
+## The vcm driver
+
+The waveforms of the whole run's wakeup folders (saved again with vcm, the bias lines and the
+all-pass nodes) showed the cause: a 9 times overshoot of the reference current with a 200 ns
+tail, pcas pulled to 0.13 V, and the all-pass stuck at ground with vcm dragged below ground
+(doc/failures.md, "Wake-up held by the all-pass at ground"). Attempts 6 to 8 are dev decks at
+tt on those folders' netlists (extracted first biquad); attempt 9 is `signoff sim` of the
+wakeup bench at each corner.
+
+| Attempt | Change | t_wake |
+|---|---|---|
+| 6 | Ideal buffers between the core's pg and pcg and the consumers' gates | bias settled by 150 ns, bank over 600 ns: the all-pass stayed at ground |
+| 7 | 6, and the all-pass nodes and both bands' pins at vss in power-down | 179 ns |
+| 8 | The buffers built: a second mirror line with a four-unit diode, a four times stronger pcg line, and a unity-gain driver on the replica | 116 ns at tt; 91 to 148 ns at the other corners |
+| 9 | 8 with the core at three times the unit for matching, an lvt driver mirror, the replica back on pg, and the subtractor's gate line held in power-down | 77 to 133 ns at the five corners |
+
+The stretch row is met. The 4.2 pF of MOS capacitance on vcm stays: it makes the driver's
+dominant pole (68 to 70 degrees, cmfb_loop's vcm loop), and the driver slews it in a few
+nanoseconds.
