@@ -125,96 +125,163 @@ C {devices/lab_pin.sym} 1060 -300 0 1 {name=l207 lab=vss}
 T {cell gain over 200; narrow, so the
 outputs carry little drain capacitance
 (the all-pass output has none to spare)} 960 -230 0 0 0.25 0.25 {}
-T {degeneration chain s1 to s2, a high bit shorts its segment} -760 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=RF W=6 L=13.80 model=res_high_po spiceprefix=X mult=1}
-N -700 -110 -700 -130 {lab=r3}
-C {devices/lab_pin.sym} -700 -130 0 1 {name=l25 lab=r3}
+T {degeneration ladder s1 to s2: a high bit shorts its series segment and, for bits 2 to 0, puts its branch across rb} -760 -200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=R3 W=6 L=19.66 model=res_high_po spiceprefix=X mult=1}
+N -700 -110 -700 -130 {lab=r2}
+C {devices/lab_pin.sym} -700 -130 0 1 {name=l300 lab=r2}
 N -700 -50 -700 -30 {lab=s1}
-C {devices/lab_pin.sym} -700 -30 0 1 {name=l26 lab=s1}
-C {devices/lab_pin.sym} -720 -80 0 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} -700 -30 0 1 {name=l301 lab=s1}
+C {devices/lab_pin.sym} -720 -80 0 0 {name=l302 lab=vss}
 T {every part of Rs 1.18 times the unit cell's,
-the switches 1/1.18 as wide, so the trim steps
-stay those of the unit cell} -590 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R3 W=6 L=16.70 model=res_high_po spiceprefix=X mult=1}
+the switches 1/1.18 as wide, so the trim
+steps stay those of the unit cell} -590 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R2 W=6 L=6.78 model=res_high_po spiceprefix=X mult=1}
 N -350 -110 -350 -130 {lab=r2}
-C {devices/lab_pin.sym} -350 -130 0 1 {name=l28 lab=r2}
-N -350 -50 -350 -30 {lab=r3}
-C {devices/lab_pin.sym} -350 -30 0 1 {name=l29 lab=r3}
-C {devices/lab_pin.sym} -370 -80 0 0 {name=l30 lab=vss}
-T {msb, 8 lsb plus Ron} -240 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R2 W=6 L=8.29 model=res_high_po spiceprefix=X mult=1}
-N 0 -110 0 -130 {lab=r1}
-C {devices/lab_pin.sym} 0 -130 0 1 {name=l31 lab=r1}
-N 0 -50 0 -30 {lab=r2}
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l32 lab=r2}
-C {devices/lab_pin.sym} -20 -80 0 0 {name=l33 lab=vss}
-T {4 lsb plus Ron} 110 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R1 W=6 L=4.08 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -350 -130 0 1 {name=l303 lab=r2}
+N -350 -50 -350 -30 {lab=r1}
+C {devices/lab_pin.sym} -350 -30 0 1 {name=l304 lab=r1}
+C {devices/lab_pin.sym} -370 -80 0 0 {name=l305 lab=vss}
+T {1.18 times the unit cell's} -240 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R1 W=6 L=2.29 model=res_high_po spiceprefix=X mult=1}
+N 0 -110 0 -130 {lab=r0}
+C {devices/lab_pin.sym} 0 -130 0 1 {name=l306 lab=r0}
+N 0 -50 0 -30 {lab=r1}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l307 lab=r1}
+C {devices/lab_pin.sym} -20 -80 0 0 {name=l308 lab=vss}
+T {1.18 times the unit cell's} 110 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R0 W=6 L=0.85 model=res_high_po spiceprefix=X mult=1}
 N 350 -110 350 -130 {lab=r0}
-C {devices/lab_pin.sym} 350 -130 0 1 {name=l34 lab=r0}
-N 350 -50 350 -30 {lab=r1}
-C {devices/lab_pin.sym} 350 -30 0 1 {name=l35 lab=r1}
-C {devices/lab_pin.sym} 330 -80 0 0 {name=l36 lab=vss}
-T {2 lsb plus Ron} 460 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R0 W=6 L=1.92 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 350 -130 0 1 {name=l309 lab=r0}
+N 350 -50 350 -30 {lab=rb}
+C {devices/lab_pin.sym} 350 -30 0 1 {name=l310 lab=rb}
+C {devices/lab_pin.sym} 330 -80 0 0 {name=l311 lab=vss}
+T {1.18 times the unit cell's} 460 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=RB W=6 L=17.91 model=res_high_po spiceprefix=X mult=1}
 N 700 -110 700 -130 {lab=s2}
-C {devices/lab_pin.sym} 700 -130 0 1 {name=l37 lab=s2}
-N 700 -50 700 -30 {lab=r0}
-C {devices/lab_pin.sym} 700 -30 0 1 {name=l38 lab=r0}
-C {devices/lab_pin.sym} 680 -80 0 0 {name=l39 lab=vss}
-T {lsb plus Ron} 810 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -370 100 0 0 {name=S3 W=16.95 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 700 -130 0 1 {name=l312 lab=s2}
+N 700 -50 700 -30 {lab=rb}
+C {devices/lab_pin.sym} 700 -30 0 1 {name=l313 lab=rb}
+C {devices/lab_pin.sym} 680 -80 0 0 {name=l314 lab=vss}
+T {1.18 times the unit cell's} 810 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -80 0 0 {name=G0A L=10.51 model=res_high_po_0p69 spiceprefix=X mult=1}
+N 1050 -110 1050 -130 {lab=rb}
+C {devices/lab_pin.sym} 1050 -130 0 1 {name=l315 lab=rb}
+N 1050 -50 1050 -30 {lab=g0m}
+C {devices/lab_pin.sym} 1050 -30 0 1 {name=l316 lab=g0m}
+C {devices/lab_pin.sym} 1030 -80 0 0 {name=l317 lab=vss}
+T {1.18 times the unit cell's} 1160 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1400 -80 0 0 {name=G0B L=10.51 model=res_high_po_0p69 spiceprefix=X mult=1}
+N 1400 -110 1400 -130 {lab=g0}
+C {devices/lab_pin.sym} 1400 -130 0 1 {name=l318 lab=g0}
+N 1400 -50 1400 -30 {lab=g0m}
+C {devices/lab_pin.sym} 1400 -30 0 1 {name=l319 lab=g0m}
+C {devices/lab_pin.sym} 1380 -80 0 0 {name=l320 lab=vss}
+T {as G0A} 1510 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1750 -80 0 0 {name=G1 L=9.62 model=res_high_po_0p69 spiceprefix=X mult=1}
+N 1750 -110 1750 -130 {lab=rb}
+C {devices/lab_pin.sym} 1750 -130 0 1 {name=l321 lab=rb}
+N 1750 -50 1750 -30 {lab=g1}
+C {devices/lab_pin.sym} 1750 -30 0 1 {name=l322 lab=g1}
+C {devices/lab_pin.sym} 1730 -80 0 0 {name=l323 lab=vss}
+T {1.18 times the unit cell's} 1860 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2100 -80 0 0 {name=G2 L=7.16 model=res_high_po_0p69 spiceprefix=X mult=1}
+N 2100 -110 2100 -130 {lab=rb}
+C {devices/lab_pin.sym} 2100 -130 0 1 {name=l324 lab=rb}
+N 2100 -50 2100 -30 {lab=g2}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=l325 lab=g2}
+C {devices/lab_pin.sym} 2080 -80 0 0 {name=l326 lab=vss}
+T {1.18 times the unit cell's} 2210 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -720 100 0 0 {name=S3 W=16.95 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N -350 70 -350 50 {lab=r3}
-C {devices/lab_pin.sym} -350 50 0 1 {name=l40 lab=r3}
-C {devices/lab_pin.sym} -390 100 0 0 {name=l41 lab=t3}
-N -350 130 -350 150 {lab=r2}
-C {devices/lab_pin.sym} -350 150 0 1 {name=l42 lab=r2}
+N -700 70 -700 50 {lab=s1}
+C {devices/lab_pin.sym} -700 50 0 1 {name=l327 lab=s1}
+C {devices/lab_pin.sym} -740 100 0 0 {name=l328 lab=t3}
+N -700 130 -700 150 {lab=r2}
+C {devices/lab_pin.sym} -700 150 0 1 {name=l329 lab=r2}
+N -700 100 -600 100 {lab=vss}
+C {devices/lab_pin.sym} -600 100 0 1 {name=l330 lab=vss}
+T {1/1.18 of the unit
+cell's width} -545 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -370 100 0 0 {name=S2 W=16.95 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N -350 70 -350 50 {lab=r2}
+C {devices/lab_pin.sym} -350 50 0 1 {name=l331 lab=r2}
+C {devices/lab_pin.sym} -390 100 0 0 {name=l332 lab=t2}
+N -350 130 -350 150 {lab=r1}
+C {devices/lab_pin.sym} -350 150 0 1 {name=l333 lab=r1}
 N -350 100 -250 100 {lab=vss}
-C {devices/lab_pin.sym} -250 100 0 1 {name=l43 lab=vss}
-T {Ron about 38 ohm
-at tt} -195 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -20 100 0 0 {name=S2 W=16.95 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} -250 100 0 1 {name=l334 lab=vss}
+T {1/1.18 of the unit
+cell's width} -195 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 100 0 0 {name=S1 W=16.95 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 0 70 0 50 {lab=r2}
-C {devices/lab_pin.sym} 0 50 0 1 {name=l44 lab=r2}
-C {devices/lab_pin.sym} -40 100 0 0 {name=l45 lab=t2}
-N 0 130 0 150 {lab=r1}
-C {devices/lab_pin.sym} 0 150 0 1 {name=l46 lab=r1}
+N 0 70 0 50 {lab=r1}
+C {devices/lab_pin.sym} 0 50 0 1 {name=l335 lab=r1}
+C {devices/lab_pin.sym} -40 100 0 0 {name=l336 lab=t1}
+N 0 130 0 150 {lab=r0}
+C {devices/lab_pin.sym} 0 150 0 1 {name=l337 lab=r0}
 N 0 100 100 100 {lab=vss}
-C {devices/lab_pin.sym} 100 100 0 1 {name=l47 lab=vss}
-T {Ron about 38 ohm
-at tt} 155 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 330 100 0 0 {name=S1 W=16.95 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 100 100 0 1 {name=l338 lab=vss}
+T {1/1.18 of the unit
+cell's width} 155 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 330 100 0 0 {name=S0 W=16.95 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 350 70 350 50 {lab=r1}
-C {devices/lab_pin.sym} 350 50 0 1 {name=l48 lab=r1}
-C {devices/lab_pin.sym} 310 100 0 0 {name=l49 lab=t1}
-N 350 130 350 150 {lab=r0}
-C {devices/lab_pin.sym} 350 150 0 1 {name=l50 lab=r0}
+N 350 70 350 50 {lab=r0}
+C {devices/lab_pin.sym} 350 50 0 1 {name=l339 lab=r0}
+C {devices/lab_pin.sym} 310 100 0 0 {name=l340 lab=t0}
+N 350 130 350 150 {lab=rb}
+C {devices/lab_pin.sym} 350 150 0 1 {name=l341 lab=rb}
 N 350 100 450 100 {lab=vss}
-C {devices/lab_pin.sym} 450 100 0 1 {name=l51 lab=vss}
-T {Ron about 38 ohm
-at tt} 505 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 100 0 0 {name=S0 W=16.95 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 450 100 0 1 {name=l342 lab=vss}
+T {1/1.18 of the unit
+cell's width} 505 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 100 0 0 {name=SG0 W=4.24 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 700 70 700 50 {lab=r0}
-C {devices/lab_pin.sym} 700 50 0 1 {name=l52 lab=r0}
-C {devices/lab_pin.sym} 660 100 0 0 {name=l53 lab=t0}
-N 700 130 700 150 {lab=s2}
-C {devices/lab_pin.sym} 700 150 0 1 {name=l54 lab=s2}
-N 700 100 800 100 {lab=vss}
-C {devices/lab_pin.sym} 800 100 0 1 {name=l55 lab=vss}
-T {Ron about 38 ohm
-at tt} 855 80 0 0 0.25 0.25 {}
+N 1400 70 1400 50 {lab=g0}
+C {devices/lab_pin.sym} 1400 50 0 1 {name=l343 lab=g0}
+C {devices/lab_pin.sym} 1360 100 0 0 {name=l344 lab=t0}
+N 1400 130 1400 150 {lab=s2}
+C {devices/lab_pin.sym} 1400 150 0 1 {name=l345 lab=s2}
+N 1400 100 1500 100 {lab=vss}
+C {devices/lab_pin.sym} 1500 100 0 1 {name=l346 lab=vss}
+T {1/1.18 of the unit
+cell's width} 1555 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1730 100 0 0 {name=SG1 W=4.24 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1750 70 1750 50 {lab=g1}
+C {devices/lab_pin.sym} 1750 50 0 1 {name=l347 lab=g1}
+C {devices/lab_pin.sym} 1710 100 0 0 {name=l348 lab=t1}
+N 1750 130 1750 150 {lab=s2}
+C {devices/lab_pin.sym} 1750 150 0 1 {name=l349 lab=s2}
+N 1750 100 1850 100 {lab=vss}
+C {devices/lab_pin.sym} 1850 100 0 1 {name=l350 lab=vss}
+T {1/1.18 of the unit
+cell's width} 1905 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 100 0 0 {name=SG2 W=16.95 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 2100 70 2100 50 {lab=g2}
+C {devices/lab_pin.sym} 2100 50 0 1 {name=l351 lab=g2}
+C {devices/lab_pin.sym} 2060 100 0 0 {name=l352 lab=t2}
+N 2100 130 2100 150 {lab=s2}
+C {devices/lab_pin.sym} 2100 150 0 1 {name=l353 lab=s2}
+N 2100 100 2200 100 {lab=vss}
+C {devices/lab_pin.sym} 2200 100 0 1 {name=l354 lab=vss}
+T {1/1.18 of the unit
+cell's width} 2255 80 0 0 0.25 0.25 {}
 T {tails} -760 240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 360 0 0 {name=T1 W=57.2 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -254,7 +321,7 @@ C {devices/capa.sym} -370 600 0 0 {name=Cw4 spice_ignore="tcleval($::bare)" m=1 
 C {devices/lab_pin.sym} -370 570 0 1 {name=l70 lab=s2}
 C {devices/lab_pin.sym} -370 630 0 1 {name=l71 lab=vss}
 C {devices/capa.sym} -260 600 0 0 {name=Cw5 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -260 570 0 1 {name=l72 lab=r3}
+C {devices/lab_pin.sym} -260 570 0 1 {name=l72 lab=rb}
 C {devices/lab_pin.sym} -260 630 0 1 {name=l73 lab=vss}
 C {devices/capa.sym} -150 600 0 0 {name=Cw6 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -150 570 0 1 {name=l74 lab=r2}
@@ -295,6 +362,18 @@ C {devices/lab_pin.sym} 1060 630 0 1 {name=l213 lab=vss}
 C {devices/capa.sym} 1170 600 0 0 {name=Cw18 spice_ignore="tcleval($::bare)" m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1170 570 0 1 {name=l214 lab=ncas}
 C {devices/lab_pin.sym} 1170 630 0 1 {name=l215 lab=vss}
+C {devices/capa.sym} 1280 600 0 0 {name=Cw19 spice_ignore="tcleval($::bare)" m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1280 570 0 1 {name=l400 lab=g0m}
+C {devices/lab_pin.sym} 1280 630 0 1 {name=l401 lab=vss}
+C {devices/capa.sym} 1390 600 0 0 {name=Cw20 spice_ignore="tcleval($::bare)" m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1390 570 0 1 {name=l402 lab=g0}
+C {devices/lab_pin.sym} 1390 630 0 1 {name=l403 lab=vss}
+C {devices/capa.sym} 1500 600 0 0 {name=Cw21 spice_ignore="tcleval($::bare)" m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 570 0 1 {name=l404 lab=g1}
+C {devices/lab_pin.sym} 1500 630 0 1 {name=l405 lab=vss}
+C {devices/capa.sym} 1610 600 0 0 {name=Cw22 spice_ignore="tcleval($::bare)" m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1610 570 0 1 {name=l406 lab=g2}
+C {devices/lab_pin.sym} 1610 630 0 1 {name=l407 lab=vss}
 T {load degeneration} -1400 -1000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} -1300 -900 0 0 {name=RS1 W=6 L=3.90 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1300 -930 0 1 {name=l900 lab=vdd}
