@@ -96,9 +96,9 @@ proc gm_fet {gen inst x y args} {
     select clear
 }
 
-# kit res_high_po of width 6 with its poly lower-left at (x, y)
-proc gm_res {inst x y l} {
-    place sky130_fd_pr__res_high_po_5p73 $inst $x $y w 6 wmax 6 l $l guard 0
+# kit res_high_po, 6 um wide unless asked, with its poly lower-left at (x, y)
+proc gm_res {inst x y l {gen sky130_fd_pr__res_high_po_5p73} {w 6}} {
+    place $gen $inst $x $y w $w wmax $w l $l guard 0
     select cell $inst
     move to [expr {round($x * 200)}]i [expr {round($y * 200)}]i
     select clear
@@ -243,7 +243,7 @@ proc draw_pielo_gm {} {
 
     # frame
     set W 56.0
-    set H 96.0
+    set H 113.5
     set xc [expr {$W / 2.0}]
     set track 0.4
     set bias 0.5
@@ -263,21 +263,22 @@ proc draw_pielo_gm {} {
 
     # row heights, bottom to top
     set y_sw 5.7
-    set y_lad 10.0
-    set y_tstrip 29.25
-    set y_t 36.2
-    set y_m 46.0
-    set y_k 55.2
-    set y_pring 59.35
-    set y_nwell_lo 60.6
-    set y_nring_lo 61.25
-    set y_c 65.8
-    set y_p 75.3
-    set y_nring_hi 81.85
-    set y_nwell_hi 82.5
-    set y_rs 83.8
+    set y_branch 10.0
+    set y_lad 24.5
+    set y_tstrip 46.75
+    set y_t 53.7
+    set y_m 63.5
+    set y_k 72.7
+    set y_pring 76.85
+    set y_nwell_lo 78.1
+    set y_nring_lo 78.75
+    set y_c 83.3
+    set y_p 92.8
+    set y_nring_hi 99.35
+    set y_nwell_hi 100
+    set y_rs 101.3
 
-    # ladder columns: dummy, RF, R3, R2, R1, R0, dummy, with node wiring in the gaps
+    # ladder columns: dummy, R3, R2, R1, R0, RB, dummy, with node wiring in the gaps
     set pitch 7.5
     set xlad {}
     set gaps {}
@@ -318,7 +319,7 @@ proc draw_pielo_gm {} {
     # tails T1/T2
     set gen sky130_fd_pr__nfet_01v8
     set pat DABBAABBAD
-    set tr [dict create vss 31.5 s1 35.4 s2 36.6]
+    set tr [dict create vss 49.0 s1 52.9 s2 54.1]
     set xs [gm_pair $gen xt $xc $y_t 2.0 $pat 11 1 {A {s1 vss} B {s2 vss}} $tr -1 $ring $ringr]
     set y_nbias [gm_gatebar $gen $xs $pat 1 $y_t 11 1]
     lassign [gm_span $xs 1] x1 x2
@@ -338,15 +339,15 @@ proc draw_pielo_gm {} {
     # input pair M1/M2, one gate track each above the row
     set gen sky130_fd_pr__nfet_01v8_lvt
     set pat DABBAABBAABBAD
-    set tr [dict create s1 43.8 s2 45.0 d1 47.0 d2 48.2]
+    set tr [dict create s1 61.3 s2 62.5 d1 64.5 d2 65.7]
     set xs [gm_pair $gen xm $xc $y_m 1.5 $pat 6 0.5 {A {d1 s1} B {d2 s2}} $tr -1 $ring $ringr]
     # substrate taps at the row ends keep the pair within latch-up reach of a tap;
     # the dummy ties cross them, which ties them to the ring
     foreach x [list [expr {[lindex $xs 0] - 1.4}] [expr {[lindex $xs end] + 1.4}]] {
         gm_tap p [expr {$x - 0.25}] [expr {$y_m - 3.0}] [expr {$x + 0.25}] [expr {$y_m + 3.0}] 0
     }
-    set y_inn 50.0
-    set y_inp 50.9
+    set y_inn 67.5
+    set y_inp 68.4
     lassign [gm_pad $gen 0.5] gap hw
     set i 0
     foreach x $xs {
@@ -366,7 +367,7 @@ proc draw_pielo_gm {} {
 
     # NMOS cascodes K1/K2
     set pat DABBAD
-    set tr [dict create d1 53.0 d2 54.2 outn 56.2 outp 57.4]
+    set tr [dict create d1 70.5 d2 71.7 outn 73.7 outp 74.9]
     set xs [gm_pair $gen xk $xc $y_k 1.5 $pat 6 0.5 {A {outn d1} B {outp d2}} $tr 1 $ring $ringr]
     set y_ncas [gm_gatebar $gen $xs $pat 0.5 $y_k 6 -1]
     lassign [gm_span $xs 0.5] x1 x2
@@ -381,7 +382,7 @@ proc draw_pielo_gm {} {
     # PMOS cascodes C1/C2
     set gen sky130_fd_pr__pfet_01v8_lvt
     set pat DABBAABBAABBAABBAD
-    set tr [dict create outn 63.3 outp 64.5 x1 66.7 x2 67.9]
+    set tr [dict create outn 80.8 outp 82.0 x1 84.2 x2 85.4]
     set xs [gm_pair $gen xc $xc $y_c 1.5 $pat 6.6 0.5 {A {outn x1} B {outp x2}} $tr 1 $ring $ringr]
     set y_pcas [gm_gatebar $gen $xs $pat 0.5 $y_c 6.6 -1]
     lassign [gm_span $xs 0.5] x1 x2
@@ -397,7 +398,7 @@ proc draw_pielo_gm {} {
     # PMOS loads P1/P2
     set gen sky130_fd_pr__pfet_01v8
     set pat DABBAABBAD
-    set tr [dict create x1 71.2 x2 72.4 sp1 78.2 sp2 79.4]
+    set tr [dict create x1 88.7 x2 89.9 sp1 95.7 sp2 96.9]
     set xs [gm_pair $gen xp $xc $y_p 1.4 $pat 9.9 0.35 {A {x1 sp1} B {x2 sp2}} $tr -1 $ring $ringr]
     set y_cmc [gm_gatebar $gen $xs $pat 0.35 $y_p 9.9 1]
     lassign [gm_span $xs 0.35] x1 x2
@@ -431,9 +432,10 @@ proc draw_pielo_gm {} {
         }
     }
 
-    # trim ladder, one row of equal strips between dummies
-    set names {xdl xrf xr3 xr2 xr1 xr0 xdr}
-    set lens {13.96 11.5 13.96 6.83 3.26 1.43 13.96}
+    # trim ladder: the series strips in one row between dummies, s1 at R3's foot and s2 at
+    # RB's head
+    set names {xdl xr3 xr2 xr1 xr0 xrb xdr}
+    set lens {15.82 15.82 4.82 1.96 0.57 15.45 15.82}
     set tops {}
     for {set k 0} {$k < 7} {incr k} {
         lappend tops [gm_res [lindex $names $k] [lindex $xlad $k] $y_lad [lindex $lens $k]]
@@ -448,59 +450,123 @@ proc draw_pielo_gm {} {
         hline m1 [expr {$xe - 0.5}] [expr {$W - 1.0}] $y 1.0
     }
 
-    # switches, one under each trimmed strip
+    # branch strips under RB, one row of narrow strips between dummies, heads on rb level
+    # at the top; the rb wire comes down between the left dummy and G2
+    set narrow sky130_fd_pr__res_high_po_0p69
+    set g4 [lindex $gaps 4]
+    set branch_names {xgdl xg2 xg1 xg0a xg0b xgdr}
+    set branch_lens {10.07 4.74 9.96 10.07 10.07 10.07}
+    set longest [tcl::mathfunc::max {*}$branch_lens]
+    set y_branch_top [expr {$y_branch + $longest + 4.16}]
+    set bxs [list [expr {$g4 - 1.35}]]
+    for {set k 0} {$k < 5} {incr k} {
+        lappend bxs [expr {$g4 + 1.05 + $k * 2.4}]
+    }
+    set bfoot {}
+    foreach name $branch_names x $bxs l $branch_lens {
+        set y [expr {$y_branch_top - $l - 4.16}]
+        gm_res $name $x $y $l $narrow 0.69
+        lappend bfoot [expr {$y + 1.08}]
+    }
+    set b_top [expr {$y_branch_top - 1.08}]
+    set bc {}
+    foreach x $bxs {
+        lappend bc [expr {$x + 0.345}]
+    }
+
+    # rb across the heads of G2, G1 and G0A; G0A and G0B joined at their feet
+    hline m1 [expr {$g4 - 0.25}] [expr {[lindex $bxs 3] + 0.69}] $b_top 0.6
+    hline m1 [lindex $bxs 3] [expr {[lindex $bxs 4] + 0.69}] [lindex $bfoot 3] 0.6
+
+    # branch dummies to vss: the left one down to the rail, the right one to the ring
+    set xdummy [lindex $bc 0]
+    vline m1 $xdummy 1.0 [expr {$b_top + 0.8}] 0.4
+    foreach y [list [lindex $bfoot 5] $b_top] {
+        hline m1 [lindex $bxs 5] [expr {$W - 1.0}] $y 0.6
+    }
+
+    # series switches under R3 to R0, each between the gaps of its segment's two nodes
     set gen sky130_fd_pr__nfet_01v8
     set y_a 6.9
     set y_b 4.5
-    set sw {t3 r3 r2 t2 r2 r1 t1 r1 r0 t0 r0 s2}
+    set sd [gm_sd 0.15]
+    lassign [gm_pad $gen 0.15] gap hw
+    set inner [expr {$y_sw - 2.5 - $gap}]
+    set sw {t3 s1 r2 t2 r2 r1 t1 r1 r0 t0 r0 rb}
     set k 0
     foreach {gate a b} $sw {
-        set sc [expr {$xc + ($k - 1) * $pitch}]
+        set sc [expr {$xc + ($k - 2) * $pitch}]
         set xs [gm_row $gen xs${gate}_ $sc $y_sw 1.1 ABBA 5 0.15]
         gm_strips $xs ABBA 0.15 {A {a b} B {a b}} [dict create a $y_a b $y_b]
-        lassign [gm_pad $gen 0.15] gap hw
-        set inner [expr {$y_sw - 2.5 - $gap}]
         rect m1 [expr {[lindex $xs 0] - $hw}] [expr {$inner - 0.33}] [expr {[lindex $xs end] + $hw}] $inner
         gm_via1 $sc [expr {$inner - 0.165}]
         vline m2 $sc 0 $inner $bias
         pin $gate m2 [on_grid [expr {$sc - 0.25}]] 0 [on_grid [expr {$sc + 0.25}]] 1
-        set sd [gm_sd 0.15]
-        hline m2 [expr {[lindex $gaps [expr {$k + 1}]] - 0.2}] [expr {[lindex $xs end] + $sd + 0.2}] $y_a $track
-        hline m2 [expr {[lindex $xs 0] - $sd - 0.2}] [expr {[lindex $gaps [expr {$k + 2}]] + 0.2}] $y_b $track
-        gm_via1 [lindex $gaps [expr {$k + 1}]] $y_a
-        gm_via1 [lindex $gaps [expr {$k + 2}]] $y_b
+        set gate_x($gate) $sc
+        hline m2 [expr {[lindex $gaps $k] - 0.2}] [expr {[lindex $xs end] + $sd + 0.2}] $y_a $track
+        hline m2 [expr {[lindex $xs 0] - $sd - 0.2}] [expr {[lindex $gaps [expr {$k + 1}]] + 0.2}] $y_b $track
+        # s1 reaches S3 on met2
+        if {$k > 0} {
+            gm_via1 [lindex $gaps $k] $y_a
+        }
+        gm_via1 [lindex $gaps [expr {$k + 1}]] $y_b
         incr k
     }
 
-    # ladder nodes down the gaps to the switches
-    set g [lindex $gaps 1]
-    set t_rf [expr {[lindex $tops 1] - 1.0}]
-    set t_r3 [expr {[lindex $tops 2] - 1.0}]
-    vline m1 $g [expr {$y_a - 0.2}] [expr {$t_r3 + 0.3}] $bias
-    hline m1 [expr {$g - 1.0}] $g $t_rf 0.6
-    hline m1 $g [expr {$g + 1.0}] $t_r3 0.6
+    # branch switches under their strips, from g2, g1 and g0 to s2; each gate joins the
+    # series switch of the same bit over a met3 bridge under the switch row
+    set branch_switches [list t2 [expr {[lindex $bc 1] + 0.255}] AA [lindex $bc 1] [lindex $bfoot 1] 0.6 \
+        t1 [lindex $bc 2] A [lindex $bc 2] [lindex $bfoot 2] 1.4 \
+        t0 [lindex $bc 4] A [lindex $bc 4] $b_top 2.2]
+    set s2_left {}
+    set s2_right {}
+    foreach {gate sc pattern drop y_drop y_bridge} $branch_switches {
+        set xs [gm_row $gen xsg${gate}_ $sc $y_sw 1.1 $pattern 5 0.15]
+        gm_strips $xs $pattern 0.15 {A {a b}} [dict create a $y_a b $y_b]
+        rect m1 [expr {[lindex $xs 0] - $hw}] [expr {$inner - 0.33}] [expr {[lindex $xs end] + $hw}] $inner
+        gm_via1 $sc [expr {$inner - 0.165}]
+        vline m2 $sc [expr {$y_bridge - 0.2}] $inner $bias
+        hline m2 [expr {min([lindex $xs 0] - $sd, $drop) - 0.2}] [expr {max([lindex $xs end] + $sd, $drop) + 0.2}] \
+            $y_a $track
+        lappend s2_left [expr {[lindex $xs 0] - $sd - 0.2}]
+        lappend s2_right [expr {[lindex $xs end] + $sd + 0.2}]
+
+        # drop from the strip's head to the switch
+        vline m2 $drop [expr {$y_a - 0.2}] [expr {$y_drop + 0.2}] $track
+        gm_via1 $drop $y_drop
+
+        # met3 bridge to the series switch's gate line
+        set x0 $gate_x($gate)
+        hline m3 $x0 $sc $y_bridge 0.4
+        cm_via2 $x0 $y_bridge
+        cm_via2 $sc $y_bridge
+    }
+    hline m2 [tcl::mathfunc::min {*}$s2_left] [tcl::mathfunc::max {*}$s2_right] $y_b $track
+
+    # series ladder nodes down the gaps to the switches: tops of the columns either side
+    # for the odd gaps, feet for the even ones
+    foreach k {1 3} {
+        set g [lindex $gaps $k]
+        set t_left [expr {[lindex $tops $k] - 1.0}]
+        set t_right [expr {[lindex $tops [expr {$k + 1}]] - 1.0}]
+        vline m1 $g [expr {$y_b - 0.2}] [expr {max($t_left, $t_right) + 0.3}] $bias
+        hline m1 [expr {$g - 1.0}] $g $t_left 0.6
+        hline m1 $g [expr {$g + 1.0}] $t_right 0.6
+    }
     foreach k {2 4} {
         set g [lindex $gaps $k]
         vline m1 $g [expr {$y_b - 0.2}] [expr {$y_bot + 0.3}] $bias
         hline m1 [expr {$g - 1.0}] [expr {$g + 1.0}] $y_bot 0.6
     }
-    set g [lindex $gaps 3]
-    set t_r2 [expr {[lindex $tops 3] - 1.0}]
-    set t_r1 [expr {[lindex $tops 4] - 1.0}]
-    vline m1 $g [expr {$y_b - 0.2}] [expr {$t_r2 + 0.3}] $bias
-    hline m1 [expr {$g - 1.0}] $g $t_r2 0.6
-    hline m1 $g [expr {$g + 1.0}] $t_r1 0.6
-    set g [lindex $gaps 5]
-    set t_r0 [expr {[lindex $tops 5] - 1.0}]
-    vline m1 $g [expr {$y_b - 0.2}] [expr {$t_r0 + 0.3}] $bias
-    hline m1 [expr {$g - 1.0}] $g $t_r0 0.6
 
-    # s1 and s2 from the tail drains to the ends of the ladder
-    vline m2 $g0 [expr {$y_bot - 0.25}] [expr {$t_s1 + 0.2}] $track
+    # s1 from the tail drains to R3's foot and S3; s2 to RB's head and the branch switches
+    vline m2 $g0 [expr {$y_a - 0.2}] [expr {$t_s1 + 0.2}] $track
     hline m1 [expr {$g0 - 0.25}] [expr {$g0 + 1.0}] $y_bot 0.6
     gm_via1 $g0 $y_bot
-    vline m2 $g5 [expr {$t_r0 - 0.75}] [expr {$t_s2 + 0.2}] $track
-    gm_via1 $g5 [expr {$t_r0 - 0.5}]
+    set t_rb [expr {[lindex $tops 5] - 1.0}]
+    hline m1 [expr {$g5 - 1.0}] [expr {$g5 + 0.25}] $t_rb 0.6
+    vline m2 $g5 [expr {$y_b - 0.2}] [expr {$t_s2 + 0.2}] $track
+    gm_via1 $g5 $t_rb
 
     # bias and signal trunks to the pins
     foreach {name x y} [list pcas $x_pcas $y_pcas nbias $x_nbias $y_nbias ncas $x_ncas $y_ncas] {
@@ -986,7 +1052,7 @@ proc draw_pielo_lp_bq1 {} {
     # channels: signals above the row, bias and trim below, one met3 track a net
     set height [lindex $size(pielo_gm) 1]
     set upper {inp inn n1p n1n outp outn cmc1 cmc2}
-    set y 99.0
+    set y [expr {$height + 3.0}]
     foreach net $upper {
         if {$net eq "cmc2"} { set track($net) $track(cmc1); continue }
         set track($net) $y

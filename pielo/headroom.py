@@ -15,6 +15,9 @@ EXCLUDED = {
         "xs1": "trim switch, in triode or off",
         "xs2": "trim switch, in triode or off",
         "xs3": "trim switch, in triode or off",
+        "xsg0": "trim branch switch, in triode or off",
+        "xsg1": "trim branch switch, in triode or off",
+        "xsg2": "trim branch switch, in triode or off",
     },
     "pielo_cmfb": {
         "xcv": "MOS capacitor on vcm, no drain current",

@@ -126,7 +126,7 @@ T {cell gain over 200; narrow, so the
 outputs carry little drain capacitance
 (the all-pass output has none to spare)} 960 -230 0 0 0.25 0.25 {}
 T {degeneration ladder s1 to s2: a high bit shorts its series segment and, for bits 2 to 0, puts its branch across rb} -760 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=R3 W=6 L=16.47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=R3 W=6 L=15.82 model=res_high_po spiceprefix=X mult=1}
 N -700 -110 -700 -130 {lab=r2}
 C {devices/lab_pin.sym} -700 -130 0 1 {name=l300 lab=r2}
 N -700 -50 -700 -30 {lab=s1}
@@ -134,21 +134,21 @@ C {devices/lab_pin.sym} -700 -30 0 1 {name=l301 lab=s1}
 C {devices/lab_pin.sym} -720 -80 0 0 {name=l302 lab=vss}
 T {msb, 960 ohm: code 0000 at
 0.75 of code 1000} -590 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R2 W=6 L=5.55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R2 W=6 L=4.82 model=res_high_po spiceprefix=X mult=1}
 N -350 -110 -350 -130 {lab=r2}
 C {devices/lab_pin.sym} -350 -130 0 1 {name=l303 lab=r2}
 N -350 -50 -350 -30 {lab=r1}
 C {devices/lab_pin.sym} -350 -30 0 1 {name=l304 lab=r1}
 C {devices/lab_pin.sym} -370 -80 0 0 {name=l305 lab=vss}
 T {bit 2's series part, 370 ohm} -240 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R1 W=6 L=1.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R1 W=6 L=1.96 model=res_high_po spiceprefix=X mult=1}
 N 0 -110 0 -130 {lab=r0}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l306 lab=r0}
 N 0 -50 0 -30 {lab=r1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l307 lab=r1}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l308 lab=vss}
 T {bit 1's series part, 164 ohm} 110 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R0 W=6 L=0.53 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R0 W=6 L=0.57 model=res_high_po spiceprefix=X mult=1}
 N 350 -110 350 -130 {lab=r0}
 C {devices/lab_pin.sym} 350 -130 0 1 {name=l309 lab=r0}
 N 350 -50 350 -30 {lab=rb}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 350 -30 0 1 {name=l310 lab=rb}
 C {devices/lab_pin.sym} 330 -80 0 0 {name=l311 lab=vss}
 T {bit 0's series part, 98 ohm,
 the shortest strip} 460 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=RB W=6 L=14.98 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=RB W=6 L=15.45 model=res_high_po spiceprefix=X mult=1}
 N 700 -110 700 -130 {lab=s2}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l312 lab=s2}
 N 700 -50 700 -30 {lab=rb}
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 680 -80 0 0 {name=l314 lab=vss}
 T {880 ohm under the branches, and no
 fixed segment beside it: the larger the
 trimmed share of Rs, the flatter the steps} 810 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -80 0 0 {name=G0A L=8.73 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -80 0 0 {name=G0A L=10.07 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 1050 -110 1050 -130 {lab=rb}
 C {devices/lab_pin.sym} 1050 -130 0 1 {name=l315 lab=rb}
 N 1050 -50 1050 -30 {lab=g0m}
@@ -173,21 +173,21 @@ C {devices/lab_pin.sym} 1050 -30 0 1 {name=l316 lab=g0m}
 C {devices/lab_pin.sym} 1030 -80 0 0 {name=l317 lab=vss}
 T {bit 0's branch, 9.3 kohm in two
 strips, narrow for its length} 1160 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 -80 0 0 {name=G0B L=8.73 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1400 -80 0 0 {name=G0B L=10.07 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 1400 -110 1400 -130 {lab=g0}
 C {devices/lab_pin.sym} 1400 -130 0 1 {name=l318 lab=g0}
 N 1400 -50 1400 -30 {lab=g0m}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l319 lab=g0m}
 C {devices/lab_pin.sym} 1380 -80 0 0 {name=l320 lab=vss}
 T {as G0A} 1510 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1750 -80 0 0 {name=G1 L=7.98 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1750 -80 0 0 {name=G1 L=9.96 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 1750 -110 1750 -130 {lab=rb}
 C {devices/lab_pin.sym} 1750 -130 0 1 {name=l321 lab=rb}
 N 1750 -50 1750 -30 {lab=g1}
 C {devices/lab_pin.sym} 1750 -30 0 1 {name=l322 lab=g1}
 C {devices/lab_pin.sym} 1730 -80 0 0 {name=l323 lab=vss}
 T {bit 1's branch, 4.3 kohm} 1860 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2100 -80 0 0 {name=G2 L=5.90 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2100 -80 0 0 {name=G2 L=4.74 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 2100 -110 2100 -130 {lab=rb}
 C {devices/lab_pin.sym} 2100 -130 0 1 {name=l324 lab=rb}
 N 2100 -50 2100 -30 {lab=g2}
@@ -274,7 +274,7 @@ N 1750 100 1850 100 {lab=vss}
 C {devices/lab_pin.sym} 1850 100 0 1 {name=l350 lab=vss}
 T {one finger: Ron 210 ohm,
 5% of its branch} 1905 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 100 0 0 {name=SG2 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 100 0 0 {name=SG2 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -285,8 +285,8 @@ N 2100 130 2100 150 {lab=s2}
 C {devices/lab_pin.sym} 2100 150 0 1 {name=l353 lab=s2}
 N 2100 100 2200 100 {lab=vss}
 C {devices/lab_pin.sym} 2200 100 0 1 {name=l354 lab=vss}
-T {Ron 53 ohm, 2% of
-its branch} 2255 80 0 0 0.25 0.25 {}
+T {two fingers: Ron 106 ohm,
+3% of its branch} 2255 80 0 0 0.25 0.25 {}
 T {tails} -760 240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 360 0 0 {name=T1 W=44 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
