@@ -132,37 +132,37 @@ C {devices/lab_pin.sym} -700 -130 0 1 {name=l300 lab=r2}
 N -700 -50 -700 -30 {lab=s1}
 C {devices/lab_pin.sym} -700 -30 0 1 {name=l301 lab=s1}
 C {devices/lab_pin.sym} -720 -80 0 0 {name=l302 lab=vss}
-T {msb, 960 ohm: code 0000 at
-0.75 of code 1000} -590 -100 0 0 0.25 0.25 {}
+T {msb, 925 ohm: code 0000 at
+0.76 of code 1000} -590 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R2 W=6 L=4.82 model=res_high_po spiceprefix=X mult=1}
 N -350 -110 -350 -130 {lab=r2}
 C {devices/lab_pin.sym} -350 -130 0 1 {name=l303 lab=r2}
 N -350 -50 -350 -30 {lab=r1}
 C {devices/lab_pin.sym} -350 -30 0 1 {name=l304 lab=r1}
 C {devices/lab_pin.sym} -370 -80 0 0 {name=l305 lab=vss}
-T {bit 2's series part, 370 ohm} -240 -100 0 0 0.25 0.25 {}
+T {bit 2's series part, 330 ohm} -240 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R1 W=6 L=1.96 model=res_high_po spiceprefix=X mult=1}
 N 0 -110 0 -130 {lab=r0}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l306 lab=r0}
 N 0 -50 0 -30 {lab=r1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l307 lab=r1}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l308 lab=vss}
-T {bit 1's series part, 164 ohm} 110 -100 0 0 0.25 0.25 {}
+T {bit 1's series part, 176 ohm} 110 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R0 W=6 L=0.57 model=res_high_po spiceprefix=X mult=1}
 N 350 -110 350 -130 {lab=r0}
 C {devices/lab_pin.sym} 350 -130 0 1 {name=l309 lab=r0}
 N 350 -50 350 -30 {lab=rb}
 C {devices/lab_pin.sym} 350 -30 0 1 {name=l310 lab=rb}
 C {devices/lab_pin.sym} 330 -80 0 0 {name=l311 lab=vss}
-T {bit 0's series part, 98 ohm,
-the shortest strip} 460 -100 0 0 0.25 0.25 {}
+T {bit 0's series part, 100 ohm,
+near the shortest strip} 460 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=RB W=6 L=15.45 model=res_high_po spiceprefix=X mult=1}
 N 700 -110 700 -130 {lab=s2}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l312 lab=s2}
 N 700 -50 700 -30 {lab=rb}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l313 lab=rb}
 C {devices/lab_pin.sym} 680 -80 0 0 {name=l314 lab=vss}
-T {880 ohm under the branches, and no
+T {905 ohm under the branches, and no
 fixed segment beside it: the larger the
 trimmed share of Rs, the flatter the steps} 810 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -80 0 0 {name=G0A L=10.07 model=res_high_po_0p69 spiceprefix=X mult=1}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1050 -130 0 1 {name=l315 lab=rb}
 N 1050 -50 1050 -30 {lab=g0m}
 C {devices/lab_pin.sym} 1050 -30 0 1 {name=l316 lab=g0m}
 C {devices/lab_pin.sym} 1030 -80 0 0 {name=l317 lab=vss}
-T {bit 0's branch, 9.3 kohm in two
+T {bit 0's branch, 10.5 kohm in two
 strips, narrow for its length} 1160 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1400 -80 0 0 {name=G0B L=10.07 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 1400 -110 1400 -130 {lab=g0}
@@ -186,16 +186,16 @@ C {devices/lab_pin.sym} 1750 -130 0 1 {name=l321 lab=rb}
 N 1750 -50 1750 -30 {lab=g1}
 C {devices/lab_pin.sym} 1750 -30 0 1 {name=l322 lab=g1}
 C {devices/lab_pin.sym} 1730 -80 0 0 {name=l323 lab=vss}
-T {bit 1's branch, 4.3 kohm} 1860 -100 0 0 0.25 0.25 {}
+T {bit 1's branch, 5.2 kohm} 1860 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2100 -80 0 0 {name=G2 L=4.74 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 2100 -110 2100 -130 {lab=rb}
 C {devices/lab_pin.sym} 2100 -130 0 1 {name=l324 lab=rb}
 N 2100 -50 2100 -30 {lab=g2}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=l325 lab=g2}
 C {devices/lab_pin.sym} 2080 -80 0 0 {name=l326 lab=vss}
-T {bit 2's branch, 3.3 kohm: with the
-others, steps of 5.0 to 5.3% above
-code 1000 and 3.2 to 3.9% below} 2210 -100 0 0 0.25 0.25 {}
+T {bit 2's branch, 2.8 kohm: with the
+others, steps of 5.1 to 5.3% above
+code 1000 and 3.5 to 3.9% below} 2210 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -720 100 0 0 {name=S3 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 1750 150 0 1 {name=l349 lab=s2}
 N 1750 100 1850 100 {lab=vss}
 C {devices/lab_pin.sym} 1850 100 0 1 {name=l350 lab=vss}
 T {one finger: Ron 210 ohm,
-5% of its branch} 1905 80 0 0 0.25 0.25 {}
+4% of its branch} 1905 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 100 0 0 {name=SG2 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 2100 150 0 1 {name=l353 lab=s2}
 N 2100 100 2200 100 {lab=vss}
 C {devices/lab_pin.sym} 2200 100 0 1 {name=l354 lab=vss}
 T {two fingers: Ron 106 ohm,
-3% of its branch} 2255 80 0 0 0.25 0.25 {}
+4% of its branch} 2255 80 0 0 0.25 0.25 {}
 T {tails} -760 240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 360 0 0 {name=T1 W=44 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
