@@ -69,10 +69,13 @@ let imbalance_ua = (i(vsoa)+i(vsob))*5e5
 echo "block iref_ua $&iref_ua rpoly_ohm $&rpoly_ohm temp_c $&temp_c vcm_mv $&vcm_mv imbalance_ua $&imbalance_ua"
 
 ac dec 50 1e6 100e6
-let y11 = i(vsia)
-let y21 = i(vsoa)
-let y12 = i(vsic)
-let y22 = i(vsoc)
+* Each admittance is half the difference of the two sides' currents. The trim ladder is not
+* symmetric about its midpoint, so one side's current alone carries a phase, changing with the
+* code, that the differential signal does not.
+let y11 = (i(vsia)-i(vsib))/2
+let y21 = (i(vsoa)-i(vsob))/2
+let y12 = (i(vsic)-i(vsid))/2
+let y22 = (i(vsoc)-i(vsod))/2
 let ycm = i(vscp)
 let y11_re = real(y11)
 let y11_im = imag(y11)
