@@ -435,7 +435,7 @@ proc draw_pielo_gm {} {
     # trim ladder: the series strips in one row between dummies, s1 at R3's foot and s2 at
     # RB's head
     set names {xdl xr3 xr2 xr1 xr0 xrb xdr}
-    set lens {15.82 15.82 4.82 1.96 0.57 15.45 15.82}
+    set lens {16.70 16.70 4.82 1.96 0.57 15.45 16.70}
     set tops {}
     for {set k 0} {$k < 7} {incr k} {
         lappend tops [gm_res [lindex $names $k] [lindex $xlad $k] $y_lad [lindex $lens $k]]

@@ -126,14 +126,15 @@ T {cell gain over 200; narrow, so the
 outputs carry little drain capacitance
 (the all-pass output has none to spare)} 960 -230 0 0 0.25 0.25 {}
 T {degeneration ladder s1 to s2: a high bit shorts its series segment and, for bits 2 to 0, puts its branch across rb} -760 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=R3 W=6 L=15.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=R3 W=6 L=16.70 model=res_high_po spiceprefix=X mult=1}
 N -700 -110 -700 -130 {lab=r2}
 C {devices/lab_pin.sym} -700 -130 0 1 {name=l300 lab=r2}
 N -700 -50 -700 -30 {lab=s1}
 C {devices/lab_pin.sym} -700 -30 0 1 {name=l301 lab=s1}
 C {devices/lab_pin.sym} -720 -80 0 0 {name=l302 lab=vss}
-T {msb, 925 ohm: code 0000 at
-0.76 of code 1000} -590 -100 0 0 0.25 0.25 {}
+T {msb, 973 ohm: code 0000 at
+0.75 of code 1000, and ff held
+above the bottom code} -590 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R2 W=6 L=4.82 model=res_high_po spiceprefix=X mult=1}
 N -350 -110 -350 -130 {lab=r2}
 C {devices/lab_pin.sym} -350 -130 0 1 {name=l303 lab=r2}

@@ -126,7 +126,7 @@ T {cell gain over 200; narrow, so the
 outputs carry little drain capacitance
 (the all-pass output has none to spare)} 960 -230 0 0 0.25 0.25 {}
 T {degeneration ladder s1 to s2: a high bit shorts its series segment and, for bits 2 to 0, puts its branch across rb} -760 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=R3 W=6 L=18.90 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -700 -80 0 0 {name=R3 W=6 L=19.94 model=res_high_po spiceprefix=X mult=1}
 N -700 -110 -700 -130 {lab=r2}
 C {devices/lab_pin.sym} -700 -130 0 1 {name=l300 lab=r2}
 N -700 -50 -700 -30 {lab=s1}
