@@ -56,7 +56,7 @@ def test_series_ladder_run_misses_the_span():
 
 def test_branched_ladder_run_meets_the_span():
     low, high, step, at = span(read_span(CASES / "branched_tt.txt"))
-    assert low == pytest.approx(0.75993, abs=1e-5)
+    assert low == pytest.approx(0.74992, abs=1e-5)
     assert high == pytest.approx(1.42934, abs=1e-5)
     assert step == pytest.approx(5.2815, abs=1e-4)
     assert at == 0b1011
@@ -165,9 +165,9 @@ def test_bench_prints_its_three_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(trim_span, "corner_frequency", measure)
     assert trim_span.main() == 0
     out = capsys.readouterr().out.split("\n")
-    assert "low_ratio = 0.759931" in out
+    assert "low_ratio = 0.74992" in out
     assert "high_ratio = 1.42934" in out
-    assert "step_pct = 5.28154" in out
+    assert "step_pct = 5.28146" in out
 
     # every code runs at the trim conditions, whatever the corner's temperature and supply
     assert conditions == {(27.0, 1.8)}

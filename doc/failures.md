@@ -288,3 +288,26 @@ node 1's common mode comes back from the rail through them and drags vcm, which 
 of a few kilohm. The wake-up went from 355 to 408 ns at ss_hot and from 302 to 368 ns at tt
 (whole runs), still within the 1 us row; the 300 ns stretch row was already missed. It is left
 to the vcm driver that the plan puts next, which removes the replica's weakness at its cause.
+
+## Trim ladder: the first branched cut moved code 1000
+The first branched ladder came from a fit of fc as K / (A + R(code)) with the switches'
+on-resistance from a DC run. On the schematic bank it put code 1000 1.3% high and the largest
+step at 5.59%: that fit misses the ladder's parasitics and the switches at 25 MHz by a few
+tenths of a percent a code, far more than the span's margins of about 0.03%. The ladder is now
+refitted against each run of the bank, with the misfit at each code kept as a correction, and
+tuned on the bank with the first biquad extracted, where the rows are judged.
+
+## Layout: branch strips longer than their row
+One refit of the ladder lengthened the branch strips to 12.4 and 13.2 um, past the 10.3 um
+that their row leaves under the series strips. Drawn, they reached into the series row and
+shorted the ladder, and the trim_span bench's alive check failed the bank (low band -61.7 dB at
+2 MHz). The search holds the branch strips to their row's height.
+
+## Model: a cell's admittances from one side
+The model's cell fit read every admittance from the current of one output. The trim ladder is
+not symmetric about its midpoint, so each side's current carries its own phase, and with the
+branched ladder outp's lag at 25 MHz went from 0.23 to 1.01 degrees between codes 0111 and
+1000 while the differential lag stayed at 0.62 to 0.64 degrees. The model's fc then jumped by
+2.4% across that step against the transistors. Each admittance is now half the difference of
+the two sides' currents, and the model agrees with the schematic bank within 0.1% at every
+code (the trim_span attempts record).
