@@ -353,9 +353,12 @@ run of the landed bank. The runs named below are the whole run of this change
    * - D3
      - With code 1000 nominal, seven steps of at most 5% reach only 1.407 times fc.
      - major
-     - Not in this change; the trim span comes with the vcm driver work.
-     - trim span rows (not yet written)
-     - open, on signoff/pending as a row of the plan not yet built
+     - Each bit shorts a series segment, and bits 2 to 0 also switch a branch resistor across a
+       fixed segment, which evens the steps; tuned on the bank with the first biquad extracted
+       (the trim_span attempts record).
+     - trim_span_low, trim_span_high, trim_step (own rows at tt); lp_corner, thd, bq1_f0
+     - 0.750 at code 0000, 1.4293 at 1111, largest step 5.28% (trim_span at tt, extracted);
+       lp_corner, thd and bq1_f0 met on single benches at the corners run
    * - D4
      - The subtractor's zero is poly times MIM while the pole it cancels is poly times the fixed
        sampler, so at the low-capacitance corner the zero moves above the pole and the

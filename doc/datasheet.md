@@ -135,49 +135,52 @@ stretch row is missed at every corner but ss_cold (see Rows not met).
 
 ## Trim
 
-The code on t3..t0 shorts segments of the poly degeneration in every gm cell of the low-pass and
-the all-pass (the linear cell's segments are 1.18 times the unit cell's, so its steps are the
-same). A higher code lowers the degeneration, which raises the cell's Gm and every corner
-frequency with it. The subtractor is not trimmed. The segments are sized for even steps in fc,
-which come out at 2.9% to 5.3% a step in the table below, the smallest at the bottom codes and
-the largest from 1110 to 1111. Code 1000 is nominal, and every row
-taken before trim uses it.
+The code on t3..t0 sets the poly degeneration in every gm cell of the low-pass and the all-pass
+(the linear cell's resistances are 1.18 times the unit cell's and its switches 1/1.18 as wide,
+so its steps are the same). Each bit shorts a series segment of the ladder between the pair's
+sources, and bits 2 to 0 also switch a branch resistor across a fixed segment, so the
+degeneration falls by less at each step as the code rises and the steps in fc come out even.
+A higher code lowers the degeneration, which raises the cell's Gm and every corner frequency
+with it. The subtractor is not trimmed. Code 1000 is nominal, and every row taken before trim
+uses it.
+
+At tt and the trim conditions, code 0000 gives 0.750 and code 1111 1.429 times fc at code
+1000, which covers the specification's 30% of process spread either way. The steps are 3.4 to
+3.9% below code 1000 and 5.1 to 5.3% above it, at most 5.28% (from 1011 to 1100), so half a
+step stays within 2.65% of the fc budget. These are our rows trim_span_low, trim_span_high and
+trim_step, from the trim_span bench at tt with the first biquad extracted. They hold with about
+0.03% to spare, since seven steps of at most 5.3% can only just reach 1.429.
 
 The code is chosen once for each process corner at 27 C and 1.8 V, and is then held over supply
 and temperature. The search is a bisection from the most significant bit in four AC runs of the
-bank, after which the neighbouring code is tried and the one nearer 25 MHz is kept. In the whole
-run the search held 1000 at tt (25.07 MHz at the trim conditions), 1101 at ss (24.63 MHz) and
-0000 at ff (25.16 MHz). Note that ff already holds the lowest code, so the trim has no margin
-left for a process faster than the kit's ff corner.
+bank, after which the neighbouring code is tried and the one nearer 25 MHz is kept. On this
+ladder (lp_corner at each corner, first biquad extracted) the search held 1000 at tt
+(25.08 MHz at the trim conditions), 1100 at ss (24.71 MHz) and 0001 at ff (25.18 MHz), so code
+0000 is left below the fast corner for a process faster still.
 
-The table below is the low band's -3 dB corner at every code at the trim conditions, on the
-transistors with the first biquad extracted (`make trim-table`, 2026-12-20, recorded in the
-Trim table record under doc/sweeps). It was made before the subtractor and the all-pass changed
-for the recombination and was not rerun; the low-pass and its trim ladder did not change, and
-the whole run's held codes and corners at trim are those of the table. The last column is the model's worst error of the three
-corners at that code.
+The table below is the low band's -3 dB corner at every code at tt and the trim conditions,
+with the first biquad extracted (trim_span at tt). The Trim table record under doc/sweeps,
+with ss, ff and the model at every code, was made on the earlier series ladder and has not been
+rerun for this one.
 
-| Code | tt (MHz) | ss (MHz) | ff (MHz) | Model error, worst of the three (%) |
-|---|---|---|---|---|
-| 0000 | 19.48 | 15.57 | 25.16 | -0.95 |
-| 0001 | 20.05 | 16.03 | 25.90 | -1.37 |
-| 0010 | 20.64 | 16.51 | 26.65 | -1.39 |
-| 0011 | 21.28 | 17.03 | 27.49 | -1.64 |
-| 0100 | 21.93 | 17.54 | 28.31 | -1.31 |
-| 0101 | 22.67 | 18.14 | 29.27 | -1.79 |
-| 0110 | 23.42 | 18.74 | 30.23 | -1.83 |
-| 0111 | 24.26 | 19.43 | 31.31 | -2.16 |
-| 1000 | 25.07 | 20.07 | 32.34 | -0.83 |
-| 1001 | 26.07 | 20.88 | 33.62 | -1.30 |
-| 1010 | 27.08 | 21.69 | 34.91 | -1.31 |
-| 1011 | 28.25 | 22.64 | 36.42 | -1.83 |
-| 1100 | 29.33 | 23.51 | 37.79 | -1.19 |
-| 1101 | 30.72 | 24.64 | 39.58 | -1.72 |
-| 1110 | 32.11 | 25.76 | 41.34 | -1.75 |
-| 1111 | 33.78 | 27.12 | 43.48 | -2.35 |
-
-At ss the top code reaches 27.1 MHz, 8.5% above the target, and at ff the bottom code gives
-25.16 MHz, so the range covers the kit's corners with little to spare at the fast end.
+| Code | fc at tt (MHz) | Of code 1000 | Step |
+|---|---|---|---|
+| 0000 | 18.80 | 0.750 | |
+| 0001 | 19.51 | 0.778 | 3.77% |
+| 0010 | 20.25 | 0.808 | 3.80% |
+| 0011 | 20.97 | 0.836 | 3.51% |
+| 0100 | 21.78 | 0.869 | 3.88% |
+| 0101 | 22.53 | 0.898 | 3.44% |
+| 0110 | 23.35 | 0.931 | 3.64% |
+| 0111 | 24.14 | 0.963 | 3.41% |
+| 1000 | 25.08 | 1.000 | 3.86% |
+| 1001 | 26.40 | 1.053 | 5.28% |
+| 1010 | 27.79 | 1.108 | 5.27% |
+| 1011 | 29.21 | 1.165 | 5.10% |
+| 1100 | 30.75 | 1.226 | 5.28% |
+| 1101 | 32.34 | 1.290 | 5.17% |
+| 1110 | 34.05 | 1.358 | 5.28% |
+| 1111 | 35.84 | 1.429 | 5.27% |
 
 ## Model
 
