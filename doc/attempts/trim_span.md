@@ -47,11 +47,10 @@ Gm the corner needs.
 
 Attempts 1 to 3 were run outside signoff, with the lp_corner deck at each code at tt on the
 schematic bank and without signoff's ngspice start-up file, which reads fc about 0.4% lower
-with its ratios to code 1000 within 0.001. The others are the trim_span bench at tt on the bank with
-the first biquad extracted.
-Each attempt after the first refits the previous run: fc = K / (A + R(code)) through its 16
-points, with the misfit at each code kept as a correction, and the ladder searched again under
-it with fc at code 1000 held.
+with its ratios to code 1000 within 0.001. The others are the trim_span bench at tt on the bank
+with the first biquad extracted. Each attempt after the first refits the previous run, fitting
+fc = K / (A + R(code)) through its 16 points and keeping the misfit at each code as a
+correction, and the ladder is searched again under it with fc at code 1000 held.
 
 | # | Change | Code 0000 | Code 1111 | Largest step | Netlist |
 |---|---|---|---|---|---|
@@ -95,18 +94,18 @@ shorted the ladder, which the bench's alive check reported as a dead bank.
 | 1111 | 35.841 | 1.4293 | 5.27% |
 
 The table is attempt 10's run (trim_span at tt, extracted). The margins are 0.03% on the top
-ratio and 0.02% on the step. Any change that moves the cells'
-excess phase or the first biquad's wiring moves the steps above code 1000 by about as much, so
-the span rows are worth rerunning after every change to the cells, the CMFBs or the biquad's
-drawing.
+ratio and 0.02% on the step. Any change that moves the cells' excess phase or the first
+biquad's wiring moves the steps above code 1000 by about as much, so the span rows are worth
+rerunning after every change to the cells, the CMFBs or the biquad's drawing.
 
 ## The model's error against the trim codes
 
 The model read fc low by 0.5 to 2.4% against the transistors, more at codes with the lower bits
 set. With attempt 9's ladder we ran the model bench's fit and the lp_corner deck at all 16
-codes at tt against two banks, the first biquad extracted and the bank all schematic, with a one-off script that is not
-kept. The runs before the fix below went without signoff's ngspice start-up file and those
-after it with it; the file moves every fc by about 0.4% but not the pattern.
+codes at tt against two banks, the first biquad extracted and the bank all schematic, with a
+one-off script that is not kept. The runs before the fix below went without signoff's ngspice
+start-up file and those after it with it; the file moves every fc by about 0.4% but not the
+pattern.
 
 With the new ladder the error jumped with bit 3: against the schematic bank it was -0.2 to
 -1.2% at codes 0xxx and +0.8 to +1.2% at codes 1xxx, and the fitted excess-phase pole went from
@@ -121,8 +120,10 @@ signal sees, lagged by 0.62 and 0.64 degrees. The fit took outp's phase for the 
 The block run now takes every admittance as half the difference of the two sides' currents.
 The model then agrees with the schematic bank within 0.05 to 0.10% at every code, and the pole
 stays at 1.9 to 2.4 GHz. Against the extracted bank it reads low by 0.03% at code 0000 to 0.84%
-at code 1111, growing with the code. The model bench at tt gives 0.27% at code 1000 (model
-25.009 MHz, transistors 25.077 MHz), from 0.87% in the last whole run.
+at code 1111, growing with the code. On attempt 10's ladder the model bench gives 0.27% at tt
+(code 1000, model 25.007 MHz, transistors 25.075 MHz), 0.38% at ff_cold (codes 1000 and 0001)
+and, on attempt 9's, 0.50% at ss_hot (codes 1000 and 1100), against 0.87%, 1.06% and 1.68% in
+the last whole run.
 
 That remainder comes from the drawn biquad. The candidate named before, the extracted ladder,
 holds the schematic's resistor sizes, and the cells' internal parasitics as extracted
