@@ -450,8 +450,8 @@ proc draw_pielo_gm {} {
         hline m1 [expr {$xe - 0.5}] [expr {$W - 1.0}] $y 1.0
     }
 
-    # branch strips under RB, one row of narrow strips between dummies, heads on rb level
-    # at the top; the rb wire comes down between the left dummy and G2
+    # branch strips under RB, one row of narrow strips between dummies with their rb heads
+    # level at the top; the rb wire comes down between the left dummy and G2
     set narrow sky130_fd_pr__res_high_po_0p69
     set g4 [lindex $gaps 4]
     set branch_names {xgdl xg2 xg1 xg0a xg0b xgdr}
