@@ -335,3 +335,26 @@ line's NMOS mirror has a cascode on vbc now, the replica and the ncas chain are 
 the core's input devices keep L=0.5 so that the reference current follows process as before.
 vcm is then within 2 mV of the old replica at ss and 7 to 16 mV over it at tt and ff, of which
 the driver's systematic offset is 3 to 7 mV (bias cell alone at the five corners).
+
+## Trim ladder: the first branched cut moved code 1000
+The first branched ladder came from a fit of fc as K / (A + R(code)) with the switches'
+on-resistance from a DC run. On the schematic bank it put code 1000 1.3% high and the largest
+step at 5.59%: that fit misses the ladder's parasitics and the switches at 25 MHz by a few
+tenths of a percent a code, far more than the span's margins of about 0.03%. The ladder is now
+refitted against each run of the bank, with the misfit at each code kept as a correction, and
+tuned on the bank with the first biquad extracted, where the rows are judged.
+
+## Layout: branch strips longer than their row
+One refit of the ladder lengthened the branch strips to 12.4 and 13.2 um, past the 10.3 um
+that their row leaves under the series strips. Drawn, they reached into the series row and
+shorted the ladder, and the trim_span bench's alive check failed the bank (low band -61.7 dB at
+2 MHz). The search holds the branch strips to their row's height.
+
+## Model: a cell's admittances from one side
+The model's cell fit read every admittance from the current of one output. The trim ladder is
+not symmetric about its midpoint, so each side's current carries its own phase, and with the
+branched ladder outp's lag at 25 MHz went from 0.23 to 1.01 degrees between codes 0111 and
+1000 while the differential lag stayed at 0.62 to 0.64 degrees. The model's fc then jumped by
+2.4% across that step against the transistors. Each admittance is now half the difference of
+the two sides' currents, and the model agrees with the schematic bank within 0.1% at every
+code (the trim_span attempts record).
