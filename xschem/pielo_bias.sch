@@ -525,7 +525,7 @@ C {devices/lab_pin.sym} 1200 3970 0 1 {name=l612 lab=vk}
 C {devices/lab_pin.sym} 1200 4030 0 1 {name=l613 lab=vk2}
 C {devices/lab_pin.sym} 1180 4000 0 0 {name=l614 lab=vss}
 T {as RV} 1160 4048 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 4000 0 0 {name=RK2 W=1.41 L=108 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 1560 4000 0 0 {name=RK2 W=1.41 L=114.7 model=res_high_po spiceprefix=X mult=2}
 C {devices/lab_pin.sym} 1560 3970 0 1 {name=l615 lab=vk2}
 C {devices/lab_pin.sym} 1560 4030 0 1 {name=l616 lab=vkt}
 C {devices/lab_pin.sym} 1540 4000 0 0 {name=l617 lab=vss}
