@@ -158,29 +158,33 @@ ladder (lp_corner at each corner, first biquad extracted) the search held 1000 a
 (25.08 MHz at the trim conditions), 1100 at ss (24.71 MHz) and 0001 at ff (25.18 MHz), so code
 0000 is left below the fast corner for a process faster still.
 
-The table below is the low band's -3 dB corner at every code at tt and the trim conditions,
-with the first biquad extracted (trim_span at tt). The Trim table record under doc/sweeps,
-with ss, ff and the model at every code, was made on the earlier series ladder and has not been
-rerun for this one.
+The table below is the low band's -3 dB corner at every code at the trim conditions (27 C,
+1.8 V) for each process with its passives, on the transistors with the first biquad extracted
+(`make trim-table`, 2026-12-21, recorded in the Trim table record under doc/sweeps). The last
+column is the model's worst error of the three corners at that code. The tt column is the
+trim_span bench's to within 0.01 MHz.
 
-| Code | fc at tt (MHz) | Of code 1000 | Step |
-|---|---|---|---|
-| 0000 | 18.80 | 0.750 | |
-| 0001 | 19.51 | 0.778 | 3.77% |
-| 0010 | 20.25 | 0.808 | 3.80% |
-| 0011 | 20.97 | 0.836 | 3.51% |
-| 0100 | 21.78 | 0.869 | 3.88% |
-| 0101 | 22.53 | 0.898 | 3.44% |
-| 0110 | 23.35 | 0.931 | 3.64% |
-| 0111 | 24.14 | 0.963 | 3.41% |
-| 1000 | 25.08 | 1.000 | 3.86% |
-| 1001 | 26.40 | 1.053 | 5.28% |
-| 1010 | 27.79 | 1.108 | 5.27% |
-| 1011 | 29.21 | 1.165 | 5.10% |
-| 1100 | 30.75 | 1.226 | 5.28% |
-| 1101 | 32.34 | 1.290 | 5.17% |
-| 1110 | 34.05 | 1.358 | 5.28% |
-| 1111 | 35.84 | 1.429 | 5.27% |
+| Code | tt (MHz) | ss (MHz) | ff (MHz) | Model error, worst of the three (%) |
+|---|---|---|---|---|
+| 0000 | 18.80 | 15.04 | 24.28 | +0.08 |
+| 0001 | 19.51 | 15.61 | 25.18 | -0.12 |
+| 0010 | 20.25 | 16.22 | 26.13 | -0.17 |
+| 0011 | 20.96 | 16.79 | 27.04 | -0.23 |
+| 0100 | 21.78 | 17.45 | 28.07 | -0.20 |
+| 0101 | 22.53 | 18.06 | 29.03 | -0.28 |
+| 0110 | 23.35 | 18.72 | 30.08 | -0.32 |
+| 0111 | 24.14 | 19.36 | 31.10 | -0.40 |
+| 1000 | 25.07 | 20.09 | 32.31 | -0.27 |
+| 1001 | 26.40 | 21.16 | 34.00 | -0.36 |
+| 1010 | 27.79 | 22.30 | 35.76 | -0.42 |
+| 1011 | 29.21 | 23.46 | 37.57 | -0.53 |
+| 1100 | 30.75 | 24.70 | 39.50 | -0.53 |
+| 1101 | 32.34 | 26.00 | 41.53 | -0.66 |
+| 1110 | 34.05 | 27.39 | 43.70 | -0.72 |
+| 1111 | 35.84 | 28.87 | 45.98 | -0.84 |
+
+At ss the top code reaches 28.9 MHz, 15% above the target, and at ff the bottom code gives
+24.3 MHz, 3% under it, so the range now covers the kit's corners with room at both ends.
 
 ## Model
 

@@ -123,7 +123,9 @@ stays at 1.9 to 2.4 GHz. Against the extracted bank it reads low by 0.03% at cod
 at code 1111, growing with the code. On attempt 10's ladder the model bench gives 0.27% at tt
 (code 1000, model 25.007 MHz, transistors 25.075 MHz), 0.38% at ff_cold (codes 1000 and 0001)
 and, on attempt 9's, 0.50% at ss_hot (codes 1000 and 1100), against 0.87%, 1.06% and 1.68% in
-the last whole run.
+the last whole run. The Trim table record (`make trim-table`, 2026-12-21) gives the model
+within -0.84 to +0.08% at every code at tt, ss and ff at 27 C and 1.8 V, from -2.35 to -0.78%
+on the series ladder.
 
 That remainder comes from the drawn biquad. The candidate named before, the extracted ladder,
 holds the schematic's resistor sizes, and the cells' internal parasitics as extracted
