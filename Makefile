@@ -103,15 +103,16 @@ noise-spectrum: deps netlist layout
 model-mismatch: deps netlist layout
 	$(call sweep,model_mismatch,tt,mismatch,model_mismatch.md)
 
-# Crossed corners, outside CI: one folder a run, at most 6 at once, then one table
+# Crossed corners, outside CI: one folder a run, CROSSING_JOBS at once, then one table
 CROSSED := signoff/crossings/pielo_crossed.toml
+CROSSING_JOBS ?= 6
 CROSSED_CORNERS := ff_hot_lowv ff_cold_lowv ss_hot_highv ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
 CROSSED_BENCHES := lp_corner residue thd noise wakeup supply pd_current cmfb_loop bias_start headroom
 CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossings/$(corner)/$(bench).out))
 
 crossings: deps netlist
 	rm -rf build/crossings build/crossings.md
-	$(MAKE) -j 6 -k crossing-runs
+	$(MAKE) -j $(CROSSING_JOBS) -k crossing-runs
 	$(PYTHON) -m pielo.crossings --config $(CROSSED) --results build/crossings \
 		--corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)" --out build/crossings.md
 

@@ -358,3 +358,11 @@ branched ladder outp's lag at 25 MHz went from 0.23 to 1.01 degrees between code
 2.4% across that step against the transistors. Each admittance is now half the difference of
 the two sides' currents, and the model agrees with the schematic bank within 0.1% at every
 code (the trim_span attempts record).
+
+## The all-pass's gain with the branched ladder
+The branched trim ladder puts three more switches and a row of branch strips on each cell's
+source nodes. On the lean and linear cells of the all-pass that cost 0.07 dB at 100 MHz at
+ff_hot (-0.93 against -0.86 dB, AC runs of the bank with the first biquad extracted, with the
+lean and linear cells' ladders of before and after), and our own ap_gain row read 0.97 dB at
+ff_hot in the whole run, from 0.92 dB. The all-pass keeps the same ladder as the low-pass, so
+that one code trims both, and the row stays in signoff/pending for the drawing of the all-pass.
