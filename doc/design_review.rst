@@ -409,6 +409,80 @@ run of the landed bank. The runs named below are the whole run of this change
      - model bench (its log), bank_ac dev bench
      - high band 0.7 to 1.0 dB under the input from 60 to 100 MHz at tt and ss, 1.0 to 1.6 dB at ff before trim, where the low band's corner sits at 31 to 34 MHz (the model bench's AC run of the bank at code 1000)
 
+Findings of the vcm driver, power-down state and trim span
+---------------------------------------------------------
+
+The plan's next step (a vcm driver for the wake-up, a defined power-down state, the trim's
+full span, and the crossings on the drawn biquad) was worked from the waveforms of the last
+whole run. V1 to V6 are the cases met on the way. The runs named are the whole run of this
+change (``signoff run signoff/pielo.toml``, 2026-12-21, first biquad extracted), single
+``signoff sim`` benches, and the crossings (``make crossings``, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - V1
+     - At release the mirrors, whose gate line pg was held at vss, carried nine times the
+       reference current, and pg (34 units, 3.6 pF on a one-unit diode) took 200 ns to settle.
+       The overshoot pulled pcas to 0.13 V, the all-pass fell to ground and dragged vcm and the
+       inputs 0.47 V under ground, and it stayed there until the replica had recharged the MIMs.
+     - major
+     - The core runs at three times the unit, the consumers hang on a second line (pg2) with a
+       four-unit cascoded diode, the pcg line is four times stronger, and the all-pass's nodes
+       and both bands' pins sit at vss in power-down with the inputs and vcm.
+     - wakeup, wakeup_fast
+     - 77 to 134 ns at the five corners (from 302 to 408 ns); the bias settles in about 50 ns
+   * - V2
+     - vcm was a replica of a few kilohm that could source only its own 51 uA.
+     - major
+     - A five-transistor OTA at 80 uA buffers the replica (vrep) with its inverting input on a
+       sense pin, ``vcms``. The 4.2 pF in the CMFBs stays as its dominant pole, with 2 pF more
+       inside the bias cell so that it is stable on its own.
+     - cmfb_stability (cmfb_loop's loop ``vcm``, broken at the sense pin with the all-pass
+       output's circuit as its load)
+     - 67.7 to 69.7 deg; the other seven loops 62.9 to 66.0 deg
+   * - V3
+     - With the high band's pins at vss in power-down, the subtractor's floating source gate
+       line let its wide PMOS sources leak into them (pd_current 1.13 uA at ff_hot).
+     - major
+     - A local inverter pulls the subtractor's pg to vdd in power-down.
+     - pd_current
+     - 0.74 uA at ff_hot
+   * - V4
+     - The plan asked for the bias cell's, subtractor's and CMFBs' ``m=`` copies to be drawn as
+       separate instances, because copies share one mismatch draw.
+     - minor
+     - Checked first: the kit divides each device's mismatch by sqrt(l*w*mult), so one draw
+       with ``mult=k`` varies like the average of k units. The copies stay as they are. The
+       reference's spread came from the core's small PMOS units, which now run at three times
+       the unit.
+     - ``benches/dev/mult_mismatch.py`` (40 seeds); residue_mismatch
+     - m=10 1.07%, ten units 0.94%, one unit 3.27%; the reference's sigma 4.6% over the 30
+       samples at tt (7.6% before), 0.943 to 1.122 of the probe's nominal
+   * - V5
+     - A series ladder cannot give 1.429 at code 1111 with every step under 5.3%.
+     - major
+     - As D3. The driver's replica moved ncas by 19 mV, which cost 0.8% of Gm and 0.07% of the
+       span, and the ncas chain was set back to its old level.
+     - trim_span_low, trim_span_high, trim_step
+     - 0.7495, 1.4300 and 5.2999% at tt
+   * - V6
+     - At ss devices with low R and C and 1.62 V, the CMFB's sense devices have 28 to 34 mV,
+       because the cells' loads need a large Vsg and cmc sits low against vcm minus an lvt Vgs.
+     - major
+     - Not mended. Five attempts are in the crossed_headroom attempts record. The one that
+       works raises cmc with loads 1.5 times wide, which the subtractor's CM loop and the
+       drawn biquad's loads must follow.
+     - the crossings' headroom
+     - open (signoff/pending, crossed_headroom)
+
 Changes to the plan since the review
 ------------------------------------
 

@@ -197,11 +197,12 @@ def test_dead_bank_with_a_dead_probe_fails(tmp_path):
 
 
 def test_live_bank_at_a_crossing_passes():
+    # the widest sample of the crossings run; the constant-gm law alone reads it 28% high
     [record] = read_alive(CASES / "live_ff_highrc_cold_sample_3.log")
     law = constant_gm_ua(record["rpoly_ohm"], record["temp_c"])
-    assert record["iref_ua"] / law > IREF_RANGE[1]
+    assert record["iref_ua"] / law == pytest.approx(1.279, abs=1e-3)
     check_alive(record, need_ac=True)
-    assert record["iref_ua"] / record["iref_nom_ua"] == pytest.approx(1.212, abs=1e-3)
+    assert record["iref_ua"] / record["iref_nom_ua"] == pytest.approx(1.150, abs=1e-3)
 
 
 def test_powered_down_bank_at_a_crossing_fails():

@@ -18,8 +18,8 @@ them together.
             +--- pielo_ap: 2nd-order all-pass, tau(0) = ------->| pielo_sub: AP-LPF |--> hip/hin
                  tau_LPF(0), no feed-forward cell               | zero on its pole  |
                                                                 +-------------------+
- t3..t0 -----> every gm cell (degeneration trim)     pielo_bias: constant-gm, start-up, vcm, pd
- pd ---------> pielo_bias -> nbias, pcas, ncas, vcm; one CMFB on every node
+ t3..t0 -----> every gm cell (degeneration trim)     pielo_bias: constant-gm, start-up, vcm driver, pd
+ pd ---------> pielo_bias -> nbias, pcas, ncas, vcm; one CMFB on every node; pins to vss
 ```
 
 ## Ports
@@ -29,94 +29,114 @@ them together.
 | inp, inn | in | Differential input, 200 mVpp full scale, common mode vcm +/- 50 mV |
 | lop, lon | out | Low band, 1 to 25 MHz, 500 fF sampler on each pin |
 | hip, hin | out | High band, 25 to 100 MHz, 500 fF sampler on each pin |
-| vcm | out | Common mode of the outputs; the driver and the sampler take theirs from it; no DC load |
+| vcm | out | Common mode of the outputs, from an on-chip unity-gain driver that sources and sinks 80 uA; the input's driver and the sampler take theirs from it; no DC load |
 | t3..t0 | in | Corner trim, static CMOS levels; 1000 is the nominal code, 1111 the highest Gm |
-| pd | in | Power-down, active high |
+| pd | in | Power-down, active high; both bands' pins and vcm are then held at vss |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/pielo.toml` and one of
-`signoff run signoff/pielo_lp_bq1.toml` on 2026-12-20, at the five corners tt (1.8 V, 27 C),
+`signoff run signoff/pielo_lp_bq1.toml` on 2026-12-21, at the five corners tt (1.8 V, 27 C),
 ss_cold and ss_hot (ss, 1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (ff, 1.98 V,
 -40 and 85 C, low R and C). The first biquad is drawn, and every bench of the bank simulates
 its extracted netlist (capacitance only) with the other blocks as schematics; the Netlist
-column says which. The bank's run took 14 minutes on 8 cores and the biquad's 2 minutes. Every
+column says which. The bank's run took 18 minutes on 8 cores and the biquad's 1 minute. Every
 row of the specification is met. The biquad's run ended `SIGNOFF PASS`. The bank's ends
 `SIGNOFF OPEN`, because our own all-pass gain row (ap_gain) is missed and stands in
-`signoff/pending`, which CI prints, with the two stretch rows that are missed (they gate nothing)
-and the findings of the crossings. The datasheet, `doc/datasheet.md`, gives every figure with its
+`signoff/pending`, which CI prints, with the stretch row that is missed (model_sndr; it gates
+nothing), the finding of the crossings and the blocks not yet drawn. The datasheet, `doc/datasheet.md`, gives every figure with its
 minimum, typical and maximum, the trim table and the plots.
 
 | Row | Limit | Figure (worst) | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| split_typical, chirp split at tt | at most -20 dB | -43.3 dB | tt | extracted first biquad | met |
-| split, chirp split at every corner | at most -20 dB | -33.0 dB (the low band over 75 to 100 MHz, before trim) | ff_cold | extracted first biquad | met |
-| lp_corner, -3 dB corner after trim | 22.5 to 27.5 MHz | 23.34 to 26.08 MHz | ss_hot | extracted first biquad | met |
-| bq1_f0, first biquad's pole after its own trim | 22.5 to 27.5 MHz | 23.62 to 25.95 MHz | ss_hot | extracted first biquad | met |
-| residue, 2 MHz | at most -20 dB | -38.2 dB | ss_cold | extracted first biquad | met |
-| residue_mismatch, 30 samples | at most -20 dB | -36.2 dB | tt sample 6 | extracted first biquad | met |
-| thd, 5 MHz, at code 1000 and the held code | at most -34 dBc | -35.7 dBc | ss_cold | extracted first biquad | met |
-| noise, 1 to 25 MHz, at code 1000 and the held code | at most 400 uVrms | 340 uVrms | ff_hot | extracted first biquad | met |
-| wakeup | at most 1000 ns | 408 ns | ss_hot | extracted first biquad | met |
-| wakeup_fast (stretch) | at most 300 ns | 408 ns | ss_hot | extracted first biquad | missed, gates nothing |
-| pd_current | at most 1 uA | 0.63 uA | ff_hot | extracted first biquad | met |
-| supply_current | at most 4 mA | 3.74 mA | tt | extracted first biquad | met |
-| cmfb_stability, all seven loops | at least 45 deg | 56.4 deg (all-pass output) | ss_cold | schematic (each loop's cells) | met |
+| split_typical, chirp split at tt | at most -20 dB | -43.2 dB | tt | extracted first biquad | met |
+| split, chirp split at every corner | at most -20 dB | -32.8 dB (the low band over 75 to 100 MHz, before trim) | ff_cold | extracted first biquad | met |
+| lp_corner, -3 dB corner after trim | 22.5 to 27.5 MHz | 23.54 to 26.17 MHz | ss_hot | extracted first biquad | met |
+| bq1_f0, first biquad's pole after its own trim | 22.5 to 27.5 MHz | 23.96 to 26.03 MHz | ff_hot | extracted first biquad | met |
+| residue, 2 MHz | at most -20 dB | -37.5 dB | ss_cold | extracted first biquad | met |
+| residue_mismatch, 30 samples | at most -20 dB | -37.3 dB | tt sample 10 | extracted first biquad | met |
+| thd, 5 MHz, at code 1000 and the held code | at most -34 dBc | -35.6 dBc | ss_cold | extracted first biquad | met |
+| noise, 1 to 25 MHz, at code 1000 and the held code | at most 400 uVrms | 344 uVrms | ff_hot | extracted first biquad | met |
+| wakeup | at most 1000 ns | 134 ns | ss_hot | extracted first biquad | met |
+| wakeup_fast (stretch) | at most 300 ns | 134 ns (77 to 120 ns at the other corners) | ss_hot | extracted first biquad | met |
+| pd_current | at most 1 uA | 0.74 uA | ff_hot | extracted first biquad | met |
+| supply_current | at most 4 mA | 3.91 mA | tt | extracted first biquad | met |
+| cmfb_stability, all eight loops | at least 45 deg | 62.9 deg (all-pass node 1) | ff_cold | schematic (each loop's cells) | met |
 | bias_startup | at most 1000 ns | 0 ns | all | extracted first biquad | met |
-| headroom (own row), smallest Vds - Vdsat | at least 50 mV | 52.3 mV (the subtractor's tails) | ss_cold | extracted first biquad | met |
-| headroom_supply (own row), the same at 1.62 and 1.98 V | at least 50 mV | 52.3 mV | ss_cold, 1.62 V | extracted first biquad | met |
-| model_agreement, at code 1000 and the held code | at most 5 % | 1.68 % (model 22.94 MHz, transistors 23.34 MHz) | ss_hot, code 1101 | model against the extracted first biquad | met |
-| model_sndr (stretch), 100 mVpp chirp | at least 40 dB | 39.3 dB (40.1 to 40.7 dB at tt, ss_cold and ff_cold) | ss_hot | model | missed, gates nothing |
-| recombination (own row), the split's sum against the all-pass output | at most -38 dB | -43.9 dB | ss_cold | extracted first biquad | met |
-| model_recombination (own row), the same chirp on the linear model | at least 44 dB | 47.5 dB | ss_hot | model | met |
-| ap_gain (own row), the all-pass output against the input, with node 2's wiring as drawn | at most 0.85 dB | 0.92 dB | ff_hot | extracted first biquad | missed, pending |
+| headroom (own row), smallest Vds - Vdsat | at least 50 mV | 51.2 mV (the subtractor's tails) | ss_cold | extracted first biquad | met |
+| headroom_supply (own row), the same at 1.62 and 1.98 V | at least 50 mV | 51.2 mV | ss_cold, 1.62 V | extracted first biquad | met |
+| model_agreement, at code 1000 and the held code | at most 5 % | 0.54 % | ss_hot | model against the extracted first biquad | met |
+| model_sndr (stretch), 100 mVpp chirp | at least 40 dB | 38.97 dB (39.5 to 40.6 dB at the other corners) | ss_hot | model | missed, gates nothing |
+| recombination (own row), the split's sum against the all-pass output | at most -38 dB | -43.5 dB | ss_cold | extracted first biquad | met |
+| model_recombination (own row), the same chirp on the linear model | at least 44 dB | 46.5 dB | ss_hot | model | met |
+| trim_span_low (own row), fc at code 0000 over code 1000 | at most 0.769 | 0.7495 | tt | extracted first biquad | met |
+| trim_span_high (own row), fc at code 1111 over code 1000 | at least 1.429 | 1.4300 | tt | extracted first biquad | met |
+| trim_step (own row), largest step between adjacent codes | at most 5.3 % | 5.2999 % | tt | extracted first biquad | met |
+| ap_gain (own row), the all-pass output against the input, with node 2's wiring as drawn | at most 0.85 dB | 0.97 dB | ff_hot | extracted first biquad | missed, pending |
 
 The drawn biquad passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction,
-and covers 96,860 um2 (`pielo_lp_bq1.area_um2`). The bank's trim search holds code 1000 at tt,
-1101 at ss and 0000 at ff, the bottom of the range (25.16 MHz at trim). The biquad's own search
-holds 1010 at tt, 1111 at ss and 0001 at ff, two codes above the bank's. Its pole is read where
-the phase turns 90 degrees, which the cells' excess phase brings about 6% under the biquad's
-nominal omega0, so at ss it uses the top code. The steps of the trim are 2.9% to 5.3% in fc,
-smallest at the bottom codes and largest from 1110 to 1111 (the datasheet's trim table). The
-common-mode loops' worst is the all-pass's node 1 at four corners and its output at ss_cold
-(56.4 to 60.1 deg), and the seven loops with their crossovers are in each cmfb_loop run's log.
+and covers 102,890 um2 (`pielo_lp_bq1.area_um2`). The bank's trim search holds code 1000 at tt,
+1100 at ss and 0001 at ff (25.17 MHz at trim), so ff no longer sits on the bottom code. The
+biquad's own search holds 1001 at tt, 1110 at ss and 0010 at ff. Its pole is read where the
+phase turns 90 degrees, which the cells' excess phase brings a few percent under the biquad's
+nominal omega0. The trim spans 0.750 to 1.430 times fc at code 1000 at tt, in steps of 3.4 to
+3.9% below code 1000 and 5.1 to 5.30% above it (the trim_span bench's log). Each bit shorts a
+series segment of the degeneration, and bits 2 to 0 also close a branch resistor across a fixed
+segment, which evens the steps above code 1000 (`doc/attempts/trim_span.md`). The top ratio and
+the largest step are met by 0.07% and 0.0001 points, so any change to the cells or to the drawn
+biquad must rerun the trim_span bench. The common-mode loops' worst is the all-pass's node 1 or
+node 2 (62.9 to 66.0 deg), and the vcm driver's own loop, broken at its sense pin, has 67.7 to
+69.7 deg (each cmfb_loop run's log).
 
-The split error is now set by the bands themselves before trim: the low band over 75 to 100 MHz
-at ff (its corner sits at 31 to 34 MHz at code 1000) and the high band over 1 to 5 MHz at ss_hot
-(-38.0 dB). The bands' sum misses the all-pass output by -43.9 dB at ss_cold and -51.5 dB at tt
-(from -28 to -29 dB before), and the split's best-fit gain is 0.991 to 1.002. The recombination
-row holds that sum figure (the split post script's sum_error_db), not split_error_db, whose
-band errors before trim are a property of the filters rather than of the sum. The all-pass
-output is 0.80 to 0.92 dB under the input at 97.5 MHz, with node 2's wiring estimated as it
-will be drawn (its routes over a shield driven from the input counted as feed-forward, 100 fF a
-side more to ground). That misses our own 0.85 dB at ff_cold (0.91 dB) and ff_hot (0.92 dB);
-the split's own 1 dB holds at every corner, and the three attempts are in
-`doc/attempts/ap_gain.md`. The high band sits 0.7 to 1.0 dB under the input from 60 to 100 MHz
-at tt and ss (before 1.3 to 1.8 dB), and up to 1.6 dB at ff before trim.
+vcm comes from a unity-gain OTA on the bias cell's replica (80 uA, lvt mirror), which sources
+and sinks what the inputs' MIMs throw at it after power-down. The bias core runs at three
+times the unit current, and the consumers hang on a second mirror line with a four-unit diode,
+so the reference settles about 50 ns after pd falls instead of overshooting nine times for
+200 ns. In power-down both bands' pins and the all-pass's nodes are held at vss, the level of
+the inputs and vcm then, so they rise together at release. The wake-up is 77 to 134 ns (from
+302 to 408 ns), and the stretch row is met; its attempts are in `doc/attempts/wakeup.md`. The
+reference current spreads with a sigma of 4.6% over the residue bench's 30 mismatch draws at tt
+(7.6% before the core was resized). Copies made with `m=` are left as they are: the kit scales
+each device's mismatch by 1/sqrt(l*w*mult), so an `m=10` device varies like the average of ten
+units (1.07% against 0.94% for ten separate units and 3.27% for one, over 40 seeds,
+`benches/dev/mult_mismatch.py`).
+
+The split error is set by the bands themselves before trim: the low band over 75 to 100 MHz
+at ff (its corner sits near 31 MHz at code 1000) and the high band over 1 to 5 MHz at ss_hot
+(-37.8 dB). The bands' sum misses the all-pass output by -43.5 dB at ss_cold and -52.2 dB at tt,
+with a fitted gain of 0.990 to 1.004. The recombination row holds that sum figure (the split
+post script's sum_error_db), not split_error_db, whose band errors before trim are a property
+of the filters rather than of the sum. The all-pass output is 0.84 to 0.97 dB under the input at
+97.5 MHz, with node 2's wiring estimated as it will be drawn (its routes over a shield driven
+from the input counted as feed-forward, 100 fF a side more to ground). That misses our own 0.85
+dB at tt and ff, and the branched trim ladder on the all-pass's cells costs 0.07 dB of it at
+ff_hot; the split's own 1 dB holds at every corner, and the attempts are in
+`doc/attempts/ap_gain.md`.
 
 The crossings of the specification's ranges beyond the five corners (supply against
-temperature, and passives against transistors) were run once outside CI with `make crossings`,
-on the schematic before the biquad was drawn and before the subtractor, the all-pass and the
-cells changed here; their table is `doc/corners.md`, and they were not rerun for this change.
-The sweeps of the Model section were not rerun either. The whole CI run (`bash .ci/run` from a
-fresh clone with an empty HOME and shared/ beside it, which installs the Python packages and
-runs `make test`) took 11 minutes on 8 cores on 2026-12-21, on commit 01f2057: 435 pytest cases
-passed, the bank's configuration ended `SIGNOFF OPEN` (ap_gain pending) and the biquad's
-`SIGNOFF PASS`, with values identical to the whole run above. The commit after it changes only
-this paragraph.
+temperature, and passives against transistors) were run once outside CI with `make crossings`
+on 2026-12-21, on this design with the first biquad extracted; their table is
+`doc/corners.md`. Every row is met there but headroom at ss devices with low R and C, 1.62 V
+(the CMFB's sense devices, 28 and 34 mV) and at ff devices with high R and C, 85 C (the bias
+core's diode cascodes, 48.4 mV), which stay in `signoff/pending` with their attempts. The alive
+check now takes its nominal from a probe of the bias core in every bench, so residue_mismatch
+gives a figure at every crossing. The sweeps of the Model section other than the trim table
+were not rerun.
+
+CI_PARAGRAPH
 
 ## How it is built
 
 | Block | Kind | File |
 |---|---|---|
-| pielo_gm | leaf, xschem | `xschem/pielo_gm.sch`: degenerated lvt NMOS pair with lvt NMOS cascodes on `ncas`, 4-bit poly trim, regular-Vt PMOS loads on `cmc` with source resistors, lvt cascodes on `pcas` |
+| pielo_gm | leaf, xschem | `xschem/pielo_gm.sch`: degenerated lvt NMOS pair with lvt NMOS cascodes on `ncas`, 4-bit poly trim (series segments and three branch resistors), regular-Vt PMOS loads on `cmc` with source resistors, lvt cascodes on `pcas` |
 | pielo_gm_lean | leaf, xschem | `xschem/pielo_gm_lean.sch`: pielo_gm with its input pair at L=0.35 and the same W/L, half the gate area, for the cells whose input is on the all-pass output |
 | pielo_gm_lin | leaf, xschem | `xschem/pielo_gm_lin.sch`: pielo_gm at 1.3 times every device and 1.18 times its degeneration, the same Gm with about half the third-order current, for the all-pass's input and integrator |
 | pielo_cmfb | leaf, xschem | `xschem/pielo_cmfb.sch`: differential-difference amplifier whose cascoded diode is the master of the node's loads, a dummy diode that evens the sense pairs' drains, and a MOS capacitor on vcm |
 | pielo_cmfb_lean | leaf, xschem | `xschem/pielo_cmfb_lean.sch`: pielo_cmfb with its sense devices at W=2 L=0.25, on the all-pass output |
-| pielo_sub | leaf, xschem | `xschem/pielo_sub.sch`: dual degenerated pair with a floating poly load and a MIM across each pair's degeneration, whose zero sits on the output pole (7% under it at tt) |
-| pielo_bias | leaf, xschem | `xschem/pielo_bias.sch`: constant-gm beta multiplier, static start-up, vcm and cascode replicas, pd |
+| pielo_sub | leaf, xschem | `xschem/pielo_sub.sch`: dual degenerated pair with a floating poly load and a MIM across each pair's degeneration, whose zero sits on the output pole (7% under it at tt); its source gate line is pulled to vdd in power-down |
+| pielo_bias | leaf, xschem | `xschem/pielo_bias.sch`: constant-gm beta multiplier at three times the unit, a second mirror line for the consumers, static start-up, cascode replicas, the vcm replica and its unity-gain driver (sense pin `vcms`), pd |
 | pielo_lp_bq1, pielo_lp_bq2, pielo_lpf, pielo_ap, pielo_bank | SPICE | `spice/` |
 | pielo_lp_bq1 | layout, Magic Tcl | `layout/pielo_lp_bq1.tcl`: four gm cells and two CMFBs in one row, the two MIM arrays above, bias and trim tracks below |
 
@@ -160,24 +180,25 @@ resistors, and `model_spread.sp`). It then compares the model's low-band corner 
 transistors' at code 1000 and at the held code, and prints the worse error. It also prints the
 recombined chirp's SNDR (model_sndr) and the same chirp on the linear model
 (model_recombination), and logs the SNDR without the noise and without the cubics, with the
-model's noise, HD3, residue and mismatch. In the whole run it agrees within 0.64 to 1.68%,
-predicts the noise within 1.1% and HD3 within 0.3 to 1.8 dB of the transistors' THD (on the
+model's noise, HD3, residue and mismatch. In the whole run it agrees within 0.28 to 0.54%,
+predicts the noise at tt within 0.3% and HD3 at tt 0.5 dB under the transistors' THD (on the
 optimistic side), and its worst
-residue over 30 mismatch draws is -34.9 dB at tt against the transistors' -36.2 dB. The
+residue over 30 mismatch draws is -36.4 dB at tt against the transistors' -37.3 dB. The
 mismatch draws give the lean and linear cells the unit cell's Gm spread. The second circuit
 fault, the second biquad's damping cell with its trim bus reversed, fails model_agreement.
 
 The records too long for CI run on the model and on the transistors as make targets, and
 each writes its record with the command, the date and any failed run into `doc/sweeps/`. The
-records below were made before the subtractor, the all-pass and the cells changed for the
-recombination, and were not rerun with them:
+trim table was rerun on the branched ladder before the vcm driver went in (which leaves fc at
+code 1000 within 0.01% at tt); the other records were made before the subtractor, the
+all-pass and the cells changed for the recombination, and were not rerun:
 
-| Target | Record | What it gave on 2026-12-20 |
+| Target | Record | What it gave |
 |---|---|---|
-| `make trim-table` | fc at all 16 codes at tt, ss and ff (27 C, 1.8 V) | model within 0.8 to 2.4% at every code |
-| `make thd-sweep` | THD against amplitude at tt, 50 to 400 mVpp | -43.1 dBc at 200 mVpp, model within 1 dB |
-| `make noise-spectrum` | low-band noise density at tt, 1 to 100 MHz | 246.5 uVrms (model 245.7 uVrms) over 1 to 25 MHz |
-| `make model-mismatch` | 200 mismatch draws on the model at tt | residue worst -33.8 dB, SNDR 28.9 to 31.3 dB |
+| `make trim-table` | fc at all 16 codes at tt, ss and ff (27 C, 1.8 V), 2026-12-21 | model within -0.84 to +0.08% at every code |
+| `make thd-sweep` | THD against amplitude at tt, 50 to 400 mVpp, 2026-12-20 | -43.1 dBc at 200 mVpp, model within 1 dB |
+| `make noise-spectrum` | low-band noise density at tt, 1 to 100 MHz, 2026-12-20 | 246.5 uVrms (model 245.7 uVrms) over 1 to 25 MHz |
+| `make model-mismatch` | 200 mismatch draws on the model at tt, 2026-12-20 | residue worst -33.8 dB, SNDR 28.9 to 31.3 dB |
 | `make datasheet-plots` | the datasheet's bands, noise and wake-up plots | |
 
 ## Layout
@@ -187,8 +208,9 @@ layout` writes `build/layout/pielo_lp_bq1.gds`. Its four gm cells and two CMFBs 
 row on shared vdd and vss rails, with the signal tracks (met3) above the row and the bias,
 trim and vcm tracks below it. Each gm cell has its input pair, tails, loads and both cascode
 pairs interdigitated in ABBA order with a dummy finger at each end of every row, its trim
-ladder as one row of equal 6 um strips between two dummy strips (the fixed part beside the
-trimmed segments), a p+ ring around the NMOS half and an n+ ring around the PMOS well. Each
+ladder as a row of 6 um strips between dummies with the branch resistors' 0.69 um strips in a
+row under RB and their switches under them (each branch switch's gate meets its bit's series
+switch over a met3 bridge), a p+ ring around the NMOS half and an n+ ring around the PMOS well. Each
 CMFB has its sense pairs and tails in common-centroid rows. Each node's capacitor is one
 array of equal MIM units, p and n on a checkerboard inside a ring of dummies on vss: 4 + 4
 units of 14.92 um for node 1 and 8 + 8 units of 20.53 um for node 2, netlisted with `m=`.
@@ -225,8 +247,8 @@ While designing, one bench at one corner is
 `signoff sim signoff/pielo.toml BENCH --corner tt`.
 
 The plot below is the split bench at tt with the extracted first biquad, drawn by `pielo.plot`
-(the `make split-plot` script) from the whole run of the bank above (-43.3 dB split error,
--51.5 dB sum error).
+(the `make split-plot` script) from the whole run of the bank above (-43.2 dB split error,
+-52.2 dB sum error).
 
 ![chirp split at tt](doc/split_tt.png)
 

@@ -40,9 +40,10 @@ The subcircuit is `pielo_bank inp inn lop lon hip hin vcm t3 t2 t1 t0 pd vdd vss
 
 The driving stage must take its common mode from vcm. Every testbench drives the inputs from vcm
 through 25 ohm a leg, and the all-pass output's common-mode loop closes through that path, so the
-phase margins below hold for it. Note that vcm is a replica of a few kilohm with 4.2 pF on it
-inside the bank, and the all-pass's MIMs reach it through the input legs. It can set a common
-mode but cannot source or sink a steady current. The
+phase margins below hold for it. vcm comes from a unity-gain driver on the bias cell's replica,
+which sources and sinks up to 80 uA and carries 6.2 pF of MOS capacitance inside the bank (its
+dominant pole), and the all-pass's MIMs reach it through the input legs. It sets a common mode
+and should carry no steady current. The
 testbenches drive pd and the trim pins through 1 kohm, as from a static CMOS output.
 
 ## Operating conditions
@@ -70,15 +71,15 @@ high supply and low R and C.
 | ff_hot | ff | 1.98 | 85 | low |
 
 The other crossings of those ranges (ff at 1.62 V, ss at 1.98 V, and each process with the
-other passive corner) were run once outside CI on the schematic. Their table is the Crossed
-corners document, and its open finding, the headroom at ss devices with low R and C, is listed
-under Rows not met. Residue under mismatch there gives a figure at every crossing since the
-alive check takes its nominal from a probe of the bias core (-31.7 dB worst, ff_highrc_cold).
+other passive corner) were run once outside CI (`make crossings`, 2026-12-21, first biquad
+extracted). Their table is the Crossed corners document, and its open finding, the headroom at
+ss devices with low R and C and at ff devices with high R and C, 85 C, is listed under Rows not
+met. Every other row is met at every crossing.
 
 ## Electrical characteristics
 
 The transistor figures come from the last whole run of the bank's sign-off configuration
-(`signoff run signoff/pielo.toml`, 2026-12-20), read from its table and values. In that run the
+(`signoff run signoff/pielo.toml`, 2026-12-21), read from its table and values. In that run the
 first biquad is its extracted layout (capacitance only) and every other block is a schematic
 with estimated wire loads. The exception is cmfb_loop, which breaks each common-mode loop with
 that node's cells as schematics. Typ is the tt corner, and Min and Max are over the five corners,
@@ -87,24 +88,26 @@ run at code 1000 and at the process's held code, and keep the worse of the two.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Chirp split error, worst band | 2 us chirp 1 to 100 MHz, 200 mVpp, before trim | -43.29 (tt) | -43.29 | -32.97 (ff_cold) | at most -20 | dB | split | extracted first biquad |
-| Bands' sum against the all-pass output | as above | -51.46 (tt) | -51.46 | -43.90 (ss_cold) | at most -38 (own row) | dB | split | extracted first biquad |
-| All-pass output against the input, worst 50 ns window | as above, node 2's wiring estimated as drawn | 0.80 (ss_hot) | 0.85 | 0.92 (ff_hot) | at most 0.85 (own row, missed) | dB | split | extracted first biquad |
-| Low-band -3 dB corner | after trim | 23.34 (ss_hot) | 25.07 | 26.08 (ff_cold) | 22.5 to 27.5 | MHz | lp_corner | extracted first biquad |
-| Low-band residue in the high band | 2 MHz, before trim | -53.06 (ff_hot) | -48.85 | -38.22 (ss_cold) | at most -20 | dB | residue | extracted first biquad |
-| Residue under mismatch | 2 MHz, 30 fixed-seed samples at tt, before trim | -65.08 (sample 5) | | -36.18 (sample 6) | at most -20 | dB | residue | extracted first biquad |
-| Low-band THD | 200 mVpp differential at 5 MHz | -44.94 (ff_hot) | -43.51 | -35.72 (ss_cold, code 1101) | at most -34 | dBc | thd | extracted first biquad |
-| Low-band output noise | integrated 1 to 25 MHz, from .noise | 219.1 (ss_cold) | 246.7 | 340.4 (ff_hot, code 0000) | at most 400 | uVrms | noise | extracted first biquad |
-| Wake-up time | from pd release, input at rest, before trim | 297.3 (ss_cold) | 367.5 | 408.3 (ss_hot) | at most 1000 (stretch 300) | ns | wakeup | extracted first biquad |
-| Power-down current | pd high, 1.98 V, 85 C, ff | | | 0.633 (ff_hot) | at most 1 | uA | pd_current | extracted first biquad |
-| Supply current | enabled, input at rest, 1.8 V, 27 C | | 3.74 | | at most 4 | mA | supply | extracted first biquad |
-| CMFB phase margin, worst of seven loops | before trim | 56.4 (ss_cold) | 58.0 | 60.1 (ss_hot) | at least 45 | deg | cmfb_loop | schematic |
+| Chirp split error, worst band | 2 us chirp 1 to 100 MHz, 200 mVpp, before trim | -43.20 (tt) | -43.20 | -32.85 (ff_cold) | at most -20 | dB | split | extracted first biquad |
+| Bands' sum against the all-pass output | as above | -52.17 (tt) | -52.17 | -43.53 (ss_cold) | at most -38 (own row) | dB | split | extracted first biquad |
+| All-pass output against the input, worst 50 ns window | as above, node 2's wiring estimated as drawn | 0.84 (ss_hot) | 0.89 | 0.97 (ff_hot) | at most 0.85 (own row, missed) | dB | split | extracted first biquad |
+| Low-band -3 dB corner | after trim | 23.54 (ss_hot) | 25.08 | 26.17 (ff_cold) | 22.5 to 27.5 | MHz | lp_corner | extracted first biquad |
+| Low-band residue in the high band | 2 MHz, before trim | -51.55 (ss_hot) | -50.36 | -37.55 (ss_cold) | at most -20 | dB | residue | extracted first biquad |
+| Residue under mismatch | 2 MHz, 30 fixed-seed samples at tt, before trim | -54.84 (sample 5) | | -37.30 (sample 10) | at most -20 | dB | residue | extracted first biquad |
+| Low-band THD | 200 mVpp differential at 5 MHz | -44.15 (ff_cold) | -43.05 | -35.59 (ss_cold, code 1100) | at most -34 | dBc | thd | extracted first biquad |
+| Low-band output noise | integrated 1 to 25 MHz, from .noise | 218.1 (ss_cold) | 246.5 | 344.1 (ff_hot, code 0001) | at most 400 | uVrms | noise | extracted first biquad |
+| Wake-up time | from pd release, input at rest, before trim | 77.1 (ff_cold) | 99.2 | 134.2 (ss_hot) | at most 1000 (stretch 300) | ns | wakeup | extracted first biquad |
+| Power-down current | pd high, 1.98 V, 85 C, ff | | | 0.744 (ff_hot) | at most 1 | uA | pd_current | extracted first biquad |
+| Supply current | enabled, input at rest, 1.8 V, 27 C | | 3.91 | | at most 4 | mA | supply | extracted first biquad |
+| CMFB phase margin, worst of eight loops | before trim, the vcm driver's loop among them | 62.9 (ff_cold) | 64.6 | 66.0 (ss_hot) | at least 45 | deg | cmfb_loop | schematic |
 | Bias start-up | vdd ramped from 0 over 10 us, from vdd at 95% | 0 | 0 | 0 | at most 1000 | ns | bias_start | extracted first biquad |
-| Headroom, smallest Vds - Vdsat | code 1000 | 52.3 (ss_cold) | 77.2 | 77.2 (tt) | at least 50 | mV | headroom | extracted first biquad |
-| Headroom, supply crossed | 1.62 and 1.98 V at each corner | 52.3 (ss_cold, 1.62 V) | 68.7 (1.62 V), 84.9 (1.98 V) | 84.9 (tt, 1.98 V) | at least 50 | mV | headroom | extracted first biquad |
-| Model against transistors, low-band corner | code 1000 and the held code, worse of the two | 0.64 (ff_hot) | 0.87 | 1.68 (ss_hot, code 1101) | at most 5 | % | model | model against the bank with the first biquad extracted |
-| Recombined SNDR (stretch) | 100 mVpp chirp, before trim, one seeded draw of noise and mismatch | 39.28 (ss_hot) | 40.22 | 40.74 (ff_cold) | at least 40 | dB | model | model |
-| Recombined SNR of the linear model | the same chirp, no noise, distortion or mismatch | 47.54 (ss_hot) | 53.29 | 53.29 (tt) | at least 44 (own row) | dB | model | model |
+| Headroom, smallest Vds - Vdsat | code 1000 | 51.2 (ss_cold) | 84.8 | 85.4 (ff_cold) | at least 50 | mV | headroom | extracted first biquad |
+| Headroom, supply crossed | 1.62 and 1.98 V at each corner | 51.2 (ss_cold, 1.62 V) | 72.5 (1.62 V), 92.2 (1.98 V) | 92.2 (tt, 1.98 V) | at least 50 | mV | headroom | extracted first biquad |
+| Model against transistors, low-band corner | code 1000 and the held code, worse of the two | 0.28 (tt) | 0.28 | 0.54 (ss_hot, code 1100) | at most 5 | % | model | model against the bank with the first biquad extracted |
+| Recombined SNDR (stretch) | 100 mVpp chirp, before trim, one seeded draw of noise and mismatch | 38.97 (ss_hot) | 39.97 | 40.58 (ff_cold) | at least 40 | dB | model | model |
+| Recombined SNR of the linear model | the same chirp, no noise, distortion or mismatch | 46.50 (ss_hot) | 52.87 | 52.87 (tt) | at least 44 (own row) | dB | model | model |
+| Trim span, code 0000 and 1111 over code 1000 | 27 C, 1.8 V | 0.7495 | | 1.4300 | at most 0.769, at least 1.429 (own rows) | | trim_span | extracted first biquad |
+| Largest trim step | adjacent codes, 27 C, 1.8 V | | 5.2999 | | at most 5.3 (own row) | % | trim_span | extracted first biquad |
 
 The split error is the worst of three errors, each relative to the input: the low band over the
 chirp's 75 to 100 MHz stretch, the high band over its 1 to 5 MHz stretch, and the two bands' sum
@@ -118,22 +121,21 @@ are not in the specification. Min and Max are the least and the greatest figure 
 
 ## Power-down and wake-up
 
-With pd high the bias cell, its start-up branch and the vcm replica are off, and every other
-path from vdd to vss holds a device that is off. The bank then draws 0.63 uA at 1.98 V, 85 C and
-the fast corner. The outputs are not held at a defined level while pd is high (at tt the low
-band's pins sit near 1.17 V and the high band's near 0.51 V, in the whole run's wakeup bench),
-so the samplers must not convert until the bank is awake.
+With pd high the bias cell, its start-up branch, the vcm replica and its driver are off, and
+every other path from vdd to vss holds a device that is off. Both bands' pins, vcm and the
+all-pass's internal nodes are held at vss, so a sampler sees 0 V on all four pins. The bank then
+draws 0.74 uA at 1.98 V, 85 C and the fast corner, measured 1.9 to 3 us after pd rises, while
+floating gate lines still drift.
 
-After pd falls, the bias restarts, vcm charges and the common-mode loops pull every node back to
-vcm. We count the bank as awake once both bands' common mode stays within 1% of its final value
-and each band's differential offset stays within 2 mV. At tt this takes 367.5 ns from the
-release in the whole run, where the low band's common mode is the last to settle. On the way
-the high band's common mode drops to about 3 mV and both bands' common modes overshoot to about
-1.2 V, and the offsets reach 13.5 mV (low band) and 16 mV (high band) for a few tens of
-nanoseconds. The slowest corner is ss_hot at 408.3 ns. Since the all-pass's node 1 MIMs go to
-the input, their common mode drags vcm on the way back, which made the wake-up about 60 ns
-slower than before at tt and ss_hot. The limit of 1 us is met at every corner, and the 300 ns
-stretch row is missed at every corner but ss_cold (see Rows not met).
+After pd falls, the bias restarts in about 50 ns, the vcm driver brings vcm up and the
+common-mode loops pull every node to it. Because the inputs (which ride on vcm) and the all-pass
+nodes start together at vss, the MIMs between them carry little charge on the way up. We count
+the bank as awake once both bands' common mode stays within 1% of its final value and each
+band's differential offset stays within 2 mV. At tt this takes 99.2 ns from the release in the
+whole run, where the low band's common mode is the last to settle. On the way the high band's
+common mode overshoots to about 1.28 V for 20 ns, and the offsets reach 7 mV (low band) and
+12 mV (high band). The slowest corner is ss_hot at 134.2 ns, and the 300 ns stretch row is met
+at every corner.
 
 ## Trim
 
@@ -213,38 +215,36 @@ and 83.7 fF on each input, the schematic's 20 and 10 fF wiring estimates include
 
 The bench compares the model's low-band corner with the transistors' at code 1000 and at the
 held code, and prints the worse as model.fc_error_pct. The table below is from the whole run
-of 2026-12-20 (model against the bank with the first biquad extracted). The other figures are
+of 2026-12-21 (model against the bank with the first biquad extracted). The other figures are
 the model's predictions beside the transistor benches of the same run, at the same code.
 
 | Corner | Code | fc model / transistors (MHz) | Error (%) | Noise model / transistors (uVrms) | HD3 model / THD transistors (dBc) |
 |---|---|---|---|---|---|
-| tt | 1000 | 24.85 / 25.07 | 0.87 | 245.8 / 246.7 | -44.0 / -43.5 |
-| ss_cold | 1000 | 20.42 / 20.57 | 0.74 | 218.6 / 219.1 | -40.1 / -39.6 |
-| ss_cold | 1101 | 24.85 / 25.26 | 1.63 | 177.0 / 178.4 | -36.6 / -35.7 |
-| ss_hot | 1000 | 19.10 / 19.27 | 0.86 | 285.8 / 286.9 | -43.5 / -43.2 |
-| ss_hot | 1101 | 22.94 / 23.34 | 1.68 | 239.3 / 241.3 | -40.8 / -40.3 |
-| ff_cold | 0000 | 25.80 / 26.08 | 1.06 | 257.3 / 259.0 | -48.1 / -47.6 |
-| ff_cold | 1000 | 33.32 / 33.65 | 0.97 | 188.3 / 188.7 | -44.9 / -44.4 |
-| ff_hot | 0000 | 24.10 / 24.25 | 0.64 | 336.6 / 340.4 | -48.2 / -46.4 |
-| ff_hot | 1000 | 30.84 / 31.00 | 0.52 | 252.3 / 254.0 | -46.5 / -44.9 |
+| tt | 1000 | 25.01 / 25.08 | 0.28 | 245.9 / 246.5 | -43.5 / -43.0 |
+| ss_cold | 1000 | 20.50 / 20.53 | 0.18 | 218.2 / 218.1 | -39.8 / -39.4 |
+| ss_cold | 1100 | 25.13 / 25.24 | 0.42 | 176.9 / 177.1 | -36.4 / -35.6 |
+| ss_hot | 1000 | 19.23 / 19.29 | 0.29 | 286.4 / 286.6 | -42.8 / -42.6 |
+| ss_hot | 1100 | 23.41 / 23.54 | 0.54 | 238.5 / 238.7 | -40.3 / -39.8 |
+| ff_cold | 0001 | 26.12 / 26.17 | 0.19 | 259.4 / 259.6 | -47.7 / -47.2 |
+| ff_cold | 1000 | 33.56 / 33.69 | 0.38 | 188.2 / 188.7 | -44.7 / -44.1 |
+| ff_hot | 0001 | 24.30 / 24.22 | 0.34 | 342.2 / 344.1 | -47.2 / -45.4 |
+| ff_hot | 1000 | 31.09 / 31.04 | 0.18 | 252.7 / 254.7 | -45.7 / -44.0 |
 
-At tt and code 1000 the model gives the low band -0.037 dB and 17.25 ns of group delay at
-1 MHz against 16.93 ns for the all-pass, and the high band -0.94 dB at 100 MHz (the whole run's
-model bench log). The low band's delay now includes its output resistor's 0.3 ns, which the
-sum's best-fit delay takes up; the gain error and the delay difference inside the bank are what
-leave the low band's residue in the high band. The model's residue at 2 MHz is -39.0 to
--53.0 dB over the corners against -38.2 to -53.1 dB on the transistors, and its worst of 30
-mismatch draws is -30.9 dB (ss_cold) to -37.4 dB, -34.9 dB at tt against -36.2 dB for the
-residue row's 30 transistor samples there. The 200-draw record of the model's mismatch (Mismatch
-on the model record under doc/sweeps) and the trim table were made before this change and were
-not rerun. The model reads low by 0.5 to 2.4% at every code and corner in that table, more at
-codes with the lower bits set, and in the whole run by 0.5 to 1.7%. We have not traced that
-part. The trim ladder of the extracted biquad, which the schematic cell's fit does not see, is
-one unchecked candidate.
+At tt and code 1000 the model gives the low band -0.037 dB and 17.19 ns of group delay at
+1 MHz against 16.86 ns for the all-pass, and the high band -0.90 dB at 100 MHz (the whole run's
+model bench log). The low band's delay includes its output resistor's 0.3 ns, which the sum's
+best-fit delay takes up; the gain error and the delay difference inside the bank are what leave
+the low band's residue in the high band. The model's residue at 2 MHz is -38.4 to -53.5 dB over
+the corners against -37.5 to -51.5 dB on the transistors, and its worst of 30 mismatch draws is
+-31.8 dB (ss_cold) to -39.5 dB, -36.4 dB at tt against -37.3 dB for the residue row's 30
+transistor samples there. The 200-draw record of the model's mismatch (Mismatch on the model
+record under doc/sweeps) was made before the recombination change and was not rerun. The
+model's error fell from 0.5 to 1.7% to 0.2 to 0.5% once the cell fit took each admittance from
+both sides' currents (the trim_span attempts record), and it no longer grows with the lower bits.
 
-The recombined chirp's SNDR is 39.3 to 40.7 dB, and the model bench logs its parts: 47.5 to
-53.3 dB on the linear model, 42.5 to 46.7 dB with the cubics and mismatch but no noise, and 39.7
-to 42.2 dB with noise and mismatch but no cubics. The hot corners are noise-limited, ss_cold by
+The recombined chirp's SNDR is 38.97 to 40.58 dB, and the model bench logs its parts: 46.5 to
+52.9 dB on the linear model, 41.9 to 46.6 dB with the cubics and mismatch but no noise, and 39.7
+to 41.9 dB with noise and mismatch but no cubics. The hot corners are noise-limited, ss_cold by
 the all-pass's cubics, as the attempts record for model_sndr explains.
 
 A wiring slip that leaves the cells' values alone but breaks the topology shows as a
@@ -255,18 +255,14 @@ cell makes model_agreement fail in the whole run's fault check.
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
-| ap_gain (own row) | 0.92 dB at ff_hot, 0.91 dB at ff_cold, 0.80 to 0.85 dB at tt and ss | at most 0.85 dB | With node 2's wiring estimated as drawn, node 2 still holds about 0.43 pF a side to ground against 2.8 pF of feed-forward. The lean cells, the lean CMFB, the smaller subtractor pairs and the all-pass without its feed-forward cell took it from 1.01 dB (AC at 100 MHz, ff_hot) to 0.86 dB; about 60 fF more is left for the all-pass's drawing to find (the ap_gain attempts record). The split's own 1 dB is met at every corner. |
-| wakeup_fast (stretch, gates nothing) | 408.3 ns at ss_hot, 367.5 ns at tt, 312.8 and 313.7 ns at ff | at most 300 ns | vcm is a replica of a few kilohm that carries 4.2 pF of MOS capacitors, the feed-forward MIMs and now node 1's MIMs of the all-pass through the input legs, so it recovers slowly after power-down. A vcm driver that can source and sink would give the time back. |
-| model_sndr (stretch, gates nothing) | 39.3 dB at ss_hot, 39.5 dB at ff_hot, 40.1 to 40.7 dB at the other corners | at least 40 dB | The hot corners are limited by the all-pass cells' and the subtractor's noise (39.7 and 39.8 dB without the cubics). Halving it needs about 0.4 mA more, past what the supply row leaves with margin (the model_sndr attempts record). |
-| Headroom at the crossings (outside CI) | 31 mV at 85 C and 32 mV at -40 C on the CMFB sense devices, ss devices with low R and C at 1.62 V | at least 50 mV | This crossing is not one of the five corners. Every other row is met there. |
-
-The crossing figures are from the schematic, before the first biquad was drawn and before the
-recombination changed the subtractor, the all-pass and its cells; they were not rerun.
+| ap_gain (own row) | 0.97 dB at ff_hot, 0.96 dB at ff_cold, 0.89 dB at tt, 0.84 to 0.85 dB at ss | at most 0.85 dB | With node 2's wiring estimated as drawn, node 2 still holds about 0.43 pF a side to ground against 2.8 pF of feed-forward. The lean cells, the lean CMFB, the smaller subtractor pairs and the all-pass without its feed-forward cell took it from 1.01 dB (AC at 100 MHz, ff_hot) to 0.86 dB, and the branched trim ladder on the all-pass's cells gave 0.07 dB of that back (0.93 dB in the same AC run); what is left is for the all-pass's drawing to find (the ap_gain attempts record). The split's own 1 dB is met at every corner. |
+| model_sndr (stretch, gates nothing) | 38.97 dB at ss_hot, 39.46 dB at ff_hot, 39.83 dB at ss_cold, 39.97 dB at tt, 40.58 dB at ff_cold | at least 40 dB | The hot corners are limited by the all-pass cells' and the subtractor's noise. Halving it needs about 0.4 mA more, past what the supply row leaves (3.91 of 4 mA at tt; the model_sndr attempts record). |
+| Headroom at the crossings (outside CI) | 28.3 mV at 85 C and 34.2 mV at -40 C on the CMFB sense devices (ss devices with low R and C, 1.62 V); 48.4 mV on the bias core's diode cascodes (ff devices with high R and C, 85 C) | at least 50 mV | These crossings are not among the five corners, and every other row is met there (`make crossings`, 2026-12-21, first biquad extracted). The crossed_headroom attempts record has the CMFB's five attempts. |
 
 ## Plots
 
 Both bands at code 1000 (before trim) at tt, ss_hot and ff_cold, transistors solid and the
-model dashed. The runs are the whole run's model bench at each corner (2026-12-20), with the
+model dashed. The runs are the whole run's model bench at each corner (2026-12-21), with the
 first biquad extracted and the rest schematic, drawn by `python3 -m pielo.datasheet_plots`
 from those run folders. Before trim the low band's corner moves from about 19.3 MHz at ss_hot
 to 33.6 MHz at ff_cold, which is what the trim takes out. From 60 to 100 MHz the high band sits
@@ -275,15 +271,15 @@ band's corner before trim reaches into that stretch.
 
 ![both bands at three corners](bands.png)
 
-The chirp split at tt from the whole run (split bench, extracted first biquad, 2026-12-20),
-with a split error of -43.3 dB and the bands' sum within -51.5 dB of the all-pass output.
+The chirp split at tt from the whole run (split bench, extracted first biquad, 2026-12-21),
+with a split error of -43.2 dB and the bands' sum within -52.2 dB of the all-pass output.
 
 ![chirp split at tt](split_tt.png)
 
 Low-band output noise density at tt and code 1000, from .noise on the transistors over 1 to
 25 MHz (noise bench, first biquad extracted) and from the model over 1 to 100 MHz (model bench),
-both from the whole run of 2026-12-20. The transistors give 246.7 uVrms over 1 to 25 MHz and
-the model 245.8 uVrms. The density is 54 nV/rtHz at 1 MHz and peaks at 56 nV/rtHz near
+both from the whole run of 2026-12-21. The transistors give 246.5 uVrms over 1 to 25 MHz and
+the model 245.9 uVrms. The density is 54 nV/rtHz at 1 MHz and peaks at 56 nV/rtHz near
 21 MHz.
 
 ![low-band noise at tt](noise_tt.png)
@@ -296,8 +292,9 @@ the first biquad extracted, before this change (the low-pass did not change). Th
 ![THD against amplitude](thd_amplitude.png)
 
 Wake-up at tt from pd release with the input at rest (the whole run's wakeup bench, first
-biquad extracted, 2026-12-20). The shaded bands are 1% of each band's final common mode and
-2 mV of offset, and the dashed line is the measured wake-up at 367.5 ns.
+biquad extracted, 2026-12-21). Before the release both bands' pins sit at vss. The shaded
+bands are 1% of each band's final common mode and 2 mV of offset, and the dashed line is the
+measured wake-up at 99.2 ns.
 
 ![wake-up at tt](wakeup_tt.png)
 
