@@ -134,3 +134,12 @@ on d1 and d2 with a 5.8 fF coupling between them, against the schematic's 10 fF 
 were copied into the first biquad's four cells of a schematic bank. They moved fc by -0.19% at
 code 0000 to +0.03% at code 1111, a small part of the extracted bank's -1.50% to -0.71% against
 the schematic bank. The rest lies in the biquad's own level and is not traced yet.
+
+## After the vcm driver
+
+The vcm driver's replica first left ncas 19 mV low, which took 0.8% off the cells' Gm and the
+top ratio to 1.4283 (whole run, missed). With the ncas chain back at its old level the whole run
+of 2026-12-21 gives 0.7495 at code 0000, 1.4300 at code 1111 and a largest step of 5.2999%, and
+lp_corner 25.077 MHz at tt. The margins are 0.07% and 0.0001 points, so the bench must be rerun
+after any change to the cells, the bias cell or the drawn biquad.
+

@@ -37,7 +37,7 @@ wakeup bench at each corner.
 | 6 | Ideal buffers between the core's pg and pcg and the consumers' gates | bias settled by 150 ns, bank over 600 ns: the all-pass stayed at ground |
 | 7 | 6, and the all-pass nodes and both bands' pins at vss in power-down | 179 ns |
 | 8 | The buffers built: a second mirror line with a four-unit diode, a four times stronger pcg line, and a unity-gain driver on the replica | 116 ns at tt; 91 to 148 ns at the other corners |
-| 9 | 8 with the core at three times the unit for matching, an lvt driver mirror, the replica back on pg, and the subtractor's gate line held in power-down | 77 to 133 ns at the five corners |
+| 9 | 8 with the core at three times the unit for matching, an lvt driver mirror, the replica back on pg, and the subtractor's gate line held in power-down | 77 to 134 ns at the five corners (whole run, 2026-12-21), 89 to 118 ns at the seven crossings |
 
 The stretch row is met. The 4.2 pF of MOS capacitance on vcm stays: it makes the driver's
 dominant pole (68 to 70 degrees, cmfb_loop's vcm loop), and the driver slews it in a few
