@@ -23,8 +23,9 @@ REFERENCE_OHM = 17562.0
 REFERENCE_KELVIN = 300.15
 TEMPERATURE_EXPONENT = 0.9
 
-# The probe's nominal is 0.88 to 1.19 of the law over the corners, crossings and mismatch
-# samples run so far; outside this range the probe itself is broken.
+# The probe's nominal is 0.85 to 1.17 of the law over the corners, crossings and mismatch
+# samples of the whole run and the crossings of 2026-12-21; outside this range the probe itself
+# is broken.
 LAW_RANGE = (0.75, 1.33)
 
 
@@ -136,8 +137,9 @@ def reference_nominal_ua(probe_ua, rpoly_ohm, temp_c):
     constant-gm core with ideal mirrors in the same run, so it carries the run's device corner,
     poly and temperature, and PROBE_RATIO turns it into the cell's reference current. Over the
     five corners and seven crossings, each also at 1.62 and 1.98 V, a live cell without mismatch
-    gives 0.98 to 1.02 of this (headroom bench), where the constant-gm law alone gave 0.88 to
-    1.12. The law still bounds the probe, so that a broken probe can't pass a dead bank.
+    gives 0.976 to 1.017 of this (headroom bench, 2026-12-21), where the constant-gm law alone
+    gives 0.88 to 1.13. The law still bounds the probe, so that a broken probe can't pass a dead
+    bank.
     """
     if probe_ua <= 0:
         raise MeasurementError(f"alive line has probe_ua {probe_ua:g}, not positive")
