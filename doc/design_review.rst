@@ -438,7 +438,8 @@ change (``signoff run signoff/pielo.toml``, 2026-12-21, first biquad extracted),
        four-unit cascoded diode, the pcg line is four times stronger, and the all-pass's nodes
        and both bands' pins sit at vss in power-down with the inputs and vcm.
      - wakeup, wakeup_fast
-     - 77 to 134 ns at the five corners (from 302 to 408 ns); the bias settles in about 50 ns
+     - 77 to 134 ns at the five corners (from 302 to 408 ns); the reference is within 2% of
+       final 78 ns after release at tt, with a 4 times peak for about 10 ns
    * - V2
      - vcm was a replica of a few kilohm that could source only its own 51 uA.
      - major

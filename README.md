@@ -92,8 +92,9 @@ node 2 (62.9 to 66.0 deg), and the vcm driver's own loop, broken at its sense pi
 vcm comes from a unity-gain OTA on the bias cell's replica (80 uA, lvt mirror), which sources
 and sinks what the inputs' MIMs throw at it after power-down. The bias core runs at three
 times the unit current, and the consumers hang on a second mirror line with a four-unit diode,
-so the reference settles about 50 ns after pd falls instead of overshooting nine times for
-200 ns. In power-down both bands' pins and the all-pass's nodes are held at vss, the level of
+so the reference peaks at four times its value for about 10 ns and is within 2% of it 78 ns
+after pd falls, where it peaked at nine times and took about 200 ns before (wakeup bench at tt,
+with the reference copy's current saved). In power-down both bands' pins and the all-pass's nodes are held at vss, the level of
 the inputs and vcm then, so they rise together at release. The wake-up is 77 to 134 ns (from
 302 to 408 ns), and the stretch row is met; its attempts are in `doc/attempts/wakeup.md`. The
 reference current spreads with a sigma of 4.6% over the residue bench's 30 mismatch draws at tt

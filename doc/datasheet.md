@@ -127,7 +127,8 @@ all-pass's internal nodes are held at vss, so a sampler sees 0 V on all four pin
 draws 0.74 uA at 1.98 V, 85 C and the fast corner, measured 1.9 to 3 us after pd rises, while
 floating gate lines still drift.
 
-After pd falls, the bias restarts in about 50 ns, the vcm driver brings vcm up and the
+After pd falls, the bias restarts (its reference is within 2% of final 78 ns later at tt), the
+vcm driver brings vcm up and the
 common-mode loops pull every node to it. Because the inputs (which ride on vcm) and the all-pass
 nodes start together at vss, the MIMs between them carry little charge on the way up. We count
 the bank as awake once both bands' common mode stays within 1% of its final value and each
