@@ -333,7 +333,7 @@ mirror whose drain follows pg2 over 0.7 V, vcm at ff_hot came out 23 mV over the
 and the second biquad's input devices kept 44 mV at ff devices with high R and C, 85 C. The
 line's NMOS mirror has a cascode on vbc now, the replica and the ncas chain are back on pg, and
 the core's input devices keep L=0.5 so that the reference current follows process as before.
-vcm is then within 2 mV of the old replica at ss and 7 to 16 mV over it at tt and ff, of which
+vcm is then within 3 mV of the old replica at ss and 7 to 16 mV over it at tt and ff, of which
 the driver's systematic offset is 3 to 7 mV (bias cell alone at the five corners).
 
 ## Trim ladder: the first branched cut moved code 1000
