@@ -198,7 +198,7 @@ def test_dead_bank_with_a_dead_probe_fails(tmp_path):
 
 def test_live_bank_at_a_crossing_passes():
     # the widest sample of the crossings run; the constant-gm law alone reads it 28% high
-    [record] = read_alive(CASES / "live_ff_highrc_cold_sample_3.log")
+    [record] = read_alive(CASES / "live_ff_highrc_cold_sample_3.txt")
     law = constant_gm_ua(record["rpoly_ohm"], record["temp_c"])
     assert record["iref_ua"] / law == pytest.approx(1.279, abs=1e-3)
     check_alive(record, need_ac=True)
@@ -206,6 +206,6 @@ def test_live_bank_at_a_crossing_passes():
 
 
 def test_powered_down_bank_at_a_crossing_fails():
-    [record] = read_alive(CASES / "dead_ff_highrc_cold_pd_high.log")
+    [record] = read_alive(CASES / "dead_ff_highrc_cold_pd_high.txt")
     with pytest.raises(MeasurementError, match="dead bank: iref"):
         check_alive(record, need_ac=True)
