@@ -35,7 +35,7 @@ vt2 t2 0 {vdd*code2}
 vt1 t1 0 {vdd*code1}
 vt0 t0 0 {vdd*code0}
 
-* copy of the bias cell's resistor and a temperature probe, for the alive check
+* a strip of the bias cell's poly and a temperature probe, for the alive check (as in pins.spice)
 vrpoly rpoly 0 1
 xrpoly rpoly 0 0 sky130_fd_pr__res_high_po w=1.41 l=75.05
 vtemp tprobe 0 0

@@ -13,8 +13,9 @@ rt2 t2_drive t2 1k
 rt1 t1_drive t1 1k
 rt0 t0_drive t0 1k
 
-* copy of the bias cell's resistor and a temperature probe, by which the alive check bounds
-* its probe of the bias core with the constant-gm law
+* a strip of the bias cell's poly and a temperature probe, by which the alive check bounds its
+* probe of the bias core with the constant-gm law; the law takes ratios to this strip's value at
+* tt, so it keeps R1's old length (75.05 um) while R1 itself is 23.95 um
 vrpoly rpoly 0 1
 xrpoly rpoly 0 0 sky130_fd_pr__res_high_po w=1.41 l=75.05
 vtemp tprobe 0 0

@@ -157,7 +157,7 @@ def constant_gm_ua(rpoly_ohm, temp_c):
 
     The beta multiplier sets gm*R, so the current goes as 1/R^2 of the poly. The mobility adds
     about T^0.9 (the bias cell at tt gives 0.810 at -40 C and 1.186 at 85 C of its 27 C value
-    in I*R^2). rpoly_ohm is a copy of the cell's resistor measured in the same run. The law
+    in I*R^2). rpoly_ohm is a strip of the cell's poly (R1's old length) measured in the same run. The law
     knows nothing of the device corner.
     """
     if rpoly_ohm <= 0:
