@@ -50,7 +50,8 @@ def test_probe_mirror_is_the_core_mirror():
 
 
 def test_probe_devices_are_single_instances():
-    # m copies would share one mismatch draw of a single core's size
+    # the kit scales mismatch by the subcircuit's mult, so an m= copy without mult= would carry
+    # a single core's mismatch; one wide device needs neither
     text = PROBE.read_text().lower()
     devices = [line for line in text.splitlines() if line.startswith("xprobe_")]
     assert len(devices) == 3
