@@ -45,7 +45,7 @@ cwc2 cmc2 vss 15f
 * power-down: both nodes to vss, as the inputs (on vcm) and vcm are
 * The nodes float high otherwise, and falling 0.5 to 1.8 V at release they drag the inputs
 * below ground through node 1's and the feed-forward MIMs, which held the wake-up for 200 ns.
-* Minimum switches: each adds about 0.3 fF to its node.
+* Minimum switches, so that each adds only a W=0.42 drain to its node.
 xpd1p n1p pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xpd1n n1n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xpd2p outp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
