@@ -126,10 +126,10 @@ gives a figure at every crossing. The sweeps of the Model section other than the
 were not rerun.
 
 The whole CI run (`bash .ci/run` from a fresh clone with an empty HOME and shared/ beside it,
-which installs the Python packages and runs `make test`) took 16 minutes on 8 cores on
-2026-12-21, on commit d96ffb4: 472 pytest cases passed, the bank's configuration ended
+which installs the Python packages and runs `make test`) took 18 minutes on 8 cores on
+2026-12-21, on commit ca29e84: 472 pytest cases passed, the bank's configuration ended
 `SIGNOFF OPEN` (ap_gain pending) and the biquad's `SIGNOFF PASS`, with values identical to the
-whole run above. The commits after it change only documents and comments.
+whole run above. The commit after it changes only this paragraph.
 
 ## How it is built
 
