@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all deps netlist layout layout-png test pytest signoff split-plot datasheet-plots trim-table thd-sweep \
+.PHONY: all deps netlist layout layout-xor layout-png test pytest signoff split-plot datasheet-plots trim-table thd-sweep \
 	noise-spectrum model-mismatch crossings crossing-runs clean
 
 all: netlist layout
@@ -43,14 +43,29 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Magic runs in build/layout, where its generators leave their cell files
-layout: build/layout/pielo_lp_bq1.gds
+# Each drawn block's top file in layout/ sources the shared parts it uses. Magic runs in a
+# folder of its own for each block, where the kit's generators leave their cell files.
+DRAWN := pielo_lp_bq1
+LAYOUT_PARTS := $(filter-out $(DRAWN:%=layout/%.tcl),$(wildcard layout/*.tcl))
 
-build/layout/pielo_lp_bq1.gds: layout/pielo_lp_bq1.tcl
-	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pielo_lp_bq1.tcl > magic.log 2>&1 \
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl $(LAYOUT_PARTS)
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
-	@test -s $@ || { echo "$@: Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
+	@test -s build/layout/$*/$*.gds || { echo "$@: Magic wrote no GDS; see build/layout/$*/magic.log"; exit 1; }
+	mv build/layout/$*/$*.gds $@
+
+# The first biquad drawn by the scripts at XOR_REF against the present scripts, every layer
+# and label XORed by KLayout; XOR_REF is the last revision with the single script.
+XOR_REF ?= ea1ff48
+layout-xor: build/layout/pielo_lp_bq1.gds
+	rm -rf build/xor && mkdir -p build/xor
+	git archive $(XOR_REF) layout | tar -x -C build/xor
+	cd build/xor && magic -dnull -noconsole -rcfile $(MAGICRC) layout/pielo_lp_bq1.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	$(PYTHON) layout/xor.py build/xor/pielo_lp_bq1.gds build/layout/pielo_lp_bq1.gds
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp build/layout/pielo_lp_bq1.gds doc/pielo_lp_bq1_layout.png
