@@ -1,4 +1,4 @@
-"""Common-mode loop gain and phase margin from a voltage and a current injection."""
+"""Common-mode loop gain and phase margin, from injections at a break or at two nets."""
 import numpy as np
 
 from pielo.runfiles import MeasurementError
@@ -37,3 +37,14 @@ def phase_margin(frequency, loop_gain):
     crossover = 10 ** (log_frequency[index - 1] + fraction * (log_frequency[index] - log_frequency[index - 1]))
     phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     return float(180 + phase_at), float(crossover)
+
+
+def ratio_loop_gain(node_over_cmc, cmc_over_node):
+    """Loop gain of a common-mode loop from two injections, neither of which cuts it.
+
+    node_over_cmc is the node's common mode over the CMFB's output line with a current into
+    that line, cmc_over_node the reverse with a current into the node. Each ratio is one half
+    of the loop, so T = -(product), positive at DC for negative feedback. It holds while each
+    of the two nets is reached from the rest of the loop only through the other.
+    """
+    return -np.asarray(node_over_cmc, dtype=complex) * np.asarray(cmc_over_node, dtype=complex)

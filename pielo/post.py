@@ -136,6 +136,34 @@ def post_cmfb_loop(run_dir, loops=None):
     return [("pm_deg", margins[worst][0])]
 
 
+CM_LOOPS = ("bq1_n1", "bq1_n2", "bq2_n1", "bq2_n2", "ap_n1", "ap_n2")
+
+
+def post_cm_loops(run_dir):
+    from pielo import cmfb
+
+    require_alive(run_dir, need_ac=False)
+    margins = {}
+    for name in CM_LOOPS:
+        ratios = []
+        for side in ("cmc", "node"):
+            table = sweep(run_dir, f"from_{side}_{name}.txt", ("r_re", "r_im"))
+            ratios.append((table["frequency"], table["r_re"] + 1j * table["r_im"]))
+        (frequency, node_over_cmc), (other, cmc_over_node) = ratios
+        if len(frequency) != len(other) or (frequency != other).any():
+            raise MeasurementError(f"{name}: its two runs have different frequencies")
+        try:
+            margins[name] = cmfb.phase_margin(frequency, cmfb.ratio_loop_gain(node_over_cmc, cmc_over_node))
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}: {error}") from None
+
+    for name, (margin, crossover) in margins.items():
+        note(f"{name}: phase margin {margin:.1f} deg at {crossover / 1e6:.4g} MHz")
+    worst = min(margins, key=lambda name: margins[name][0])
+    note(f"worst loop: {worst}, {margins[worst][0]:.1f} deg")
+    return [("pm_deg", margins[worst][0])]
+
+
 def post_bias_start(run_dir):
     from pielo import bias
 
@@ -162,6 +190,7 @@ BENCHES = {
     "pd_current": post_pd_current,
     "cmfb_loop": post_cmfb_loop,
     "bias_start": post_bias_start,
+    "cm_loops": post_cm_loops,
     "lp_corner_fc": post_lp_corner_fc,
 }
 

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from pielo.cmfb import double_injection_loop_gain, phase_margin
+from pielo.cmfb import double_injection_loop_gain, phase_margin, ratio_loop_gain
+from pielo.post import CM_LOOPS, post_cm_loops
 from pielo.runfiles import MeasurementError
 
 
@@ -187,3 +188,50 @@ def test_loop_deck_writes_every_named_loop():
     named = set(re.search(r"--loops (\S+)", bench["post"]).group(1).split(","))
     written = set(re.findall(r"^wrdata loop_(\w+)\.txt", LOOP_DECK.read_text(), re.MULTILINE))
     assert named == written == LOOPS
+
+
+# cm_loops: two injections, neither cutting the loop
+CM_DECK = ROOT / "benches" / "cm_loops.sp"
+ALIVE_LINE = "alive iref_ua 10.61 iref_nom_ua 10.6 vcm_mv 852.1 lo_cm_mv 851.7 hi_cm_mv 853.0"
+
+
+def test_two_ratios_recover_the_loop_gain():
+    frequency = grid()
+    loop_gain = THREE_POLE(frequency)
+    # node over cmc: the loads and the node, inverting; cmc over node: the CMFB
+    forward = -2e-3 * 50e3 / (1 + 1j * frequency / 1e5)
+    backward = loop_gain / -forward
+    margin, _ = phase_margin(frequency, ratio_loop_gain(forward, backward))
+    assert np.allclose(ratio_loop_gain(forward, backward), loop_gain, rtol=1e-9)
+    assert margin == pytest.approx(exact_margin(THREE_POLE), abs=0.3)
+
+
+def test_cm_deck_injects_every_loop_of_the_post():
+    text = CM_DECK.read_text()
+    loops = re.search(r"^set loops = \( (.*) \)$", text, re.M).group(1).split()
+    assert tuple(loops) == CM_LOOPS
+    injections = re.search(r"^set injs = \( (.*) \)$", text, re.M).group(1).split()
+    sources = set(re.findall(r"^(i\S+) 0 \S+ dc 0 ac 0$", text, re.M))
+    for name in injections:
+        assert {name + "c", name + "p", name + "n"} <= sources
+    for key in ("cmcs", "sideps", "sidens"):
+        nets = re.search(rf"^set {key} = \( (.*) \)$", text, re.M).group(1).split()
+        assert len(nets) == len(loops)
+        for net in nets:
+            assert re.search(rf"^i\S+ 0 {re.escape(net)} dc 0 ac 0$", text, re.M), net
+
+
+def test_cm_post_reads_every_loop(tmp_path):
+    frequency = grid(1e5, 1e9)
+    loop_gain = TWO_POLE(frequency)
+    forward = -np.ones_like(loop_gain) * 10
+    for name in CM_LOOPS:
+        for side, ratio in (("cmc", forward), ("node", loop_gain / 10)):
+            rows = "\n".join(f"{f:.10e} {r.real:.10e} {r.imag:.10e}" for f, r in zip(frequency, ratio))
+            (tmp_path / f"from_{side}_{name}.txt").write_text("frequency r_re r_im\n" + rows + "\n")
+    (tmp_path / "run.log").write_text(ALIVE_LINE + "\n")
+    figures = dict(post_cm_loops(tmp_path))
+    assert figures["pm_deg"] == pytest.approx(exact_margin(TWO_POLE), abs=0.3)
+    (tmp_path / "from_node_ap_n2.txt").unlink()
+    with pytest.raises(MeasurementError, match="from_node_ap_n2.txt"):
+        post_cm_loops(tmp_path)

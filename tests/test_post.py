@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from pielo.post import BENCHES, main
+from pielo.post import BENCHES, CM_LOOPS, main
 
 ROOT = Path(__file__).resolve().parent.parent
 ALIVE = "alive iref_ua 10.61 iref_nom_ua 10.6 vcm_mv 852.1 lo_cm_mv 851.7 hi_cm_mv 853.0"
@@ -130,6 +130,16 @@ def write_bench(bench, folder, chirp_bank):
         write_table(folder / "loop_bq1_n1.txt", loop_injections(1e3, [1e4, 30e6], frequency))
         write_table(folder / "loop_sub.txt", loop_injections(300.0, [1e5, 5e6, 60e6], frequency))
         return "loop_sub.txt", "pm_deg", THREE_POLE_MARGIN
+
+    if bench == "cm_loops":
+        frequency = log_grid(1e5, 1e9, 40)
+        loop_gain = 1e3 / (1 + 1j * frequency / 1e4) / (1 + 1j * frequency / 30e6)
+        forward = -20.0 / (1 + 1j * frequency / 2e5)
+        for name in CM_LOOPS:
+            for side, ratio in (("cmc", forward), ("node", loop_gain / -forward)):
+                write_table(folder / f"from_{side}_{name}.txt",
+                            {"frequency": frequency, "r_re": ratio.real, "r_im": ratio.imag})
+        return "from_node_ap_n2.txt", "pm_deg", TWO_POLE_MARGIN
 
     if bench == "bias_start":
         time = np.arange(0, 15e-6 + 0.5e-9, 1e-9)
