@@ -14,12 +14,17 @@ xcm1 vdd vss n1p n1n vcm cmc1 nbias pcas pielo_cmfb
 xint vdd vss n1p n1n outp outn cmc2 nbias pcas ncas t3 t2 t1 t0 pielo_gm
 xcm2 vdd vss outp outn vcm cmc2 nbias pcas pielo_cmfb
 
-* node capacitors, 4.88 pF and 2.24 pF a side; node 2 is 1% under its value before the output
-* resistor, which damps it a little
-xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=49.40 l=49.40
-xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=49.40 l=49.40
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=33.50 l=33.50
-xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=33.50 l=33.50
+* node capacitors, 4.88 pF and 2.24 pF a side at tt; node 2 is 1% under its value before the
+* output resistor, which damps it a little
+* Arrays of equal units, sized with the kit's dw and edge term (AC at 1 MHz) to hold what squares
+* of 49.40 and 33.50 um held, then shrunk by what the drawn biquad's extraction adds over the
+* estimates below (182 fF on node 1 and 106 fF on node 2, fitted at tt on its AC response).
+* 4 of 24.62 um would hold the square's 4.91 pF; 24.16 um is 181 fF less
+xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=24.16 l=24.16 m=4
+xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=24.16 l=24.16 m=4
+* 2 of 23.64 um would hold the square's 2.27 pF; 23.08 um is 105 fF less
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=23.08 l=23.08 m=2
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=23.08 l=23.08 m=2
 
 * estimated wiring
 cw1p n1p vss 20f
