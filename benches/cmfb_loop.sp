@@ -10,7 +10,7 @@
 .param bq1_n1_mim=14.92 bq1_n1_units=4 bq1_n2_mim=20.53 bq1_n2_units=8
 .param bq1_n1_wire=20f bq1_n2_wire=20f bq1_cmc_wire=15f
 * pielo_lp_bq2
-.param bq2_n1_mim=49.40 bq2_n2_mim=33.50
+.param bq2_n1_mim=24.16 bq2_n1_units=4 bq2_n2_mim=23.08 bq2_n2_units=2
 .param bq2_n1_wire=20f bq2_n2_wire=20f bq2_cmc_wire=15f
 * pielo_lpf
 .param lpf_mid_wire=30f
@@ -109,8 +109,8 @@ cwca2 ca2 0 {bq1_cmc_wire}
 
 xlb2 vdd 0 n2p n2n b2p b2n cb2 nb2 pc2 nc2 t2_3 t2_2 t2_1 t2_0 pielo_gm
 xcb2 vdd 0 b2p b2n vcm2 cb2 nb2 pc2 pielo_cmfb
-xclb2p b2p 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n1_mim} l={bq2_n1_mim}
-xclb2n b2n 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n1_mim} l={bq2_n1_mim}
+xclb2p b2p 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n1_mim} l={bq2_n1_mim} m={bq2_n1_units}
+xclb2n b2n 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n1_mim} l={bq2_n1_mim} m={bq2_n1_units}
 cwb2p b2p 0 {bq2_n1_wire}
 cwb2n b2n 0 {bq2_n1_wire}
 cwcb2 cb2 0 {bq2_cmc_wire}
@@ -131,8 +131,8 @@ xin3 vdd 0 vcm3 vcm3 n3p n3n cl3 nb3 pc3 nc3 t3_3 t3_2 t3_1 t3_0 pielo_gm
 xfb3 vdd 0 vcm3 vcm3 n3p n3n cl3 nb3 pc3 nc3 t3_3 t3_2 t3_1 t3_0 pielo_gm
 xdm3 vdd 0 n3n n3p n3p n3n cl3 nb3 pc3 nc3 t3_3 t3_2 t3_1 t3_0 pielo_gm
 xcm3 vdd 0 n3p n3n vcm3 cd3 nb3 pc3 pielo_cmfb
-xc3p n3p 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n1_mim} l={bq2_n1_mim}
-xc3n n3n 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n1_mim} l={bq2_n1_mim}
+xc3p n3p 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n1_mim} l={bq2_n1_mim} m={bq2_n1_units}
+xc3n n3n 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n1_mim} l={bq2_n1_mim} m={bq2_n1_units}
 cw3p n3p 0 {bq2_n1_wire}
 cw3n n3n 0 {bq2_n1_wire}
 cwc3 cl3 0 {bq2_cmc_wire}
@@ -141,8 +141,8 @@ iin3 0 cd3 dc 0 ac {sw}
 
 xla3 vdd 0 n3p n3n a3p a3n ca3 nb3 pc3 nc3 t3_3 t3_2 t3_1 t3_0 pielo_gm
 xca3 vdd 0 a3p a3n vcm3 ca3 nb3 pc3 pielo_cmfb
-xcla3p a3p 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n2_mim} l={bq2_n2_mim}
-xcla3n a3n 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n2_mim} l={bq2_n2_mim}
+xcla3p a3p 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n2_mim} l={bq2_n2_mim} m={bq2_n2_units}
+xcla3n a3n 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n2_mim} l={bq2_n2_mim} m={bq2_n2_units}
 cwa3p a3p 0 {bq2_n2_wire}
 cwa3n a3n 0 {bq2_n2_wire}
 cwca3 ca3 0 {bq2_cmc_wire}
@@ -163,8 +163,8 @@ cwvc4 vcm4 0 {bank_vcm_wire}
 
 xint4 vdd 0 vcm4 vcm4 n4p n4n cl4 nb4 pc4 nc4 t4_3 t4_2 t4_1 t4_0 pielo_gm
 xcm4 vdd 0 n4p n4n vcm4 cd4 nb4 pc4 pielo_cmfb
-xc4p n4p 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n2_mim} l={bq2_n2_mim}
-xc4n n4n 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n2_mim} l={bq2_n2_mim}
+xc4p n4p 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n2_mim} l={bq2_n2_mim} m={bq2_n2_units}
+xc4n n4n 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n2_mim} l={bq2_n2_mim} m={bq2_n2_units}
 cw4p n4p 0 {bq2_n2_wire}
 cw4n n4n 0 {bq2_n2_wire}
 cwi4p n4p 0 {bank_lo_int_wire}
@@ -181,8 +181,8 @@ iin4 0 cd4 dc 0 ac {sw}
 
 xla4 vdd 0 n4n n4p a4p a4n ca4 nb4 pc4 nc4 t4_3 t4_2 t4_1 t4_0 pielo_gm
 xca4 vdd 0 a4p a4n vcm4 ca4 nb4 pc4 pielo_cmfb
-xcla4p a4p 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n1_mim} l={bq2_n1_mim}
-xcla4n a4n 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n1_mim} l={bq2_n1_mim}
+xcla4p a4p 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n1_mim} l={bq2_n1_mim} m={bq2_n1_units}
+xcla4n a4n 0 sky130_fd_pr__cap_mim_m3_1 w={bq2_n1_mim} l={bq2_n1_mim} m={bq2_n1_units}
 cwa4p a4p 0 {bq2_n1_wire}
 cwa4n a4n 0 {bq2_n1_wire}
 cwca4 ca4 0 {bq2_cmc_wire}

@@ -70,6 +70,9 @@ EXCLUDED_DRAWN = {
     },
 }
 
+# The second biquad is drawn from the same cells.
+EXCLUDED_DRAWN["pielo_lp_bq2"] = EXCLUDED_DRAWN["pielo_lp_bq1"]
+
 KIT_MOSFETS = (
     "sky130_fd_pr__nfet_01v8",
     "sky130_fd_pr__nfet_01v8_lvt",
@@ -233,12 +236,14 @@ def drawn_kind(device, drawn):
 def judged(devices, excluded=EXCLUDED, drawn=EXCLUDED_DRAWN):
     """The devices to judge, without dummies; fails if an exclusion names a device the netlist lacks.
 
-    A drawn cell's kinds are checked only where the netlist holds that cell extracted.
+    A cell's names are checked only where the netlist holds that cell, since a drawn block's
+    leaves are gone from it once extracted, and a drawn cell's kinds only where it is extracted.
     """
     found = {(device.cell, device.name) for device in devices}
-    absent = [f"{cell} {name}" for cell, names in excluded.items() for name in names if (cell, name) not in found]
-    kinds = {(device.cell, drawn_kind(device, drawn)) for device in devices}
     cells = {device.cell for device in devices}
+    absent = [f"{cell} {name}" for cell, names in excluded.items() if cell in cells
+              for name in names if (cell, name) not in found]
+    kinds = {(device.cell, drawn_kind(device, drawn)) for device in devices}
     absent += [f"{cell} {model.removeprefix(KIT_PREFIX)} l={length:g}" for cell, table in drawn.items()
                if cell in cells for model, length in table if (cell, (model, length)) not in kinds]
     if absent:

@@ -91,6 +91,8 @@ def mim_farads(where, sizes, folder, copies=1):
 CELL_CMFB = {"pielo_gm": "pielo_cmfb", "pielo_gm_lean": "pielo_cmfb_lean", "pielo_gm_lin": "pielo_cmfb"}
 CMFB_FIT = {"pielo_cmfb": "pielo_gm", "pielo_cmfb_lean": "pielo_gm_lean"}
 BLOCKS = {"bq1": "pielo_lp_bq1", "bq2": "pielo_lp_bq2", "ap": "pielo_ap"}
+# the nodes of each biquad that a drawn copy carries, node 1 and the output, each with a CMFB
+DRAWN_NODES = {"bq1": ("bq1.n1", "mid"), "bq2": ("bq2.n1", "lpf")}
 CMFB_INSTANCES = {"bq1.n1": ("bq1", "xcm1"), "mid": ("bq1", "xcm2"), "bq2.n1": ("bq2", "xcm1"),
                   "lpf": ("bq2", "xcm2"), "ap.n1": ("ap", "xcm1"), "ap": ("ap", "xcm2")}
 
@@ -103,7 +105,7 @@ def instance_models(lines, block):
 def cell_kinds(lines):
     """The gm cell kind of each of the bank's gm instances, from the block netlists.
 
-    The extracted first biquad is flat, so its cells are the unit cell it was drawn from.
+    An extracted biquad is flat, so its cells are the unit cell it was drawn from.
     """
     kinds = {}
     for name, *_ in model.bank_cells():
@@ -202,18 +204,20 @@ class Fitter:
             capacitors += fit.capacitors(self.lines[name], nets, self.unit_farads)
         capacitors += fit.capacitors(self.fixture, FIXTURE_NETS, self.unit_farads)
 
-        # The extracted biquad carries its own wiring, so its leaves' estimates come off its nodes.
-        if "pielo_lp_bq1" in self.where.supplied:
+        # An extracted biquad carries its own wiring, so its leaves' estimates come off its nodes.
+        drawn = [block for block in DRAWN_NODES if BLOCKS[block] in self.where.supplied]
+        if drawn:
             supplied = Path(self.where.netlist).read_text()
             gm_wiring = fit.port_wiring(fit.subckt_lines(supplied, "pielo_gm"), ("inp", "inn", "outp", "outn"))
             cmfb_wiring = fit.port_wiring(fit.subckt_lines(supplied, "pielo_cmfb"), ("outp", "outn"))
             gm_in = (gm_wiring["inp"] + gm_wiring["inn"]) / 2
             gm_out = (gm_wiring["outp"] + gm_wiring["outn"]) / 2
             cmfb_in = (cmfb_wiring["outp"] + cmfb_wiring["outn"]) / 2
+        for block in drawn:
             for name, a, _, b, _ in model.bank_cells():
-                if name.startswith("bq1."):
+                if name.startswith(f"{block}."):
                     capacitors += [(a, 1, None, 0, -2 * gm_in), (b, 1, None, 0, -2 * gm_out)]
-            capacitors += [("bq1.n1", 1, None, 0, -2 * cmfb_in), ("mid", 1, None, 0, -2 * cmfb_in)]
+            capacitors += [(node, 1, None, 0, -2 * cmfb_in) for node in DRAWN_NODES[block]]
         return capacitors
 
     def spread(self, code):

@@ -72,6 +72,13 @@ def test_excluded_name_absent_from_the_netlist_fails():
         judged(case_devices(), table)
 
 
+def test_exclusions_of_a_cell_the_netlist_lacks_wait_for_it():
+    # the case bank has no subtractor
+    table = {"pielo_gm": {"xs0": "trim switch"}, "pielo_sub": {"xmpu": "power-down pull-up"}}
+    kept = judged(case_devices(), table)
+    assert kept and all(device.cell != "pielo_sub" for device in kept)
+
+
 def test_excluded_name_that_is_not_a_mosfet_fails():
     with pytest.raises(MeasurementError, match="pielo_gm xrf"):
         judged(case_devices(), {"pielo_gm": {"xrf": "degeneration resistor"}})

@@ -190,7 +190,7 @@ predicts the noise at tt within 0.3% and HD3 at tt 0.5 dB under the transistors'
 optimistic side), and its worst
 residue over 30 mismatch draws is -36.4 dB at tt against the transistors' -37.3 dB. The
 mismatch draws give the lean and linear cells the unit cell's Gm spread. The second circuit
-fault, the second biquad's damping cell with its trim bus reversed, fails model_agreement.
+fault, the drawn biquads' damping cell with its trim bus reversed, fails model_agreement.
 
 The records too long for CI run on the model and on the transistors as make targets, and
 each writes its record with the command, the date and any failed run into `doc/sweeps/`. The

@@ -249,8 +249,8 @@ to 41.9 dB with noise and mismatch but no cubics. The hot corners are noise-limi
 the all-pass's cubics, as the attempts record for model_sndr explains.
 
 A wiring slip that leaves the cells' values alone but breaks the topology shows as a
-disagreement. The planted fault that reverses the trim bus on the second biquad's damping
-cell makes model_agreement fail in the whole run's fault check.
+disagreement. The planted fault that reverses the trim bus on the damping cell of both drawn
+biquads makes model_agreement fail in the whole run's fault check.
 
 ## Rows not met
 
