@@ -69,7 +69,10 @@ layout-xor: build/layout/pielo_lp_bq1.gds
 	$(PYTHON) layout/xor.py build/xor/pielo_lp_bq1.gds build/layout/pielo_lp_bq1.gds
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/plot.py $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp build/layout/pielo_lp_bq1.gds doc/pielo_lp_bq1_layout.png
+	for block in $(DRAWN); do \
+		$(KLAYOUT_PYTHON) layout/plot.py $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+			build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # every configuration, each to its verdict, and the run fails if any does
 signoff: netlist layout

@@ -242,8 +242,9 @@ Findings of the layout
 
 The first biquad was drawn by ``layout/pielo_lp_bq1.tcl`` and judged by
 ``signoff run signoff/pielo_lp_bq1.toml`` (DRC in the kit's KLayout deck and Magic's full
-rules, LVS with netgen, extraction with capacitance only). Each case below came up on the way,
-and its result names the run.
+rules, LVS with netgen, extraction with capacitance only). L6 to L9 came with the second
+biquad, drawn by ``layout/pielo_lp_bq2.tcl`` from the same parts and judged by ``signoff run
+signoff/pielo_lp_bq2.toml``. Each case below came up on the way, and its result names the run.
 
 .. list-table::
    :header-rows: 1
@@ -305,6 +306,44 @@ and its result names the run.
        state on the way up) and falls back once at ss_cold where it fell back five times.
      - bias_startup
      - see the README's results
+   * - L6
+     - The second biquad's squares of 49.40 and 33.50 um cannot be drawn either (L2).
+     - blocking
+     - Arrays as in L2, named ``pielo_bq2_c1`` and ``pielo_bq2_c2`` so that no cell clashes
+       with the first biquad's: 4 + 4 units on node 1 and 2 + 2 on node 2, first sized from
+       the kit's model to hold what the squares held (24.62 and 23.64 um, within 0.02% at tt,
+       +0.3% and +0.2% at high C, -0.4% and -0.3% at low C; AC runs at 1 MHz).
+     - lvs of ``signoff/pielo_lp_bq2.toml``; bq2_f0
+     - LVS matches; see L7 for the final units
+   * - L7
+     - The second biquad's extraction read 23.86 MHz at code 1000 at tt against 24.69 MHz on
+       its schematic, at the same Q, from 182 fF (node 1) and 106 fF (node 2) of wiring a side
+       over the estimates, fitted on the AC response.
+     - major
+     - Units shrunk to 24.16 um (node 1) and 23.08 um (node 2).
+     - bq2_f0, lp_corner
+     - Extraction 24.69 MHz with Q 1.327 at code 1000 (bq2_f0's deck at tt), as the schematic;
+       lp_corner 25.06 MHz at tt with both biquads extracted, against 25.07 MHz
+   * - L8
+     - The planted fault with the second biquad's damping trim reversed was a SPICE patch, which
+       neither the model nor the transistors read once that biquad is extracted.
+     - major
+     - The fault reverses the damping cell's trim bus in ``layout/biquad.tcl``, so both drawn
+       biquads carry it.
+     - faults (model_agreement)
+     - model_agreement 58.0% at tt with the fault (model bench, patched copy), 0.39% without
+   * - L9
+     - With the second biquad extracted, the residue bench's worst of 30 mismatch samples at tt
+       went from -37.3 dB (sample 10) to -31.7 dB (sample 28).
+     - minor
+     - None. The kit draws mismatch in netlist order, and the extraction has a device for every
+       finger, so the all-pass, the subtractor and the CMFBs after it draw anew (the bias cell
+       before it keeps its draws). Over the 30 samples the residue's rms is 0.84% against 0.78%
+       and its median -44.4 dB against -43.3 dB, and the low band's gain at 2 MHz spreads
+       0.57% against 0.65%. Sample 28's low band is 1.2% low at 2 MHz, which gave -38.5 dB in
+       the run before, and the rest of its residue comes from the new draws after it.
+     - residue_mismatch
+     - -31.7 dB at tt, within the row's -20 dB
 
 Findings on the plan beyond the specification
 ---------------------------------------------

@@ -27,7 +27,8 @@ LINE = 0.8
 GRID = 0.3
 CORNER_COLOURS = {"tt": "tab:green", "ss_hot": "tab:blue", "ff_cold": "tab:red"}
 OTHER_COLOURS = ("tab:purple", "tab:orange", "tab:brown", "tab:gray")
-EXTRACTED_MARK = "* pielo_lp_bq1, extracted by magic"
+EXTRACTED_MARKS = {"first biquad": "* pielo_lp_bq1, extracted by magic",
+                   "second biquad": "* pielo_lp_bq2, extracted by magic"}
 WAKE_VIEW_S = (-100e-9, 400e-9)
 FREQUENCY_TICKS_MHZ = (1, 2, 5, 10, 20, 50, 100)
 
@@ -47,8 +48,11 @@ class Run:
         if not path.is_file():
             raise MeasurementError(f"{path}: file not found, so the run's netlist is unknown")
         lines = [line.strip().lower() for line in path.read_text(errors="replace").splitlines()]
-        if EXTRACTED_MARK in lines:
-            return "first biquad extracted, the rest schematic"
+        drawn = [block for block, mark in EXTRACTED_MARKS.items() if mark in lines]
+        if len(drawn) == len(EXTRACTED_MARKS):
+            return "both biquads extracted, the rest schematic"
+        if drawn:
+            return f"{drawn[0]} extracted, the rest schematic"
         if any(line.startswith(".subckt pielo_lp_bq1 ") for line in lines):
             return "schematic"
         raise MeasurementError(f"{path}: no pielo_lp_bq1 subcircuit, so the run's netlist is unknown")

@@ -144,6 +144,7 @@ whole run above. The commit after it changes only this paragraph.
 | pielo_bias | leaf, xschem | `xschem/pielo_bias.sch`: constant-gm beta multiplier at three times the unit, a second mirror line for the consumers, static start-up, cascode replicas, the vcm replica and its unity-gain driver (sense pin `vcms`), pd |
 | pielo_lp_bq1, pielo_lp_bq2, pielo_lpf, pielo_ap, pielo_bank | SPICE | `spice/` |
 | pielo_lp_bq1 | layout, Magic Tcl | `layout/pielo_lp_bq1.tcl`: four gm cells and two CMFBs in one row, the two MIM arrays above, bias and trim tracks below |
+| pielo_lp_bq2 | layout, Magic Tcl | `layout/pielo_lp_bq2.tcl`: the same parts as the first biquad, with its own two arrays |
 
 The cell's Gm is the current into each output per volt of differential input,
 (gm/2)/(1 + gm*Rs/2), 310 uS at code 1000 with gm*Rs/2 near 1.3 and a cell gain of 217
@@ -224,7 +225,18 @@ found (`doc/design_review.rst`, L2 and L3).
 
 ![first biquad, drawn](doc/pielo_lp_bq1_layout.png)
 
-The picture is drawn by `make layout-png` (`layout/plot.py`, KLayout's Python module with the
+The second biquad is drawn from the same parts by `layout/pielo_lp_bq2.tcl`, with its own
+arrays: 4 + 4 units of 24.16 um for node 1 and 2 + 2 units of 23.08 um for node 2. Its
+extraction holds 182 and 106 fF a side more than the schematic's wiring estimates, and the
+units are that much under what the schematic's squares held, so at code 1000 and tt the
+extraction reads 24.69 MHz with Q 1.327, as the schematic does (`doc/design_review.rst`, L6
+and L7). `signoff run signoff/pielo_lp_bq2.toml` (2026-12-21) ends `SIGNOFF PASS`: DRC, LVS,
+extraction, 90,644 um2 (`pielo_lp_bq2.area_um2`), and bq2_f0 at 23.86 (ff_hot) to 26.12 MHz
+(ss_cold) on the extraction, with the search holding 1000 at tt, 1101 at ss and 0001 at ff.
+
+![second biquad, drawn](doc/pielo_lp_bq2_layout.png)
+
+The pictures are drawn by `make layout-png` (`layout/plot.py`, KLayout's Python module with the
 kit's layer colours).
 
 ## Using it
@@ -241,9 +253,10 @@ From a fresh clone, two commands do all the set-up:
     make test           # pytest, then signoff run on each configuration in signoff/
 
 `make netlist` writes each leaf twice: with its estimated wire capacitors in `build/`, and
-bare in `build/bare/` for the layout's LVS, with the first biquad's SPICE less its wire
-capacitors. `make layout` draws the first biquad, and `signoff/pielo_lp_bq1.toml` judges it
-alone (DRC, LVS, extraction and its pole frequency, bq1_f0). `make crossings` runs the benches at the crossed
+bare in `build/bare/` for the layout's LVS, with each drawn biquad's SPICE less its wire
+capacitors. `make layout` draws both biquads, and `signoff/pielo_lp_bq1.toml` and
+`signoff/pielo_lp_bq2.toml` judge each alone (DRC, LVS, extraction and its pole frequency,
+bq1_f0 and bq2_f0). `make crossings` runs the benches at the crossed
 corners of `signoff/crossings/pielo_crossed.toml`, several at once, and writes
 `build/crossings.md`. It is not part of CI, and neither are the sweeps and the datasheet's
 plots of the Model section.

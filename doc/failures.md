@@ -366,3 +366,34 @@ ff_hot (-0.93 against -0.86 dB, AC runs of the bank with the first biquad extrac
 lean and linear cells' ladders of before and after), and our own ap_gain row read 0.97 dB at
 ff_hot in the whole run, from 0.92 dB. The all-pass keeps the same ladder as the low-pass, so
 that one code trims both, and the row stays in signoff/pending for the drawing of the all-pass.
+
+## Layout: wiring of the drawn second biquad
+The second biquad's arrays were first drawn with units that hold what its schematic's squares
+held (4 units of 24.62 um on node 1, 2 units of 23.64 um on node 2). Its extraction then read
+23.86 MHz at code 1000 and tt, where the schematic reads 24.69 MHz, at the same Q (1.326
+against 1.327; the bq2_f0 deck on both netlists). Summed net by net, with the coupling to the
+other side counted twice, the extraction holds 303 to 317 fF a side on node 1 and 179 to 186 fF
+on node 2, where the schematic estimates 120 and 70 fF. Fitted on the AC response, the
+extraction matches the schematic with 182 fF more on node 1 and 106 fF more on node 2. The
+units shrank to 24.16 and 23.08 um, and the extraction reads 24.69 MHz with Q 1.327.
+
+## A fit run outside signoff's start-up file
+That fit first compared signoff's run of the extraction with runs of the same deck started by
+hand, which lacked signoff's ngspice start-up file (ngbehavior=hsa among its settings). Those
+read the schematic 0.26% lower, and the fit gave node 2 only 87 fF of extra wiring. Every run
+of the fit now takes signoff's start-up file through SPICE_USERINIT_DIR.
+
+## Planted fault out of reach once the second biquad was extracted
+The planted fault that reversed the trim bus of the second biquad's damping cell was a patch to
+its SPICE. Once the bank simulates that biquad's extraction, neither the model nor the
+transistors read the SPICE: with the patch applied, lp_corner at tt still read 25.059 MHz, as
+without it. The fault now reverses the damping cell's trim bus in the biquads' drawing
+(`layout/biquad.tcl`), which both extractions carry, and model_agreement then reads 58.0% at tt
+against its 5% (model bench on a patched copy).
+
+## Headroom bench with both biquads extracted
+With both biquads extracted, the bank holds no schematic pielo_gm, and the headroom bench
+stopped on its own exclusion table (the unit cell's trim switches "excluded but not in the
+netlist"). A cell's exclusions are now checked only where the netlist holds that cell, and the
+second biquad's extraction takes the first's drawn kinds. The bench reads 84.8 mV at tt, as
+before.
