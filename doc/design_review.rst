@@ -242,7 +242,7 @@ Findings of the layout
 
 The first biquad was drawn by ``layout/pielo_lp_bq1.tcl`` and judged by
 ``signoff run signoff/pielo_lp_bq1.toml`` (DRC in the kit's KLayout deck and Magic's full
-rules, LVS with netgen, extraction with capacitance only). L6 to L9 came with the second
+rules, LVS with netgen, extraction with capacitance only). L6 to L10 came with the second
 biquad, drawn by ``layout/pielo_lp_bq2.tcl`` from the same parts and judged by ``signoff run
 signoff/pielo_lp_bq2.toml``. Each case below came up on the way, and its result names the run.
 
@@ -344,6 +344,16 @@ signoff/pielo_lp_bq2.toml``. Each case below came up on the way, and its result 
        the run before, and the rest of its residue comes from the new draws after it.
      - residue_mismatch
      - -31.7 dB at tt, within the row's -20 dB
+   * - L10
+     - With both biquads extracted, the trim's largest step is 5.48% (1110 to 1111) and its top
+       ratio 1.4421, against 5.2999% and 1.4300 with the second biquad on its schematic. Each
+       biquad's extraction turns 0.7% more of fc between codes 1000 and 1111 than its
+       schematic, with Q rising faster too.
+     - major
+     - Open: the ladder's segments, tuned with only the first biquad extracted, want retuning
+       on the bank with both, which changes pielo_gm and both drawings.
+     - trim_step, trim_span_high
+     - trim_step missed at tt (trim_span bench, both biquads extracted)
 
 Findings on the plan beyond the specification
 ---------------------------------------------

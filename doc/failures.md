@@ -397,3 +397,14 @@ stopped on its own exclusion table (the unit cell's trim switches "excluded but 
 netlist"). A cell's exclusions are now checked only where the netlist holds that cell, and the
 second biquad's extraction takes the first's drawn kinds. The bench reads 84.8 mV at tt, as
 before.
+
+## Trim step over its row once the second biquad is extracted
+With both biquads extracted, the trim_span bench at tt reads 1.4421 at code 1111 over code 1000
+and a largest step of 5.48% (1110 to 1111), against the row's 5.3%. With the second biquad on
+its schematic the same bench read 1.4300 and 5.2999% (1011 to 1100). On each biquad alone, at
+tt with its own f0 deck, the extraction's pole at 1111 over 1000 is about 0.7% above the
+schematic's: 1.4139 against 1.4035 for the second biquad, whose Q at 1111 is also 1.364
+against 1.351, and 1.4010 against 1.3915 for the first. The extracted cells carry a wider trim
+law than the schematic cell, and the ladder was tuned on the bank with only the first biquad
+extracted, so it took half of that. The ladder's segments want retuning on the bank with both
+biquads extracted, a change to pielo_gm and to both drawings. Until then trim_step is missed.
