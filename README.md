@@ -233,6 +233,11 @@ extraction reads 24.69 MHz with Q 1.327, as the schematic does (`doc/design_revi
 and L7). `signoff run signoff/pielo_lp_bq2.toml` (2026-12-21) ends `SIGNOFF PASS`: DRC, LVS,
 extraction, 90,644 um2 (`pielo_lp_bq2.area_um2`), and bq2_f0 at 23.86 (ff_hot) to 26.12 MHz
 (ss_cold) on the extraction, with the search holding 1000 at tt, 1101 at ss and 0001 at ff.
+With both biquads extracted in the bank (single benches at tt), lp_corner (25.06 MHz), the
+split (-43.18 dB), residue (-50.40 dB), noise, thd and headroom stay within 0.1 dB or 0.1% of
+their typical figures, and model_agreement reads 0.39%. The residue row's worst mismatch
+sample reads -31.7 dB, from draws that the extraction's longer netlist reshuffles (L9), and
+the trim_span bench reads a largest step of 5.48% against the trim_step row's 5.3% (L10).
 
 ![second biquad, drawn](doc/pielo_lp_bq2_layout.png)
 
