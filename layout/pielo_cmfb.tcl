@@ -33,8 +33,17 @@ proc cm_ring {x1 y1 x2 y2 diff contact} {
     cm_tapbar [expr {$x2 - 0.5}] $y1 $x2 $y2 $diff $contact
 }
 
-proc draw_pielo_cmfb {} {
-    load pielo_cmfb
+# pielo_cmfb's sense devices: finger width and length
+set pielo_cmfb_sizes {sense_w 4 sense_l 0.5}
+
+# Draws the CMFB cell name from pielo_cmfb's sizes with those in changes put over them; the
+# frame and every other row stay as they are.
+proc draw_pielo_cmfb {{name pielo_cmfb} {changes {}}} {
+    set sizes [dict merge $::pielo_cmfb_sizes $changes]
+    set sense_w [dict get $sizes sense_w]
+    set sense_l [dict get $sizes sense_l]
+
+    load $name
 
     set W 48.8
     set H 40.0
@@ -74,10 +83,10 @@ proc draw_pielo_cmfb {} {
         xtb2 sb2  xtb1 sb1  xta2 sa2  xta1 sa1  dummy {}
     }
     set i 0
-    foreach {name drain} $tails {
+    foreach {inst drain} $tails {
         set x [expr {$x0 + $i * $pitch}]
-        place sky130_fd_pr__nfet_01v8 ${name}_$i $x $yTail w 4 l 1 nf 1 guard 0 topc 1 botc 0
-        if {$name eq "dummy"} {
+        place sky130_fd_pr__nfet_01v8 ${inst}_$i $x $yTail w 4 l 1 nf 1 guard 0 topc 1 botc 0
+        if {$inst eq "dummy"} {
             rect metal1 $x 2.0 [expr {$x + 1.58}] [expr {$yTail + 4.52}]
         } else {
             # source down to the rail
@@ -97,26 +106,37 @@ proc draw_pielo_cmfb {} {
         xb1 sb1 outn cmx  xb2 sb2 vcm cmc  xb2 sb2 vcm cmc  xb1 sb1 outn cmx
         dummy {} {} {}
     }
+    # strip and gate centres from the device's left edge
+    set xSource 0.145
+    set xGate [expr {0.29 + $sense_l / 2.0}]
+    set xDrain [expr {0.435 + $sense_l}]
     set i 0
-    foreach {name source gate drain} $sense {
+    foreach {inst source gate drain} $sense {
         set x [expr {$x0 + $i * $pitch}]
-        place sky130_fd_pr__nfet_01v8_lvt ${name}_s$i $x $ySense w 4 l 0.5 nf 1 guard 0 topc 1 botc 0
-        if {$name eq "dummy"} {
+        place sky130_fd_pr__nfet_01v8_lvt ${inst}_s$i $x $ySense w $sense_w l $sense_l nf 1 guard 0 topc 1 botc 0
+        if {$inst eq "dummy"} {
             # tied to vss through the tail dummy below
-            rect metal1 $x [expr {$ySense + 0.13}] [expr {$x + 1.08}] [expr {$ySense + 4.52}]
-            set xm [expr {$x + 0.54}]
+            rect metal1 $x [expr {$ySense + 0.13}] [expr {$x + $xDrain + 0.145}] [expr {$ySense + $sense_w + 0.52}]
+            set xm [expr {$x + $xGate}]
             cm_via1 $xm [expr {$ySense + 1.0}]
             vline metal2 $xm [expr {$yTail + 3.5}] [expr {$ySense + 1.16}] 0.32
             cm_via1 $xm [expr {$yTail + 3.66}]
         } else {
             # source down
-            cm_strip_to_track [expr {$x + 0.145}] [expr {$ySense + 0.6}] [dict get $track $source]
+            cm_strip_to_track [expr {$x + $xSource}] [expr {$ySense + 0.6}] [dict get $track $source]
             # drain up
-            cm_strip_to_track [expr {$x + 0.935}] [expr {$ySense + 3.7}] [dict get $track $drain]
+            cm_strip_to_track [expr {$x + $xDrain}] [expr {$ySense + $sense_w - 0.3}] [dict get $track $drain]
             # gate up on li, under the lower tracks
-            set xg [expr {$x + 0.54}]
+            set xg [expr {$x + $xGate}]
             set yt [dict get $track $gate]
-            vline li $xg [expr {$ySense + 4.32}] [expr {$yt + 0.15}] 0.3
+            vline li $xg [expr {$ySense + $sense_w + 0.32}] [expr {$yt + 0.15}] 0.3
+            # a short gate's pad is under the met1 minimum area, so it grows upwards
+            set pad [expr {max($sense_l - 0.04, 0.29)}]
+            set grow [expr {0.09 / $pad - 0.23}]
+            if {$grow > 0} {
+                set yPad [expr {$ySense + $sense_w + 0.29}]
+                rect metal1 [expr {$xg - $pad / 2.0}] $yPad [expr {$xg + $pad / 2.0}] [expr {$yPad + 0.23 + $grow}]
+            }
             cm_mcon $xg $yt
         }
         incr i
@@ -161,11 +181,11 @@ proc draw_pielo_cmfb {} {
     rect metal1 39.0 [expr {$yTail + 10.3}] 40.0 [dict get $track vcm]
 
     # bottom pins, pcas joins its jumper on met2
-    foreach {name x yt} [list nbias $xNbias [dict get $track nbias] vcm $xVcm [dict get $track vcm] \
+    foreach {pname x yt} [list nbias $xNbias [dict get $track nbias] vcm $xVcm [dict get $track vcm] \
                              pcas $xPcas [dict get $track ppcas]] {
-        pin $name metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1
+        pin $pname metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1
         vline metal2 $x 1 [expr {$yt + 0.25}] 0.5
-        if {$name ne "pcas"} {
+        if {$pname ne "pcas"} {
             cm_via1 $x $yt
         }
     }
@@ -254,9 +274,9 @@ proc draw_pielo_cmfb {} {
     vline metal2 32.15 8.05 19.85 0.4
 
     # top pins
-    foreach {name x yt} [list outp $xOutp [dict get $track outp] outn $xOutn [dict get $track outn] \
+    foreach {pname x yt} [list outp $xOutp [dict get $track outp] outn $xOutn [dict get $track outn] \
                              cmc $xCmc [dict get $track cmc]] {
-        pin $name metal2 [expr {$x - 0.25}] [expr {$H - 1}] [expr {$x + 0.25}] $H
+        pin $pname metal2 [expr {$x - 0.25}] [expr {$H - 1}] [expr {$x + 0.25}] $H
         vline metal2 $x [expr {$yt - 0.25}] [expr {$H - 1}] 0.5
         cm_via1 $x $yt
     }

@@ -195,12 +195,53 @@ proc gm_dip {x y width} {
     gm_via1 [expr {$x + 0.9}] $y
 }
 
-proc draw_pielo_gm {} {
-    load pielo_gm
+# four met2 tracks over a row of width w centred on y, two near each edge; on a row narrower
+# than the unit's the inner two close in
+proc gm_tracks {y w names} {
+    set bottom [expr {$y - $w / 2.0}]
+    set top [expr {$y + $w / 2.0}]
+    set inner [expr {min(2.0, $w / 2.0 - 0.45)}]
+    lassign $names a b c d
+    return [dict create $a [expr {$bottom + 0.8}] $b [expr {$bottom + $inner}] \
+        $c [expr {$top - $inner}] $d [expr {$top - 0.8}]]
+}
+
+# pielo_gm's sizes: finger width and length of each row, the ladder's series strips (R3 R2 R1
+# R0 RB) and branch strips (G2 G1 G0), the switches' finger widths and RS's length
+set pielo_gm_sizes {
+    tail_w 11 tail_l 1
+    pair_w 6 pair_l 0.5
+    ncas_w 6 ncas_l 0.5
+    pcas_w 6.6 pcas_l 0.5
+    load_w 9.9 load_l 0.35
+    ladder {16.70 4.82 1.96 0.57 15.45}
+    branch {4.74 9.96 10.07}
+    switch_w 5
+    branch_switch_w 5
+    rs_l 5.45
+}
+
+# Draws the gm cell name from pielo_gm's sizes with those in changes put over them. No row is
+# lower than pielo_gm's, so a narrower cell keeps its frame and pins, and a wider one grows
+# upwards from the switch row.
+proc draw_pielo_gm {{name pielo_gm} {changes {}}} {
+    set unit $::pielo_gm_sizes
+    set sizes [dict merge $unit $changes]
+    dict for {key value} $sizes {
+        set $key $value
+    }
+    foreach key {tail_w pair_w ncas_w pcas_w load_w rs_l} {
+        set slot($key) [expr {max([dict get $sizes $key], [dict get $unit $key])}]
+    }
+    foreach key {ladder branch} {
+        set longest($key) [tcl::mathfunc::max {*}[dict get $sizes $key]]
+        set slot($key) [expr {max($longest($key), [tcl::mathfunc::max {*}[dict get $unit $key]])}]
+    }
+
+    load $name
 
     # frame
     set W 56.0
-    set H 113.5
     set xc [expr {$W / 2.0}]
     set track 0.4
     set bias 0.5
@@ -218,22 +259,24 @@ proc draw_pielo_gm {} {
     set x_inn [expr {$W - 5.5}]
     set x_outp [expr {$W - 10.5}]
 
-    # row heights, bottom to top
+    # row heights, bottom to top, each row centred in its slot
     set y_sw 5.7
     set y_branch 10.0
-    set y_lad 24.5
-    set y_tstrip 46.75
-    set y_t 53.7
-    set y_m 63.5
-    set y_k 72.7
-    set y_pring 76.85
-    set y_nwell_lo 78.1
-    set y_nring_lo 78.75
-    set y_c 83.3
-    set y_p 92.8
-    set y_nring_hi 99.35
-    set y_nwell_hi 100
-    set y_rs 101.3
+    set y_branch_top [expr {$y_branch + $slot(branch) + 4.16}]
+    set y_lad [expr {$y_branch_top + 0.27}]
+    set y_tstrip [expr {$y_lad + $slot(ladder) + 5.55}]
+    set y_t [expr {$y_tstrip + 1.45 + $slot(tail_w) / 2.0}]
+    set y_m [expr {$y_t + ($slot(tail_w) + $slot(pair_w)) / 2.0 + 1.3}]
+    set y_k [expr {$y_m + ($slot(pair_w) + $slot(ncas_w)) / 2.0 + 3.2}]
+    set y_pring [expr {$y_k + $slot(ncas_w) / 2.0 + 1.15}]
+    set y_nwell_lo [expr {$y_pring + 1.25}]
+    set y_nring_lo [expr {$y_pring + 1.9}]
+    set y_c [expr {$y_nring_lo + 1.25 + $slot(pcas_w) / 2.0}]
+    set y_p [expr {$y_c + ($slot(pcas_w) + $slot(load_w)) / 2.0 + 1.25}]
+    set y_nring_hi [expr {$y_p + $slot(load_w) / 2.0 + 1.6}]
+    set y_nwell_hi [expr {$y_nring_hi + 0.65}]
+    set y_rs [expr {$y_nring_hi + 1.95}]
+    set H [expr {$y_rs + $slot(rs_l) + 6.75}]
 
     # ladder columns: dummy, R3, R2, R1, R0, RB, dummy, with node wiring in the gaps
     set pitch 7.5
@@ -276,10 +319,10 @@ proc draw_pielo_gm {} {
     # tails T1/T2
     set gen sky130_fd_pr__nfet_01v8
     set pat DABBAABBAD
-    set tr [dict create vss 49.0 s1 52.9 s2 54.1]
-    set xs [gm_pair $gen xt $xc $y_t 2.0 $pat 11 1 {A {s1 vss} B {s2 vss}} $tr -1 $ring $ringr]
-    set y_nbias [gm_gatebar $gen $xs $pat 1 $y_t 11 1]
-    lassign [gm_span $xs 1] x1 x2
+    set tr [dict create vss [expr {$y_t - $tail_w / 2.0 + 0.8}] s1 [expr {$y_t - 0.8}] s2 [expr {$y_t + 0.4}]]
+    set xs [gm_pair $gen xt $xc $y_t 2.0 $pat $tail_w $tail_l {A {s1 vss} B {s2 vss}} $tr -1 $ring $ringr]
+    set y_nbias [gm_gatebar $gen $xs $pat $tail_l $y_t $tail_w 1]
+    lassign [gm_span $xs $tail_l] x1 x2
     set xdl [expr {[lindex $xs 0] - 2.7}]
     set xdr [expr {[lindex $xs end] + 2.7}]
     hline m2 [expr {$xdl - 0.25}] [expr {$xdr + 0.25}] [dict get $tr vss] $track
@@ -296,27 +339,28 @@ proc draw_pielo_gm {} {
     # input pair M1/M2, one gate track each above the row
     set gen sky130_fd_pr__nfet_01v8_lvt
     set pat DABBAABBAABBAD
-    set tr [dict create s1 61.3 s2 62.5 d1 64.5 d2 65.7]
-    set xs [gm_pair $gen xm $xc $y_m 1.5 $pat 6 0.5 {A {d1 s1} B {d2 s2}} $tr -1 $ring $ringr]
+    set tr [gm_tracks $y_m $pair_w {s1 s2 d1 d2}]
+    set xs [gm_pair $gen xm $xc $y_m 1.5 $pat $pair_w $pair_l {A {d1 s1} B {d2 s2}} $tr -1 $ring $ringr]
     # substrate taps at the row ends keep the pair within latch-up reach of a tap;
     # the dummy ties cross them, which ties them to the ring
+    set half [expr {$pair_w / 2.0}]
     foreach x [list [expr {[lindex $xs 0] - 1.4}] [expr {[lindex $xs end] + 1.4}]] {
-        gm_tap p [expr {$x - 0.25}] [expr {$y_m - 3.0}] [expr {$x + 0.25}] [expr {$y_m + 3.0}] 0
+        gm_tap p [expr {$x - 0.25}] [expr {$y_m - $half}] [expr {$x + 0.25}] [expr {$y_m + $half}] 0
     }
-    set y_inn 67.5
-    set y_inp 68.4
-    lassign [gm_pad $gen 0.5] gap hw
+    set y_inn [expr {$y_m + $half + 1.0}]
+    set y_inp [expr {$y_m + $half + 1.9}]
+    lassign [gm_pad $gen $pair_l] gap hw
     set i 0
     foreach x $xs {
         set role [string index $pat $i]
         if {$role ne "D"} {
             set yg [expr {$role eq "A" ? $y_inp : $y_inn}]
-            rect m1 [expr {$x - $hw}] [expr {$y_m + 3 + $gap}] [expr {$x + $hw}] [expr {$yg + 0.2}]
+            rect m1 [expr {$x - $hw}] [expr {$y_m + $half + $gap}] [expr {$x + $hw}] [expr {$yg + 0.2}]
             gm_via1 $x $yg
         }
         incr i
     }
-    lassign [gm_span $xs 0.5] x1 x2
+    lassign [gm_span $xs $pair_l] x1 x2
     gm_halves $tr $x1 $x2 [expr {$xl - 0.2}] [expr {$xr + 0.2}] {s1 s2 d1 d2} $track
     hline m2 [expr {$x_inp - 0.25}] $x2 $y_inp $bias
     hline m2 $x1 [expr {$x_inn + 0.25}] $y_inn $bias
@@ -324,10 +368,10 @@ proc draw_pielo_gm {} {
 
     # NMOS cascodes K1/K2
     set pat DABBAD
-    set tr [dict create d1 70.5 d2 71.7 outn 73.7 outp 74.9]
-    set xs [gm_pair $gen xk $xc $y_k 1.5 $pat 6 0.5 {A {outn d1} B {outp d2}} $tr 1 $ring $ringr]
-    set y_ncas [gm_gatebar $gen $xs $pat 0.5 $y_k 6 -1]
-    lassign [gm_span $xs 0.5] x1 x2
+    set tr [gm_tracks $y_k $ncas_w {d1 d2 outn outp}]
+    set xs [gm_pair $gen xk $xc $y_k 1.5 $pat $ncas_w $ncas_l {A {outn d1} B {outp d2}} $tr 1 $ring $ringr]
+    set y_ncas [gm_gatebar $gen $xs $pat $ncas_l $y_k $ncas_w -1]
+    lassign [gm_span $xs $ncas_l] x1 x2
     gm_halves $tr $x1 $x2 [expr {$xl - 0.2}] [expr {$xr + 0.2}] {d1 d2 outn outp} $track
     # ncas dips to metal1 under the inn trunk
     # bias tracks run as far on both sides so both output halves cross them alike
@@ -339,10 +383,13 @@ proc draw_pielo_gm {} {
     # PMOS cascodes C1/C2
     set gen sky130_fd_pr__pfet_01v8_lvt
     set pat DABBAABBAABBAABBAD
-    set tr [dict create outn 80.8 outp 82.0 x1 84.2 x2 85.4]
-    set xs [gm_pair $gen xc $xc $y_c 1.5 $pat 6.6 0.5 {A {outn x1} B {outp x2}} $tr 1 $ring $ringr]
-    set y_pcas [gm_gatebar $gen $xs $pat 0.5 $y_c 6.6 -1]
-    lassign [gm_span $xs 0.5] x1 x2
+    set bottom [expr {$y_c - $pcas_w / 2.0}]
+    set top [expr {$y_c + $pcas_w / 2.0}]
+    set tr [dict create outn [expr {$bottom + 0.8}] outp [expr {$bottom + 2.0}] \
+        x1 [expr {$top - 2.4}] x2 [expr {$top - 1.2}]]
+    set xs [gm_pair $gen xc $xc $y_c 1.5 $pat $pcas_w $pcas_l {A {outn x1} B {outp x2}} $tr 1 $ring $ringr]
+    set y_pcas [gm_gatebar $gen $xs $pat $pcas_l $y_c $pcas_w -1]
+    lassign [gm_span $xs $pcas_l] x1 x2
     hline m2 [expr {$x_outn - 0.25}] $x2 [dict get $tr outn] $track
     hline m2 $x1 [expr {$x_outp + 0.25}] [dict get $tr outp] $track
     gm_halves $tr $x1 $x2 [expr {$xl - 0.2}] [expr {$xr + 0.2}] {x1 x2} $track
@@ -355,10 +402,13 @@ proc draw_pielo_gm {} {
     # PMOS loads P1/P2
     set gen sky130_fd_pr__pfet_01v8
     set pat DABBAABBAD
-    set tr [dict create x1 88.7 x2 89.9 sp1 95.7 sp2 96.9]
-    set xs [gm_pair $gen xp $xc $y_p 1.4 $pat 9.9 0.35 {A {x1 sp1} B {x2 sp2}} $tr -1 $ring $ringr]
-    set y_cmc [gm_gatebar $gen $xs $pat 0.35 $y_p 9.9 1]
-    lassign [gm_span $xs 0.35] x1 x2
+    set bottom [expr {$y_p - $load_w / 2.0}]
+    set top [expr {$y_p + $load_w / 2.0}]
+    set tr [dict create x1 [expr {$bottom + 0.85}] x2 [expr {$bottom + 2.05}] \
+        sp1 [expr {$top - 2.05}] sp2 [expr {$top - 0.85}]]
+    set xs [gm_pair $gen xp $xc $y_p 1.4 $pat $load_w $load_l {A {x1 sp1} B {x2 sp2}} $tr -1 $ring $ringr]
+    set y_cmc [gm_gatebar $gen $xs $pat $load_l $y_p $load_w 1]
+    lassign [gm_span $xs $load_l] x1 x2
     gm_halves $tr $x1 $x2 [expr {$xl - 0.2}] [expr {$xr + 0.2}] {x1 x2 sp1 sp2} $track
     hline m2 $x1 $x2 $y_cmc $bias
     set p_tr $tr
@@ -366,8 +416,8 @@ proc draw_pielo_gm {} {
     # source resistors RS1/RS2 side by side, vdd at the top
     set x_rs1 [expr {$xc - 0.75 - 6}]
     set x_rs2 [expr {$xc + 0.75}]
-    set top [gm_res xrs1 $x_rs1 $y_rs 5.45]
-    gm_res xrs2 $x_rs2 $y_rs 5.45
+    set top [gm_res xrs1 $x_rs1 $y_rs $rs_l]
+    gm_res xrs2 $x_rs2 $y_rs $rs_l
     foreach x [list $x_rs1 $x_rs2] {
         rect m1 [expr {$x + 0.02}] [expr {$top - 1.0}] [expr {$x + 5.98}] [expr {$H - 1.0}]
     }
@@ -389,10 +439,10 @@ proc draw_pielo_gm {} {
         }
     }
 
-    # trim ladder: the series strips in one row between dummies, s1 at R3's foot and s2 at
-    # RB's head
+    # trim ladder: the series strips in one row between dummies as long as the longest, s1 at
+    # R3's foot and s2 at RB's head
     set names {xdl xr3 xr2 xr1 xr0 xrb xdr}
-    set lens {16.70 16.70 4.82 1.96 0.57 15.45 16.70}
+    set lens [concat $longest(ladder) $ladder $longest(ladder)]
     set tops {}
     for {set k 0} {$k < 7} {incr k} {
         lappend tops [gm_res [lindex $names $k] [lindex $xlad $k] $y_lad [lindex $lens $k]]
@@ -412,17 +462,16 @@ proc draw_pielo_gm {} {
     set narrow sky130_fd_pr__res_high_po_0p69
     set g4 [lindex $gaps 4]
     set branch_names {xgdl xg2 xg1 xg0a xg0b xgdr}
-    set branch_lens {10.07 4.74 9.96 10.07 10.07 10.07}
-    set longest [tcl::mathfunc::max {*}$branch_lens]
-    set y_branch_top [expr {$y_branch + $longest + 4.16}]
+    lassign $branch g2_l g1_l g0_l
+    set branch_lens [list $longest(branch) $g2_l $g1_l $g0_l $g0_l $longest(branch)]
     set bxs [list [expr {$g4 - 1.35}]]
     for {set k 0} {$k < 5} {incr k} {
         lappend bxs [expr {$g4 + 1.05 + $k * 2.4}]
     }
     set bfoot {}
-    foreach name $branch_names x $bxs l $branch_lens {
+    foreach bname $branch_names x $bxs l $branch_lens {
         set y [expr {$y_branch_top - $l - 4.16}]
-        gm_res $name $x $y $l $narrow 0.69
+        gm_res $bname $x $y $l $narrow 0.69
         lappend bfoot [expr {$y + 1.08}]
     }
     set b_top [expr {$y_branch_top - 1.08}]
@@ -444,16 +493,16 @@ proc draw_pielo_gm {} {
 
     # series switches under R3 to R0, each between the gaps of its segment's two nodes
     set gen sky130_fd_pr__nfet_01v8
-    set y_a 6.9
-    set y_b 4.5
+    set y_a [expr {$y_sw + 1.2}]
+    set y_b [expr {$y_sw - 1.2}]
     set sd [gm_sd 0.15]
     lassign [gm_pad $gen 0.15] gap hw
-    set inner [expr {$y_sw - 2.5 - $gap}]
+    set inner [expr {$y_sw - $switch_w / 2.0 - $gap}]
     set sw {t3 s1 r2 t2 r2 r1 t1 r1 r0 t0 r0 rb}
     set k 0
     foreach {gate a b} $sw {
         set sc [expr {$xc + ($k - 2) * $pitch}]
-        set xs [gm_row $gen xs${gate}_ $sc $y_sw 1.1 ABBA 5 0.15]
+        set xs [gm_row $gen xs${gate}_ $sc $y_sw 1.1 ABBA $switch_w 0.15]
         gm_strips $xs ABBA 0.15 {A {a b} B {a b}} [dict create a $y_a b $y_b]
         rect m1 [expr {[lindex $xs 0] - $hw}] [expr {$inner - 0.33}] [expr {[lindex $xs end] + $hw}] $inner
         gm_via1 $sc [expr {$inner - 0.165}]
@@ -472,13 +521,14 @@ proc draw_pielo_gm {} {
 
     # branch switches under their strips, from g2, g1 and g0 to s2; each gate joins the
     # series switch of the same bit over a met3 bridge under the switch row
+    set inner [expr {$y_sw - $branch_switch_w / 2.0 - $gap}]
     set branch_switches [list t2 [expr {[lindex $bc 1] + 0.255}] AA [lindex $bc 1] [lindex $bfoot 1] 0.6 \
         t1 [lindex $bc 2] A [lindex $bc 2] [lindex $bfoot 2] 1.4 \
         t0 [lindex $bc 4] A [lindex $bc 4] $b_top 2.2]
     set s2_left {}
     set s2_right {}
     foreach {gate sc pattern drop y_drop y_bridge} $branch_switches {
-        set xs [gm_row $gen xsg${gate}_ $sc $y_sw 1.1 $pattern 5 0.15]
+        set xs [gm_row $gen xsg${gate}_ $sc $y_sw 1.1 $pattern $branch_switch_w 0.15]
         gm_strips $xs $pattern 0.15 {A {a b}} [dict create a $y_a b $y_b]
         rect m1 [expr {[lindex $xs 0] - $hw}] [expr {$inner - 0.33}] [expr {[lindex $xs end] + $hw}] $inner
         gm_via1 $sc [expr {$inner - 0.165}]
@@ -526,13 +576,13 @@ proc draw_pielo_gm {} {
     gm_via1 $g5 $t_rb
 
     # bias and signal trunks to the pins
-    foreach {name x y} [list pcas $x_pcas $y_pcas nbias $x_nbias $y_nbias ncas $x_ncas $y_ncas] {
+    foreach {pname x y} [list pcas $x_pcas $y_pcas nbias $x_nbias $y_nbias ncas $x_ncas $y_ncas] {
         vline m2 $x 0 [expr {$y + 0.25}] $bias
-        pin $name m2 [on_grid [expr {$x - 0.25}]] 0 [on_grid [expr {$x + 0.25}]] 1
+        pin $pname m2 [on_grid [expr {$x - 0.25}]] 0 [on_grid [expr {$x + 0.25}]] 1
     }
-    foreach {name x y} [list inp $x_inp $y_inp inn $x_inn $y_inn \
+    foreach {pname x y} [list inp $x_inp $y_inp inn $x_inn $y_inn \
             outn $x_outn [dict get $c_tr outn] outp $x_outp [dict get $c_tr outp] cmc $xc $y_cmc] {
         vline m2 $x [expr {$y - 0.25}] $H $bias
-        pin $name m2 [on_grid [expr {$x - 0.25}]] [on_grid [expr {$H - 1}]] [on_grid [expr {$x + 0.25}]] [on_grid $H]
+        pin $pname m2 [on_grid [expr {$x - 0.25}]] [on_grid [expr {$H - 1}]] [on_grid [expr {$x + 0.25}]] [on_grid $H]
     }
 }

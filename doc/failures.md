@@ -366,3 +366,10 @@ ff_hot (-0.93 against -0.86 dB, AC runs of the bank with the first biquad extrac
 lean and linear cells' ladders of before and after), and our own ap_gain row read 0.97 dB at
 ff_hot in the whole run, from 0.92 dB. The all-pass keeps the same ladder as the low-pass, so
 that one code trims both, and the row stays in signoff/pending for the drawing of the all-pass.
+
+## Layout: the lean CMFB's sense gates under the met1 area
+Drawn at L=0.25, the lean CMFB's sense devices came out of the kit's generator with gate pads
+of 0.29 by 0.23 um, under met1's 0.083 um2, and Magic's rules and the kit's KLayout deck both
+flagged all eight. A first pad grown from the diffusion side sat 0.03 um from the source and
+drain strips. A short gate's pad now grows upwards from the generator's own, as the CMFB's
+PMOS gates do, and the unit CMFB's 0.5 um gates are left as they were.
