@@ -408,3 +408,10 @@ against 1.351, and 1.4010 against 1.3915 for the first. The extracted cells carr
 law than the schematic cell, and the ladder was tuned on the bank with only the first biquad
 extracted, so it took half of that. The ladder's segments want retuning on the bank with both
 biquads extracted, a change to pielo_gm and to both drawings. Until then trim_step is missed.
+
+## Layout: the lean CMFB's sense gates under the met1 area
+Drawn at L=0.25, the lean CMFB's sense devices came out of the kit's generator with gate pads
+of 0.29 by 0.23 um, under met1's 0.083 um2, and Magic's rules and the kit's KLayout deck both
+flagged all eight. A first pad grown from the diffusion side sat 0.03 um from the source and
+drain strips. A short gate's pad now grows upwards from the generator's own, as the CMFB's
+PMOS gates do, and the unit CMFB's 0.5 um gates are left as they were.
