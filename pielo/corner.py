@@ -29,8 +29,9 @@ def corner_frequency(frequency, vin_mag, lo_mag):
     return crossing
 
 
-def pole_frequency(frequency, response):
-    """Where a second-order low-pass's phase has turned 90 degrees from its DC value, in Hz.
+def pole_frequency(frequency, response, turn=90.0):
+    """Where a second-order section's phase has turned from its DC value, in Hz: 90 degrees for a
+    low-pass, 180 for an all-pass.
 
     The DC phase is the multiple of 180 degrees nearest the phase at the lowest frequency, which
     must lie within 30 degrees of it.
@@ -40,7 +41,7 @@ def pole_frequency(frequency, response):
     if abs(phase[0] - dc_phase) > 30.0:
         raise MeasurementError(
             f"phase at {frequency[0]:.4g} Hz is {phase[0]:.1f} degrees, too far from a DC value to start from")
-    crossing = falling_crossing(frequency, phase, dc_phase - 90.0)
+    crossing = falling_crossing(frequency, phase, dc_phase - turn)
     if crossing is None:
-        raise MeasurementError(f"phase never turns 90 degrees from its DC value {dc_phase:.0f} in the sweep")
+        raise MeasurementError(f"phase never turns {turn:g} degrees from its DC value {dc_phase:.0f} in the sweep")
     return crossing
