@@ -60,9 +60,9 @@ proc draw_allpass {name c1 cf} {
     foreach net {outp outn} shield {inp inn} {
         set track($net) $y
         set shield_of($net) $shield
-        set y [expr {$y + 4.0}]
+        set y [expr {$y + 6.0}]
     }
-    set y [expr {$y - 0.5}]
+    set y [expr {$y - 1.0}]
     foreach net {n1p n1n cmc1 inp inn} {
         set track($net) $y
         set y [expr {$y + $pitch}]
@@ -90,6 +90,7 @@ proc draw_allpass {name c1 cf} {
             lappend reach($net) $px
             if {$track($net) > 0} {
                 rect metal2 [expr {$px - 0.25}] [expr {$height - 1.0}] [expr {$px + 0.25}] [expr {$track($net) + 0.4}]
+                if {$net eq "outn"} { lappend window $px }
             } else {
                 rect metal2 [expr {$px - 0.25}] [expr {$track($net) - 0.4}] [expr {$px + 0.25}] [expr {$y0 + 1.0}]
             }
@@ -118,6 +119,7 @@ proc draw_allpass {name c1 cf} {
         rect metal1 $strap 0 [expr {$strap + 2.0}] [expr {$switch_y - 0.68}]
         rect metal1 [expr {min($strap, $pair)}] [expr {$switch_y - 1.1}] [expr {max($strap + 2.0, $pair + 4.2)}] [expr {$switch_y - 0.68}]
     }
+    lappend window $riser(outn)
     foreach net {n1p n1n outp outn} {
         lappend reach($net) $riser($net)
         rect metal2 [expr {$riser($net) - 0.25}] [expr {$switch_y - 0.3}] [expr {$riser($net) + 0.25}] [expr {$track($net) + 0.4}]
@@ -138,12 +140,22 @@ proc draw_allpass {name c1 cf} {
     pin vss metal1 $left 0 [expr {$left + 2.0}] 2.0
     pin vdd metal1 [expr {$left_strap + 2.5}] [expr {$height - 2.0}] [expr {$left_strap + 4.5}] $height
 
-    # input shields under node 2, joined to their inputs left of the row
+    # Input shields under node 2, joined to their inputs left of the row. outn's risers
+    # cross outp's shield through windows, bridged by a narrow strip, so that they see
+    # little of the wrong input there.
     set shield_left [expr {$left_pair - 2.0}]
     set joint $shield_left
     foreach net {outp outn} {
         set shield $shield_of($net)
-        rect metal1 $shield_left [expr {$track($net) - 1.5}] [expr {$right - 1.5}] [expr {$track($net) + 1.5}]
+        set from $shield_left
+        if {$net eq "outp"} {
+            foreach px [lsort -real $window] {
+                rect metal1 $from [expr {$track($net) - 2.0}] [expr {$px - 1.0}] [expr {$track($net) + 2.0}]
+                set from [expr {$px + 1.0}]
+            }
+            rect metal1 $shield_left [expr {$track($net) - 2.0}] [expr {$right - 1.5}] [expr {$track($net) - 1.7}]
+        }
+        rect metal1 $from [expr {$track($net) - 2.0}] [expr {$right - 1.5}] [expr {$track($net) + 2.0}]
         set joint [expr {$joint + 0.5}]
         cm_via1 $joint $track($net)
         vline metal2 $joint $track($net) $track($shield) 0.5
@@ -160,8 +172,8 @@ proc draw_allpass {name c1 cf} {
     set c1_x [expr {$cf_x - $c1_width - 3.0}]
     place_cell $c1 xc1 $c1_x $array_y
     place_cell $cf xcf $cf_x $array_y
-    foreach {cell origin nets} [list $c1 $c1_x {t1 n1p t4 n1p t2 n1n t3 n1n bl inn br inn bm inp} \
-            $cf $cf_x {t1 outp t4 outp t2 outn t3 outn bl inp br inp bm inn}] {
+    foreach {cell origin nets} [list $c1 $c1_x {ta n1p tc n1p tb n1n bl inn br inn bm inp} \
+            $cf $cf_x {ta outp tc outp tb outn bl inp br inp bm inn}] {
         foreach {pin net} $nets {
             set px [expr {$origin + [pin_x $cell $pin]}]
             lappend reach($net) $px
@@ -194,8 +206,8 @@ draw_pielo_gm_lin
 draw_pielo_gm_lean
 draw_pielo_cmfb
 draw_pielo_cmfb_lean
-draw_floatarray pielo_ap_c1 25.11 2
-draw_floatarray pielo_ap_cf 26.52 1
+draw_floatarray pielo_ap_c1 24.60 2
+draw_floatarray pielo_ap_cf 25.98 1
 draw_allpass pielo_ap pielo_ap_c1 pielo_ap_cf
 
 load pielo_ap
