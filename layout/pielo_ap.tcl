@@ -206,8 +206,8 @@ draw_pielo_gm_lin
 draw_pielo_gm_lean
 draw_pielo_cmfb
 draw_pielo_cmfb_lean
-draw_floatarray pielo_ap_c1 24.60 2
-draw_floatarray pielo_ap_cf 25.98 1
+draw_floatarray pielo_ap_c1 24.85 2
+draw_floatarray pielo_ap_cf 26.46 1
 draw_allpass pielo_ap pielo_ap_c1 pielo_ap_cf
 
 load pielo_ap

@@ -27,11 +27,12 @@ xcm2 vdd vss outp outn vcm cmc2 nbias pcas pielo_cmfb_lean
 * residue); node 2 takes back what the lean cells and the dropped cell left.
 * Each is an array of equal units with its bottom plates on the input. Units of 25.11 and
 * 26.52 um held what squares of 50.38 and 37.57 um held in the kit's model; they are shrunk
-* by what the extraction adds, so that ap_f0 at code 1000 reads as the squares did.
-xc1p n1p inn sky130_fd_pr__cap_mim_m3_1 w=24.60 l=24.60 m=4
-xc1n n1n inp sky130_fd_pr__cap_mim_m3_1 w=24.60 l=24.60 m=4
-xcfp outp inp sky130_fd_pr__cap_mim_m3_1 w=25.98 l=25.98 m=2
-xcfn outn inn sky130_fd_pr__cap_mim_m3_1 w=25.98 l=25.98 m=2
+* by what the extraction adds, node 1's until the 2 MHz residue is back at its best, so that
+* tau(0) matches the low-pass again, and node 2's by its extracted wiring over the estimates.
+xc1p n1p inn sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4
+xc1n n1n inp sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4
+xcfp outp inp sky130_fd_pr__cap_mim_m3_1 w=26.46 l=26.46 m=2
+xcfn outn inn sky130_fd_pr__cap_mim_m3_1 w=26.46 l=26.46 m=2
 
 * estimated wiring
 * Node 2's routes run over a shield driven from the input, so they count as feed-forward;
