@@ -29,6 +29,14 @@ proc ap_switch_pair {prefix x y} {
     return [list [expr {$x + 1.5}] [expr {$x + 4.5}]]
 }
 
+# whether a via stack at x stays 1 um clear of every riser
+proc clear_of {x risers} {
+    foreach r $risers {
+        if {abs($x - $r) < 1.0} { return 0 }
+    }
+    return 1
+}
+
 proc draw_allpass {name c1 cf} {
     foreach cell [list pielo_gm_lin pielo_gm_lean pielo_cmfb pielo_cmfb_lean $c1 $cf] {
         set size($cell) [cell_size $cell]
@@ -90,6 +98,7 @@ proc draw_allpass {name c1 cf} {
             lappend reach($net) $px
             if {$track($net) > 0} {
                 rect metal2 [expr {$px - 0.25}] [expr {$height - 1.0}] [expr {$px + 0.25}] [expr {$track($net) + 0.4}]
+                lappend riser_x $px
                 if {$net eq "outn"} { lappend window $px }
             } else {
                 rect metal2 [expr {$px - 0.25}] [expr {$track($net) - 0.4}] [expr {$px + 0.25}] [expr {$y0 + 1.0}]
@@ -120,6 +129,7 @@ proc draw_allpass {name c1 cf} {
         rect metal1 [expr {min($strap, $pair)}] [expr {$switch_y - 1.1}] [expr {max($strap + 2.0, $pair + 4.2)}] [expr {$switch_y - 0.68}]
     }
     lappend window $riser(outn)
+    lappend riser_x $riser(n1p) $riser(n1n) $riser(outp) $riser(outn)
     foreach net {n1p n1n outp outn} {
         lappend reach($net) $riser($net)
         rect metal2 [expr {$riser($net) - 0.25}] [expr {$switch_y - 0.3}] [expr {$riser($net) + 0.25}] [expr {$track($net) + 0.4}]
@@ -140,9 +150,10 @@ proc draw_allpass {name c1 cf} {
     pin vss metal1 $left 0 [expr {$left + 2.0}] 2.0
     pin vdd metal1 [expr {$left_strap + 2.5}] [expr {$height - 2.0}] [expr {$left_strap + 4.5}] $height
 
-    # Input shields under node 2, joined to their inputs left of the row. outn's risers
-    # cross outp's shield through windows, bridged by a narrow strip, so that they see
-    # little of the wrong input there.
+    # Input shields under node 2, and met3 rails of the same input either side of its track,
+    # joined to their inputs left of the row. Under a shield alone a track still fringes to
+    # the substrate; the rails take that fringe too. outn's risers cross outp's shield
+    # through windows, bridged by a narrow strip, so that they see little of the wrong input.
     set shield_left [expr {$left_pair - 2.0}]
     set joint $shield_left
     foreach net {outp outn} {
@@ -150,12 +161,36 @@ proc draw_allpass {name c1 cf} {
         set from $shield_left
         if {$net eq "outp"} {
             foreach px [lsort -real $window] {
-                rect metal1 $from [expr {$track($net) - 2.0}] [expr {$px - 1.0}] [expr {$track($net) + 2.0}]
+                rect metal1 $from [expr {$track($net) - 2.4}] [expr {$px - 1.0}] [expr {$track($net) + 2.4}]
                 set from [expr {$px + 1.0}]
             }
-            rect metal1 $shield_left [expr {$track($net) - 2.0}] [expr {$right - 1.5}] [expr {$track($net) - 1.7}]
+            rect metal1 $shield_left [expr {$track($net) - 2.4}] [expr {$right - 1.5}] [expr {$track($net) - 2.1}]
         }
-        rect metal1 $from [expr {$track($net) - 2.0}] [expr {$right - 1.5}] [expr {$track($net) + 2.0}]
+        rect metal1 $from [expr {$track($net) - 2.4}] [expr {$right - 1.5}] [expr {$track($net) + 2.4}]
+
+        # rails in pieces between the same windows, each piece dropped to the shield
+        set starts [list [expr {$shield_left + 2.0}]]
+        set ends {}
+        if {$net eq "outp"} {
+            foreach px [lsort -real $window] {
+                lappend ends [expr {$px - 1.0}]
+                lappend starts [expr {$px + 1.0}]
+            }
+        }
+        lappend ends [expr {$right - 1.5}]
+        foreach side {-1 1} {
+            set rail [expr {$track($net) + $side * 1.8}]
+            foreach start $starts end $ends {
+                hline metal3 $start $end $rail 0.8
+                set drop [expr {$start + 0.5}]
+                while {![clear_of $drop $riser_x]} {
+                    set drop [expr {$drop + 0.5}]
+                }
+                if {$drop > $end - 0.5} { error "no room for a rail drop between $start and $end" }
+                cm_via1 $drop $rail
+                cm_via2 $drop $rail
+            }
+        }
         set joint [expr {$joint + 0.5}]
         cm_via1 $joint $track($net)
         vline metal2 $joint $track($net) $track($shield) 0.5
@@ -207,7 +242,7 @@ draw_pielo_gm_lean
 draw_pielo_cmfb
 draw_pielo_cmfb_lean
 draw_floatarray pielo_ap_c1 24.85 2
-draw_floatarray pielo_ap_cf 26.46 1
+draw_floatarray pielo_ap_cf 26.42 1
 draw_allpass pielo_ap pielo_ap_c1 pielo_ap_cf
 
 load pielo_ap

@@ -31,8 +31,8 @@ xcm2 vdd vss outp outn vcm cmc2 nbias pcas pielo_cmfb_lean
 * tau(0) matches the low-pass again, and node 2's by its extracted wiring over the estimates.
 xc1p n1p inn sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4
 xc1n n1n inp sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4
-xcfp outp inp sky130_fd_pr__cap_mim_m3_1 w=26.46 l=26.46 m=2
-xcfn outn inn sky130_fd_pr__cap_mim_m3_1 w=26.46 l=26.46 m=2
+xcfp outp inp sky130_fd_pr__cap_mim_m3_1 w=26.42 l=26.42 m=2
+xcfn outn inn sky130_fd_pr__cap_mim_m3_1 w=26.42 l=26.42 m=2
 
 * estimated wiring
 * Node 2's routes run over a shield driven from the input, so they count as feed-forward;
