@@ -373,3 +373,37 @@ of 0.29 by 0.23 um, under met1's 0.083 um2, and Magic's rules and the kit's KLay
 flagged all eight. A first pad grown from the diffusion side sat 0.03 um from the source and
 drain strips. A short gate's pad now grows upwards from the generator's own, as the CMFB's
 PMOS gates do, and the unit CMFB's 0.5 um gates are left as they were.
+
+## Layout: power-down switches off their marks
+The all-pass's power-down switches were placed from the kit's generator by their lower-left
+corner, taken as 1.0 by 1.05 um from the device's centre. The generator's cell reaches 0.055 um
+further, so every drain and gate via sat 0.055 um off the device's own met1 and Magic's rules
+flagged 560 met1 spacings. Each switch is now centred on its cell's own box, as the gm cells'
+devices are.
+
+## Layout: top-plate tracks beside the other side's plate
+In the first all-pass arrays every column's top-plate track ran down the gap to its right, so
+two tracks ran beside the other side's bottom plate: outp's over the edge of inn's strip and
+outn's beside inp's, 2.2 fF each of the wrong input (hierarchical extraction of the array).
+A capacitance from node 2 to the opposite input undoes feed-forward and adds to the node, so
+it costs the high-frequency gain twice. The columns now take their tracks in the gaps between
+columns of their own side, and B's single track is 2.4 um wide so that both sides gain the
+same over their own plates.
+
+## Layout: shield segments left floating
+outn's risers first crossed the inp shield under outp through windows cut in it, and the pieces
+between the windows were joined to nothing. LVS passed, as a floating met1 piece is no device,
+and only the extraction showed outp coupled to four unnamed met1 nets instead of inp. A 0.3 um
+strip along the shield's lower edge now bridges every window.
+
+## All-pass trimmed for its pole, not its delay
+With units of 25.11 and 26.52 um, which hold what the schematic's squares held in the kit's
+model, the extracted all-pass crossed -180 degrees at 24.17 MHz at code 1000, against 25.08 MHz
+on its bare schematic (ap_f0 bench at tt). The wiring adds about 2.5% to node 1 and 0.5% to
+node 2, and the drawn cells' own parasitics the rest. Cutting both arrays by 4% (units of 24.60
+and 25.98 um) put the crossing back at 25.10 MHz, but the bank's 2 MHz residue went from -48.6
+to -45.0 dB and its split error from -42.9 to -39.6 dB at tt (residue and split benches, both
+blocks extracted): the residue follows tau(0), which is node 1's capacitance over the cells'
+Gm and matches the low-pass's, not the crossing. Node 1 is now trimmed for the residue (units
+of 24.85 um, -52.5 dB) and node 2 only by its extracted wiring over the estimates (26.46 um),
+which leaves the crossing at 24.45 MHz at code 1000 and the all-pass's own trim to hold ap_f0.

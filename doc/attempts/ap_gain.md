@@ -46,3 +46,34 @@ that ratio's -1.24 dB. Meeting 0.85 dB in the split's window at ff_hot needs abo
 to ground on node 2, which a shield under the cells' own output straps or a drawn node 2 under
 40 fF of unshielded wiring would give. Both belong to the drawing of the all-pass, where the
 row is judged again on the extraction.
+
+## On the drawn all-pass
+
+The all-pass drawn by `layout/pielo_ap.tcl`, extracted by signoff (capacitance only), in the
+bank with the first biquad extracted as well. Figures are the split bench's worst 50 ns window
+(`signoff sim signoff/pielo.toml split --corner CORNER`), the residue bench at tt, and the
+all-pass alone at code 1000 (the ap_f0 bench's first search point, 100 MHz).
+
+| Step | Change | Split, tt | Split, ff_hot | Residue, tt | All-pass alone, 100 MHz |
+|---|---|---|---|---|---|
+| D0 | First drawing, units of 25.11 and 26.52 um (the schematic's squares in the kit's model) | -0.946 | | -48.6 | -0.907 |
+| D1 | Each top-plate track over its own side's plate, node 2's tracks 6 um apart, both arrays cut 4% for the -180 degree crossing (24.60 and 25.98 um) | -0.952 | | -45.0 | -0.910 |
+| D2 | Node 1's units for the residue (24.85 um), node 2's by its extracted wiring over the estimates (26.46 um) | -0.921 | -1.00, the split fails | -52.5 | -0.881 |
+| D3 | Input rails in met3 beside node 2's tracks over their shields, the rails and shields cut where outn's risers cross outp's (26.42 um) | -0.876 | -0.955 | | |
+
+Node 2's tracks first lay over met1 shields alone, and Magic still found 13.8 fF a side from
+outp to the substrate at the top level: a 0.8 um met3 track over a 4 um met1 strip keeps two
+thirds of its fringe to the substrate (6.3 against 9.3 fF for 100 um, a test cell extracted
+by Magic), and rails of the shield's net 1 um either side take nearly all of it (0.05 fF).
+With the rails the top level leaves outp 5.6 fF to the substrate, 1.7 fF to outn and 1.7 fF to
+inn (hierarchical extraction of the top cell), against 13.8, 4.8 and 2.0 fF in D2.
+
+The drawn all-pass now reads better than the schematic with node 2's wiring estimated as
+drawn (0.89 dB at tt and 0.97 dB at ff_hot in the whole run), but still misses 0.85 dB at both
+corners. What is left on node 2 is in the cells. The flat extraction gives outp 29.3 fF to outn,
+of which the top level holds 1.7 fF: the outputs of xint and xdamp cross inside each gm cell
+(about 9 fF each, as in pielo_gm), and xfb's and xdamp's crossed inputs and the lean CMFB add
+the rest. Coupling between the two sides counts twice in the differential gain. The gm cells'
+output fingers are drawn one device a finger in ABBA order, so the extraction gives each of
+them its own drain, about twice the area that the schematic's ad shares out, with perimeters
+that the schematic leaves at zero.
