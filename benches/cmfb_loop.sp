@@ -15,7 +15,7 @@
 * pielo_lpf
 .param lpf_mid_wire=30f
 * pielo_ap
-.param ap_n1_mim=50.38 ap_ff_mim=37.57
+.param ap_n1_mim=24.85 ap_n1_units=4 ap_ff_mim=26.42 ap_ff_units=2
 .param ap_n1_wire=20f ap_n2_wire=100f ap_n2_shield_wire=15f ap_cmc_wire=15f
 * pielo_bank
 .param bank_nbias_wire=150f bank_pcas_wire=150f bank_ncas_wire=150f bank_vcm_wire=100f
@@ -213,8 +213,8 @@ rs5n vcm5 s5n {source_leg}
 xin5 vdd 0 s5p s5n n5p n5n cl5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm_lin
 xfb5 vdd 0 vcm5 vcm5 n5p n5n cl5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm_lean
 xcm5 vdd 0 n5p n5n vcm5 cd5 nb5 pc5 pielo_cmfb
-xc5p n5p s5n sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
-xc5n n5n s5p sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
+xc5p n5p s5n sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim} m={ap_n1_units}
+xc5n n5n s5p sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim} m={ap_n1_units}
 cw5p n5p 0 {ap_n1_wire}
 cw5n n5n 0 {ap_n1_wire}
 cwc5 cl5 0 {ap_cmc_wire}
@@ -223,8 +223,8 @@ iin5 0 cd5 dc 0 ac {sw}
 
 xla5 vdd 0 n5p n5n a5p a5n ca5 nb5 pc5 nc5 t5_3 t5_2 t5_1 t5_0 pielo_gm_lin
 xca5 vdd 0 a5p a5n vcm5 ca5 nb5 pc5 pielo_cmfb_lean
-xcfa5p a5p s5p sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
-xcfa5n a5n s5n sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
+xcfa5p a5p s5p sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim} m={ap_ff_units}
+xcfa5n a5n s5n sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim} m={ap_ff_units}
 cwa5p a5p 0 {ap_n2_wire}
 cwa5n a5n 0 {ap_n2_wire}
 cwsa5p a5p s5p {ap_n2_shield_wire}
@@ -252,8 +252,8 @@ rs6n vcm6 s6n {source_leg}
 xint6 vdd 0 vcm6 vcm6 n6p n6n cl6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm_lin
 xdm6 vdd 0 n6n n6p n6p n6n cl6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm_lean
 xcm6 vdd 0 n6p n6n vcm6 cd6 nb6 pc6 pielo_cmfb_lean
-xcf6p n6p s6p sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
-xcf6n n6n s6n sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
+xcf6p n6p s6p sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim} m={ap_ff_units}
+xcf6n n6n s6n sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim} m={ap_ff_units}
 cw6p n6p 0 {ap_n2_wire}
 cw6n n6n 0 {ap_n2_wire}
 cws6p n6p s6p {ap_n2_shield_wire}
@@ -266,8 +266,8 @@ iin6 0 cd6 dc 0 ac {sw}
 
 xla6 vdd 0 n6n n6p a6p a6n ca6 nb6 pc6 nc6 t6_3 t6_2 t6_1 t6_0 pielo_gm_lean
 xca6 vdd 0 a6p a6n vcm6 ca6 nb6 pc6 pielo_cmfb
-xcla6p a6p s6n sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
-xcla6n a6n s6p sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
+xcla6p a6p s6n sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim} m={ap_n1_units}
+xcla6n a6n s6p sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim} m={ap_n1_units}
 cwa6p a6p 0 {ap_n1_wire}
 cwa6n a6n 0 {ap_n1_wire}
 cwca6 ca6 0 {ap_cmc_wire}
@@ -318,8 +318,8 @@ rs8n vcm8 s8n {source_leg}
 xint8 vdd 0 vcm8 vcm8 n8p n8n cl8 nb8 pc8 nc8 t8_3 t8_2 t8_1 t8_0 pielo_gm_lin
 xdm8 vdd 0 n8n n8p n8p n8n cl8 nb8 pc8 nc8 t8_3 t8_2 t8_1 t8_0 pielo_gm_lean
 xcm8 vdd 0 n8p n8n vcm8 cd8 nb8 pc8 pielo_cmfb_lean
-xcf8p n8p s8p sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
-xcf8n n8n s8n sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim}
+xcf8p n8p s8p sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim} m={ap_ff_units}
+xcf8n n8n s8n sky130_fd_pr__cap_mim_m3_1 w={ap_ff_mim} l={ap_ff_mim} m={ap_ff_units}
 cw8p n8p 0 {ap_n2_wire}
 cw8n n8n 0 {ap_n2_wire}
 cws8p n8p s8p {ap_n2_shield_wire}
@@ -331,8 +331,8 @@ vcl8 cl8 cd8 0
 
 xla8 vdd 0 n8n n8p a8p a8n ca8 nb8 pc8 nc8 t8_3 t8_2 t8_1 t8_0 pielo_gm_lean
 xca8 vdd 0 a8p a8n vcm8 ca8 nb8 pc8 pielo_cmfb
-xcla8p a8p s8n sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
-xcla8n a8n s8p sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim}
+xcla8p a8p s8n sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim} m={ap_n1_units}
+xcla8n a8n s8p sky130_fd_pr__cap_mim_m3_1 w={ap_n1_mim} l={ap_n1_mim} m={ap_n1_units}
 cwa8p a8p 0 {ap_n1_wire}
 cwa8n a8n 0 {ap_n1_wire}
 cwca8 ca8 0 {ap_cmc_wire}

@@ -59,7 +59,7 @@ all-pass alone at code 1000 (the ap_f0 bench's first search point, 100 MHz).
 | D0 | First drawing, units of 25.11 and 26.52 um (the schematic's squares in the kit's model) | -0.946 | | -48.6 | -0.907 |
 | D1 | Each top-plate track over its own side's plate, node 2's tracks 6 um apart, both arrays cut 4% for the -180 degree crossing (24.60 and 25.98 um) | -0.952 | | -45.0 | -0.910 |
 | D2 | Node 1's units for the residue (24.85 um), node 2's by its extracted wiring over the estimates (26.46 um) | -0.921 | -1.00, the split fails | -52.5 | -0.881 |
-| D3 | Input rails in met3 beside node 2's tracks over their shields, the rails and shields cut where outn's risers cross outp's (26.42 um) | -0.876 | -0.955 | | |
+| D3 | Input rails in met3 beside node 2's tracks over their shields, the rails and shields cut where outn's risers cross outp's (26.42 um) | -0.876 | -0.955 | -52.8 | -0.855 |
 
 Node 2's tracks first lay over met1 shields alone, and Magic still found 13.8 fF a side from
 outp to the substrate at the top level: a 0.8 um met3 track over a 4 um met1 strip keeps two
@@ -76,4 +76,7 @@ of which the top level holds 1.7 fF: the outputs of xint and xdamp cross inside 
 the rest. Coupling between the two sides counts twice in the differential gain. The gm cells'
 output fingers are drawn one device a finger in ABBA order, so the extraction gives each of
 them its own drain, about twice the area that the schematic's ad shares out, with perimeters
-that the schematic leaves at zero.
+that the schematic leaves at zero. Set back to the schematic's convention in a copy of the
+extracted netlist (area halved and no perimeter on every drain and source on node 2), the
+all-pass alone reads -0.792 dB at 100 MHz against -0.855 dB (ap_f0's deck at code 1000, tt), so
+shared output drains in the cells would be worth about 0.06 dB.
