@@ -227,6 +227,31 @@ found (`doc/design_review.rst`, L2 and L3).
 The picture is drawn by `make layout-png` (`layout/plot.py`, KLayout's Python module with the
 kit's layer colours).
 
+The all-pass is drawn by `layout/pielo_ap.tcl` and written to `build/layout/pielo_ap.gds`.
+Its six cells (xin, xfb, xcm1, xint, xdamp, xcm2) stand in one row and hang from the vdd rail,
+so that every top pin meets the channel at one height, and a shorter cell's vss rail drops to
+the row's on met1 straps. Node 2's tracks lie lowest in the channel, each over a met1 shield
+on the input of its own side with met3 rails of the same input beside it (outp's within inp,
+outn's within inn), so that their fringe goes to the input, where it counts as feed-forward.
+Node 1, cmc and the inputs lie above, and the bias, trim, vcm and pd lines below the row on
+1.2 um met3. Both capacitors float, so each is an array of columns A B B A inside a ring of
+dummies, with each side's bottom plates on met3 strips of their own, all on the input side
+(`layout/floatarray.tcl`), and every top-plate track runs over its own side's plate: 4 + 4
+units of 24.85 um for node 1 and 2 + 2 units of 26.42 um for the feed-forward. The units held
+what the schematic's squares held in the kit's model at 25.11 and 26.52 um. Node 1's were cut
+until the 2 MHz residue was back at its best on the extraction, since the residue follows
+node 1's capacitance over the cells' Gm, and node 2's by its extracted wiring over the
+estimates. The four power-down switches stand in pairs at the row's ends on vss straps.
+`signoff run signoff/pielo_ap.toml` ends `SIGNOFF PASS` (DRC, LVS, extraction and ap_f0 at
+the five corners: 23.26 MHz at ss_hot to 26.22 MHz at ff_cold, code 1000 at tt, 1100 at ss and
+0010 at ff), on 104,893 um2.
+
+In the bank with both blocks extracted the split bench reads the all-pass output 0.876 dB
+under the input at tt and 0.955 dB at ff_hot, the residue -52.8 dB and the bands' sum -52.1 dB
+at tt (`signoff sim signoff/pielo.toml split --corner tt,ff_hot` and `residue --corner tt`).
+That is better than the schematic's 0.89 and 0.97 dB, but our own 0.85 dB is still missed; the
+attempts and what is left on node 2 are in the ap_gain attempts record.
+
 ## Using it
 
 The project needs ngspice 45, xschem, Magic, KLayout's Python module (for the layout picture),
