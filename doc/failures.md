@@ -403,7 +403,7 @@ on its bare schematic (ap_f0 bench at tt). The wiring adds about 2.5% to node 1 
 node 2, and the drawn cells' own parasitics the rest. Cutting both arrays by 4% (units of 24.60
 and 25.98 um) put the crossing back at 25.10 MHz, but the bank's 2 MHz residue went from -48.6
 to -45.0 dB and its split error from -42.9 to -39.6 dB at tt (residue and split benches, both
-blocks extracted): the residue follows tau(0), which is node 1's capacitance over the cells'
+blocks extracted, the first drawing before and after the cut, which also moved its tracks): the residue follows tau(0), which is node 1's capacitance over the cells'
 Gm and matches the low-pass's, not the crossing. Node 1 is now trimmed for the residue (units
 of 24.85 um, -52.5 dB) and node 2 only by its extracted wiring over the estimates (26.46 um),
 which leaves the crossing at 24.45 MHz at code 1000 and the all-pass's own trim to hold ap_f0.
