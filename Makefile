@@ -3,7 +3,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pielo_gm pielo_gm_lean pielo_gm_lin pielo_cmfb pielo_cmfb_lean pielo_sub pielo_bias
 NETLISTS := $(CELLS:%=build/%.spice)
-DRAWN_SPICE := pielo_lp_bq1 pielo_lp_bq2
+DRAWN_SPICE := pielo_lp_bq1 pielo_lp_bq2 pielo_ap
 BARE := $(CELLS:%=build/bare/%.spice) $(DRAWN_SPICE:%=build/bare/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -46,7 +46,7 @@ pytest: deps
 
 # Each drawn block's top file in layout/ sources the shared parts it uses. Magic runs in a
 # folder of its own for each block, where the kit's generators leave their cell files.
-DRAWN := pielo_lp_bq1 pielo_lp_bq2
+DRAWN := pielo_lp_bq1 pielo_lp_bq2 pielo_ap
 LAYOUT_PARTS := $(filter-out $(DRAWN:%=layout/%.tcl),$(wildcard layout/*.tcl))
 
 layout: $(DRAWN:%=build/layout/%.gds)
