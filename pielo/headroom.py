@@ -70,8 +70,10 @@ EXCLUDED_DRAWN = {
     },
 }
 
-# The second biquad is drawn from the same cells.
+# The second biquad is drawn from the same cells, and so is the all-pass, whose four
+# power-down switches, off when enabled, are of the trim switches' kind.
 EXCLUDED_DRAWN["pielo_lp_bq2"] = EXCLUDED_DRAWN["pielo_lp_bq1"]
+EXCLUDED_DRAWN["pielo_ap"] = EXCLUDED_DRAWN["pielo_lp_bq1"]
 
 KIT_MOSFETS = (
     "sky130_fd_pr__nfet_01v8",

@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -184,3 +185,9 @@ def test_drawn_kind_absent_from_the_extraction_fails():
 def test_drawn_kinds_wait_for_the_extraction():
     kept = judged(case_devices(), CASE_EXCLUDED)
     assert all(device.cell != "pielo_lp_bq1" for device in kept)
+
+
+def test_every_drawn_block_of_the_bank_has_its_kinds():
+    configuration = tomllib.loads((Path(__file__).parent.parent / "signoff" / "pielo.toml").read_text())
+    drawn = {cell["name"] for cell in configuration["cell"] if "layout" in cell}
+    assert drawn and drawn <= set(headroom.EXCLUDED_DRAWN)
