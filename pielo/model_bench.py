@@ -91,22 +91,30 @@ def mim_farads(where, sizes, folder, copies=1):
 CELL_CMFB = {"pielo_gm": "pielo_cmfb", "pielo_gm_lean": "pielo_cmfb_lean", "pielo_gm_lin": "pielo_cmfb"}
 CMFB_FIT = {"pielo_cmfb": "pielo_gm", "pielo_cmfb_lean": "pielo_gm_lean"}
 BLOCKS = {"bq1": "pielo_lp_bq1", "bq2": "pielo_lp_bq2", "ap": "pielo_ap"}
-# the nodes of each biquad that a drawn copy carries, node 1 and the output, each with a CMFB
-DRAWN_NODES = {"bq1": ("bq1.n1", "mid"), "bq2": ("bq2.n1", "lpf")}
+# the nodes of each block that a drawn copy carries, node 1 and the output, each with a CMFB
+DRAWN_NODES = {"bq1": ("bq1.n1", "mid"), "bq2": ("bq2.n1", "lpf"), "ap": ("ap.n1", "ap")}
 CMFB_INSTANCES = {"bq1.n1": ("bq1", "xcm1"), "mid": ("bq1", "xcm2"), "bq2.n1": ("bq2", "xcm1"),
                   "lpf": ("bq2", "xcm2"), "ap.n1": ("ap", "xcm1"), "ap": ("ap", "xcm2")}
 
 
 def instance_models(lines, block):
-    """Each instance's subcircuit name in a block's netlist lines."""
-    return {words[0]: words[-1] for words in (line.split() for line in lines[BLOCKS[block]]) if words[0].startswith("x")}
+    """Each cell instance's subcircuit name in a block's netlist lines.
+
+    An extracted block is flat and names no cell, so its cells are those of the block's own SPICE,
+    which LVS holds the drawing to.
+    """
+    def cells(block_lines):
+        return {words[0]: words[-1] for words in (line.split() for line in block_lines)
+                if words and words[0].startswith("x") and words[-1].startswith("pielo_")}
+
+    found = cells(lines[BLOCKS[block]])
+    if found:
+        return found
+    return cells(fit.subckt_lines((ROOT / SPICE[BLOCKS[block]]).read_text(), BLOCKS[block]))
 
 
 def cell_kinds(lines):
-    """The gm cell kind of each of the bank's gm instances, from the block netlists.
-
-    An extracted biquad is flat, so its cells are the unit cell it was drawn from.
-    """
+    """The gm cell kind of each of the bank's gm instances, from the block netlists."""
     kinds = {}
     for name, *_ in model.bank_cells():
         block, instance = name.split(".")
@@ -204,7 +212,8 @@ class Fitter:
             capacitors += fit.capacitors(self.lines[name], nets, self.unit_farads)
         capacitors += fit.capacitors(self.fixture, FIXTURE_NETS, self.unit_farads)
 
-        # An extracted biquad carries its own wiring, so its leaves' estimates come off its nodes.
+        # An extracted block carries its own wiring, so its leaves' estimates come off its nodes.
+        # Every kind of gm cell and CMFB carries the same estimates on its signal pins.
         drawn = [block for block in DRAWN_NODES if BLOCKS[block] in self.where.supplied]
         if drawn:
             supplied = Path(self.where.netlist).read_text()

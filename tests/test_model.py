@@ -504,10 +504,19 @@ xc1p n1p inn sky130_fd_pr__cap_mim_m3_1 w=50.13 l=50.13"""
 def test_cell_kinds_from_the_netlists():
     kinds = cell_kinds(block_lines(AP_LINES))
     assert {name for name, kind in kinds.items() if kind == "pielo_gm_lean"} == {"ap.xfb", "ap.xint", "ap.xdamp"}
-    # the flat extracted biquad has no instances, and counts as unit cells
+    # the flat extracted biquad names no cell, so its own SPICE gives them
     assert kinds["bq1.xin"] == kinds["bq2.xin"] == kinds["ap.xin"] == "pielo_gm"
     assert cmfb_kinds(block_lines(AP_LINES)) == {"bq1.n1": "pielo_gm", "mid": "pielo_gm", "bq2.n1": "pielo_gm",
                                                   "lpf": "pielo_gm", "ap.n1": "pielo_gm", "ap": "pielo_gm_lean"}
+
+
+def test_extracted_all_pass_takes_its_cells_from_its_spice():
+    lines = block_lines(AP_LINES)
+    lines["pielo_ap"] = ["x0 outp pcas net_7 vdd sky130_fd_pr__pfet_01v8_lvt w=8.58 l=0.5"]
+    kinds = cell_kinds(lines)
+    assert kinds["ap.xin"] == kinds["ap.xint"] == "pielo_gm_lin"
+    assert kinds["ap.xfb"] == kinds["ap.xdamp"] == "pielo_gm_lean"
+    assert cmfb_kinds(lines)["ap"] == "pielo_gm_lean"
 
 
 def test_unknown_cell_kind_fails():
