@@ -449,3 +449,31 @@ blocks extracted, the first drawing before and after the cut, which also moved i
 Gm and matches the low-pass's, not the crossing. Node 1 is now trimmed for the residue (units
 of 24.85 um, -52.5 dB) and node 2 only by its extracted wiring over the estimates (26.46 um),
 which leaves the crossing at 24.45 MHz at code 1000 and the all-pass's own trim to hold ap_f0.
+
+## Common-mode loops read from the CMFBs' reference
+The first way to show the drawn blocks' loops without cutting them put a small signal on the
+reference of every CMFB (the blocks' vcm pins, which reach only their CMFBs) and read each
+node's common mode, which follows it by T/(1+T). Riding on vcm, the reference's charge into the
+all-pass MIMs came back through the input legs and rang the vcm driver, and every node rang
+with it (150% step overshoot at tt). Held off vcm, the reference left out the path that the
+all-pass's nodes have through their MIMs, the legs and vcm back to their CMFBs' reference, and
+the all-pass loops read 85 and 84 degrees against 72 and 84 degrees for a break in the same
+bank. The cm_loops bench now leaves the bank whole and injects a current into each loop's cmc
+net and then into its node, reading each half of the loop; on the schematic at tt this agrees
+with a double-injection break of the same bank within 0.5 degrees on every loop
+(`benches/dev/cm_break.py`).
+
+## Headroom bench with the all-pass extracted
+With the all-pass extracted, the headroom bench at tt read -405 mV: its MOS capacitors on vcm
+(lvt, L=8) and its trim and power-down switches (nfet, L=0.15) came out numbered by Magic and
+were judged as saturated devices. The drawn all-pass now takes the biquads' drawn kinds, which
+cover its four power-down switches too, and a test asks that every drawn block of the bank has
+its kinds. The bench reads 84.8 mV at tt again.
+
+## Model bench took the extracted all-pass's cells for unit cells
+An extracted block is flat and names no cell, and the model bench counted every cell of such a
+block as the unit gm cell. For the biquads that is right; for the all-pass it put the unit
+cell's third-order current where the linear cells are, and the model's SNDR at tt fell from
+40.0 to 38.5 dB (model bench, all three blocks extracted). An extracted block's cells now come
+from its own SPICE, which LVS holds the drawing to, and its leaves' wiring estimates come off
+its nodes as the biquads' do: 40.02 dB at tt.
