@@ -14,8 +14,8 @@ proc draw_pielo_gm_lin {} {
         ncas_w 7.8
         pcas_w 8.58
         load_w 12.87
-        ladder {19.94 5.92 2.54 0.90 18.46}
-        branch {5.79 11.95 12.08}
+        ladder {19.94 5.67 2.43 0.83 18.90}
+        branch {6.07 12.69 12.92}
         switch_w 4.24
         branch_switch_w 4.24
         rs_l 3.90
