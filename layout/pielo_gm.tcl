@@ -214,8 +214,8 @@ set pielo_gm_sizes {
     ncas_w 6 ncas_l 0.5
     pcas_w 6.6 pcas_l 0.5
     load_w 9.9 load_l 0.35
-    ladder {16.70 4.61 1.86 0.51 15.82}
-    branch {4.97 10.58 10.78}
+    ladder {16.70 4.66 1.86 0.52 15.76}
+    branch {5.02 10.49 10.80}
     switch_w 5
     branch_switch_w 5
     rs_l 5.45

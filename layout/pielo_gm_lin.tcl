@@ -2,7 +2,7 @@
 # all-pass's input and integrator
 # Sourced after draw.tcl and pielo_gm.tcl; draw_pielo_gm_lin draws the cell.
 
-# The wider rows and longer strips make the cell 17.1 um taller than pielo_gm, with the same
+# The wider rows and longer strips make the cell 17.2 um taller than pielo_gm, with the same
 # width and every pin at the same x.
 proc draw_pielo_gm_lin {} {
     # Each row's finger is its W over pielo_gm's finger count (T 57.2/4, M 46.8/6, K 15.6/2,
@@ -14,8 +14,8 @@ proc draw_pielo_gm_lin {} {
         ncas_w 7.8
         pcas_w 8.58
         load_w 12.87
-        ladder {19.94 5.67 2.43 0.83 18.90}
-        branch {6.07 12.69 12.92}
+        ladder {19.94 5.73 2.43 0.85 18.83}
+        branch {6.12 12.58 12.94}
         switch_w 4.24
         branch_switch_w 4.24
         rs_l 3.90

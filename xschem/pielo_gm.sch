@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} -720 -80 0 0 {name=l302 lab=vss}
 T {msb, 973 ohm: code 0000 at
 0.75 of code 1000, and ff held
 above the bottom code} -590 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R2 W=6 L=4.61 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R2 W=6 L=4.66 model=res_high_po spiceprefix=X mult=1}
 N -350 -110 -350 -130 {lab=r2}
 C {devices/lab_pin.sym} -350 -130 0 1 {name=l303 lab=r2}
 N -350 -50 -350 -30 {lab=r1}
@@ -149,7 +149,7 @@ N 0 -50 0 -30 {lab=r1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l307 lab=r1}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l308 lab=vss}
 T {bit 1's series part, 176 ohm} 110 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R0 W=6 L=0.51 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R0 W=6 L=0.52 model=res_high_po spiceprefix=X mult=1}
 N 350 -110 350 -130 {lab=r0}
 C {devices/lab_pin.sym} 350 -130 0 1 {name=l309 lab=r0}
 N 350 -50 350 -30 {lab=rb}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 350 -30 0 1 {name=l310 lab=rb}
 C {devices/lab_pin.sym} 330 -80 0 0 {name=l311 lab=vss}
 T {bit 0's series part, 100 ohm,
 near the shortest strip} 460 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=RB W=6 L=15.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=RB W=6 L=15.76 model=res_high_po spiceprefix=X mult=1}
 N 700 -110 700 -130 {lab=s2}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l312 lab=s2}
 N 700 -50 700 -30 {lab=rb}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 680 -80 0 0 {name=l314 lab=vss}
 T {905 ohm under the branches, and no
 fixed segment beside it: the larger the
 trimmed share of Rs, the flatter the steps} 810 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -80 0 0 {name=G0A L=10.78 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -80 0 0 {name=G0A L=10.80 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 1050 -110 1050 -130 {lab=rb}
 C {devices/lab_pin.sym} 1050 -130 0 1 {name=l315 lab=rb}
 N 1050 -50 1050 -30 {lab=g0m}
@@ -174,21 +174,21 @@ C {devices/lab_pin.sym} 1050 -30 0 1 {name=l316 lab=g0m}
 C {devices/lab_pin.sym} 1030 -80 0 0 {name=l317 lab=vss}
 T {bit 0's branch, 10.5 kohm in two
 strips, narrow for its length} 1160 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 -80 0 0 {name=G0B L=10.78 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1400 -80 0 0 {name=G0B L=10.80 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 1400 -110 1400 -130 {lab=g0}
 C {devices/lab_pin.sym} 1400 -130 0 1 {name=l318 lab=g0}
 N 1400 -50 1400 -30 {lab=g0m}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l319 lab=g0m}
 C {devices/lab_pin.sym} 1380 -80 0 0 {name=l320 lab=vss}
 T {as G0A} 1510 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1750 -80 0 0 {name=G1 L=10.58 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1750 -80 0 0 {name=G1 L=10.49 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 1750 -110 1750 -130 {lab=rb}
 C {devices/lab_pin.sym} 1750 -130 0 1 {name=l321 lab=rb}
 N 1750 -50 1750 -30 {lab=g1}
 C {devices/lab_pin.sym} 1750 -30 0 1 {name=l322 lab=g1}
 C {devices/lab_pin.sym} 1730 -80 0 0 {name=l323 lab=vss}
 T {bit 1's branch, 5.2 kohm} 1860 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2100 -80 0 0 {name=G2 L=4.97 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2100 -80 0 0 {name=G2 L=5.02 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 2100 -110 2100 -130 {lab=rb}
 C {devices/lab_pin.sym} 2100 -130 0 1 {name=l324 lab=rb}
 N 2100 -50 2100 -30 {lab=g2}
