@@ -350,10 +350,11 @@ signoff/pielo_lp_bq2.toml``. Each case below came up on the way, and its result 
        biquad's extraction turns 0.7% more of fc between codes 1000 and 1111 than its
        schematic, with Q rising faster too.
      - major
-     - Open: the ladder's segments, tuned with only the first biquad extracted, want retuning
-       on the bank with both, which changes pielo_gm and both drawings.
+     - The ladder refitted twice on the bank with both biquads extracted. The branch strips
+       go to at most 10.80 um, past their old row, which the drawing grows to fit, with RB
+       longer and the low bits' series parts shorter by as much.
      - trim_step, trim_span_high
-     - trim_step missed at tt (trim_span bench, both biquads extracted)
+     - 0.7471, 1.4294 and 5.28% at tt, all met (trim_span bench, both biquads extracted)
 
 Findings on the plan beyond the specification
 ---------------------------------------------

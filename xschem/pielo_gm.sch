@@ -141,21 +141,21 @@ C {devices/lab_pin.sym} -350 -130 0 1 {name=l303 lab=r2}
 N -350 -50 -350 -30 {lab=r1}
 C {devices/lab_pin.sym} -350 -30 0 1 {name=l304 lab=r1}
 C {devices/lab_pin.sym} -370 -80 0 0 {name=l305 lab=vss}
-T {bit 2's series part, 330 ohm} -240 -100 0 0 0.25 0.25 {}
+T {bit 2's series part, 322 ohm} -240 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=R1 W=6 L=1.86 model=res_high_po spiceprefix=X mult=1}
 N 0 -110 0 -130 {lab=r0}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l306 lab=r0}
 N 0 -50 0 -30 {lab=r1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l307 lab=r1}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l308 lab=vss}
-T {bit 1's series part, 176 ohm} 110 -100 0 0 0.25 0.25 {}
+T {bit 1's series part, 170 ohm} 110 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 350 -80 0 0 {name=R0 W=6 L=0.52 model=res_high_po spiceprefix=X mult=1}
 N 350 -110 350 -130 {lab=r0}
 C {devices/lab_pin.sym} 350 -130 0 1 {name=l309 lab=r0}
 N 350 -50 350 -30 {lab=rb}
 C {devices/lab_pin.sym} 350 -30 0 1 {name=l310 lab=rb}
 C {devices/lab_pin.sym} 330 -80 0 0 {name=l311 lab=vss}
-T {bit 0's series part, 100 ohm,
+T {bit 0's series part, 98 ohm,
 near the shortest strip} 460 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=RB W=6 L=15.76 model=res_high_po spiceprefix=X mult=1}
 N 700 -110 700 -130 {lab=s2}
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 700 -130 0 1 {name=l312 lab=s2}
 N 700 -50 700 -30 {lab=rb}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l313 lab=rb}
 C {devices/lab_pin.sym} 680 -80 0 0 {name=l314 lab=vss}
-T {905 ohm under the branches, and no
+T {922 ohm under the branches, and no
 fixed segment beside it: the larger the
 trimmed share of Rs, the flatter the steps} 810 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1050 -80 0 0 {name=G0A L=10.80 model=res_high_po_0p69 spiceprefix=X mult=1}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 1050 -130 0 1 {name=l315 lab=rb}
 N 1050 -50 1050 -30 {lab=g0m}
 C {devices/lab_pin.sym} 1050 -30 0 1 {name=l316 lab=g0m}
 C {devices/lab_pin.sym} 1030 -80 0 0 {name=l317 lab=vss}
-T {bit 0's branch, 10.5 kohm in two
+T {bit 0's branch, 11.2 kohm in two
 strips, narrow for its length} 1160 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1400 -80 0 0 {name=G0B L=10.80 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 1400 -110 1400 -130 {lab=g0}
@@ -187,16 +187,16 @@ C {devices/lab_pin.sym} 1750 -130 0 1 {name=l321 lab=rb}
 N 1750 -50 1750 -30 {lab=g1}
 C {devices/lab_pin.sym} 1750 -30 0 1 {name=l322 lab=g1}
 C {devices/lab_pin.sym} 1730 -80 0 0 {name=l323 lab=vss}
-T {bit 1's branch, 5.2 kohm} 1860 -100 0 0 0.25 0.25 {}
+T {bit 1's branch, 5.5 kohm} 1860 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2100 -80 0 0 {name=G2 L=5.02 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 2100 -110 2100 -130 {lab=rb}
 C {devices/lab_pin.sym} 2100 -130 0 1 {name=l324 lab=rb}
 N 2100 -50 2100 -30 {lab=g2}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=l325 lab=g2}
 C {devices/lab_pin.sym} 2080 -80 0 0 {name=l326 lab=vss}
-T {bit 2's branch, 2.8 kohm: with the
+T {bit 2's branch, 2.9 kohm: with the
 others, steps of 5.1 to 5.3% above
-code 1000 and 3.5 to 3.9% below} 2210 -100 0 0 0.25 0.25 {}
+code 1000 and 3.4 to 4.3% below} 2210 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -720 100 0 0 {name=S3 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

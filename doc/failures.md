@@ -348,7 +348,9 @@ tuned on the bank with the first biquad extracted, where the rows are judged.
 One refit of the ladder lengthened the branch strips to 12.4 and 13.2 um, past the 10.3 um
 that their row leaves under the series strips. Drawn, they reached into the series row and
 shorted the ladder, and the trim_span bench's alive check failed the bank (low band -61.7 dB at
-2 MHz). The search holds the branch strips to their row's height.
+2 MHz). The search then held the branch strips to their row's height. The drawings now size
+the branch row by the longest strip, so the retune for both extracted biquads could take the
+strips to 10.80 um, with the unit cell 0.73 um taller.
 
 ## Model: a cell's admittances from one side
 The model's cell fit read every admittance from the current of one output. The trim ladder is
@@ -406,8 +408,11 @@ tt with its own f0 deck, the extraction's pole at 1111 over 1000 is about 0.7% a
 schematic's: 1.4139 against 1.4035 for the second biquad, whose Q at 1111 is also 1.364
 against 1.351, and 1.4010 against 1.3915 for the first. The extracted cells carry a wider trim
 law than the schematic cell, and the ladder was tuned on the bank with only the first biquad
-extracted, so it took half of that. The ladder's segments want retuning on the bank with both
-biquads extracted, a change to pielo_gm and to both drawings. Until then trim_step is missed.
+extracted, so it took half of that. Refitted on the bank with both biquads extracted, the
+search found no ladder within the branch strips' old 10.07 um (5.34% at best), since bit 0's
+series part is already near the shortest strip. With the branches lengthened to at most
+10.80 um, RB longer and the low bits' series parts shorter by as much, two refits give 0.7471,
+1.4294 and 5.28% (trim_span at tt, both biquads extracted; the trim_span attempts record).
 
 ## Layout: the lean CMFB's sense gates under the met1 area
 Drawn at L=0.25, the lean CMFB's sense devices came out of the kit's generator with gate pads

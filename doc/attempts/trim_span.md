@@ -23,25 +23,34 @@ Each bit still shorts a series segment, and bits 2 to 0 also switch a branch res
 fixed segment RB, from rb to s2. The branches make the resistance fall less at each step as the
 code rises, which is the shape a geometric series of fc needs. Bit 3 shorts its segment alone,
 and its segment sets the lower half: code 0000 sits at 0.75 and the steps below code 1000 are
-3.4 to 3.9%, since the same low bits act there on a larger total. A fixed segment beside RB
+3.4 to 4.3%, since the same low bits act there on a larger total. A fixed segment beside RB
 only made the steps less even, so there is none. Searched on the ideal network with the
 switches' on-resistance, the best steps above code 1000 are 5.27 to 5.28% with one step near
 5.0%, which leaves about 0.03% of margin on the step and on the top ratio.
 
+With both biquads extracted the bank's trim law is wider still, and under its correction the
+search finds no ladder that meets the step with the branch strips held to 10.07 um: the best
+there is a largest step of 5.34%. Bit 0's series part is already near the shortest strip, so
+its branch must be weaker. With the strips free to about 11 um the best margin comes back to
+about 0.02% on the step and 0.03% on the top ratio, and it grows no further with longer strips.
+The drawing sizes the branch row by the longest strip, so the unit cell is 0.73 um taller.
+
 | Element | Unit cell | Role |
 |---|---|---|
 | R3, shorted by S3 (W=20) | 973 ohm, W=6 L=16.70 | msb |
-| R2, R1, R0, shorted by S2, S1, S0 (W=20) | 330, 176 and 100 ohm, W=6 | low bits' series parts |
-| RB | 905 ohm, W=6 L=15.45 | under the branches |
-| G2 with SG2 (W=10) | 2.77 kohm, W=0.69 L=4.74 | bit 2's branch, rb to s2 |
-| G1 with SG1 (W=5) | 5.22 kohm, W=0.69 L=9.96 | bit 1's branch |
-| G0A and G0B with SG0 (W=5) | 10.5 kohm in two strips of W=0.69 L=10.07 | bit 0's branch |
+| R2, R1, R0, shorted by S2, S1, S0 (W=20) | 322, 170 and 98 ohm, W=6 L=4.66, 1.86 and 0.52 | low bits' series parts |
+| RB | 922 ohm, W=6 L=15.76 | under the branches |
+| G2 with SG2 (W=10) | 2.89 kohm, W=0.69 L=5.02 | bit 2's branch, rb to s2 |
+| G1 with SG1 (W=5) | 5.47 kohm, W=0.69 L=10.49 | bit 1's branch |
+| G0A and G0B with SG0 (W=5) | 11.2 kohm in two strips of W=0.69 L=10.80 | bit 0's branch |
 
-The ohms are at tt with the heads. The lean cell has the same ladder, and the linear cell 1.18
-times every resistance with switches 1/1.18 as wide. The total at code 1000 is the landed
-ladder's, so Gm and fc at code 1000 are unchanged (25.075 against 25.069 MHz, trim_span at tt,
-extracted), and so is the degeneration at any held code, since the held code is set by the
-Gm the corner needs.
+The ohms are at tt with the heads, from a small-signal run of each element in the kit at the
+ladder's bias of 0.28 V. The lean cell has the same ladder, and the linear cell 1.18 times every
+resistance with switches 1/1.18 as wide. The total at code 1000 is the landed ladder's, so Gm
+and fc at code 1000 are unchanged (25.075 against 25.069 MHz, trim_span at tt, first biquad
+extracted, and with both extracted 25.056 MHz after attempt 12 against 25.059 MHz before
+attempt 11), and so is the degeneration at any held code, since the held code is set by the Gm the
+corner needs.
 
 ## Attempts
 
@@ -50,7 +59,9 @@ schematic bank and without signoff's ngspice start-up file, which reads fc about
 with its ratios to code 1000 within 0.001. The others are the trim_span bench at tt on the bank
 with the first biquad extracted. Each attempt after the first refits the previous run, fitting
 fc = K / (A + R(code)) through its 16 points and keeping the misfit at each code as a
-correction, and the ladder is searched again under it with fc at code 1000 held.
+correction, and the ladder is searched again under it with fc at code 1000 held. Attempts 11
+and 12 are the same bench with both biquads extracted; the row marked 10 on both is attempt
+10's ladder run there.
 
 | # | Change | Code 0000 | Code 1111 | Largest step | Netlist |
 |---|---|---|---|---|---|
@@ -65,38 +76,49 @@ correction, and the ladder is searched again under it with fc at code 1000 held.
 | 8 | Refit of 6 with the branch strips held to their row | 0.760 | 1.4299 | 5.29% | extracted |
 | 9 | Lengths searched on the 0.01 um grid against 8's correction | 0.7599 | 1.4293 | 5.28% | extracted |
 | 10 | As 9 with R3 from 925 to 973 ohm | 0.7499 | 1.4293 | 5.28% | extracted |
+| 10 on both | Attempt 10's ladder, second biquad extracted too | 0.7470 | 1.4421 | 5.48% | extracted, both biquads |
+| 11 | Refit of 10 on both, branch strips up to 10.78 um with the row grown to fit | 0.7471 | 1.4289 | 5.28% | extracted, both biquads |
+| 12 | Refit of 11 | 0.7471 | 1.4294 | 5.28% | extracted, both biquads |
 
-Attempt 10 is the ladder in the netlists. At 0.76 the fast corner's need (0.774 of code 1000 at
-27 C and 1.8 V) lay just nearer code 0000 than 0001, so the search held the bottom code there
+Attempt 10 held R3 longer than attempt 9. At 0.76 the fast corner's need (0.774 of code 1000
+at 27 C and 1.8 V) lay just nearer code 0000 than 0001, so the search held the bottom code there
 (lp_corner at ff_cold). The longer R3 moves only the lower half, and the step from 0111 to 1000
 becomes 3.9%, like the others below it. The extraction raises the top ratio by about 0.5%
 against the schematic bank (1.421 there for the same ladder), so the ladder is tuned on the
 extracted bank, where the rows are judged. Attempt 7's strips reached into the series row and
 shorted the ladder, which the bench's alive check reported as a dead bank.
 
+Attempt 12 is the ladder in the netlists. The second biquad's extraction widened the top
+ratio by another 0.85%, and the refit takes it back by lengthening every branch and RB and
+shortening the low bits' series parts by as much, so the total at code 1000 stays; R3 is
+kept. Attempt 11 came 0.0004 under its predicted top ratio of 1.4293 and its steps within
+0.03% of their predictions, with fc at code 1000 0.015% low though its resistance was held.
+Attempt 12, a change of a few hundredths of a micron from 11, landed within 0.0001 of its
+prediction on the top ratio and the largest step.
+
 | Code | fc (MHz) | Of code 1000 | Step |
 |---|---|---|---|
-| 0000 | 18.804 | 0.7499 | |
-| 0001 | 19.512 | 0.7782 | 3.77% |
-| 0010 | 20.254 | 0.8077 | 3.80% |
-| 0011 | 20.965 | 0.8361 | 3.51% |
-| 0100 | 21.778 | 0.8685 | 3.88% |
-| 0101 | 22.527 | 0.8984 | 3.44% |
-| 0110 | 23.348 | 0.9311 | 3.64% |
-| 0111 | 24.143 | 0.9628 | 3.41% |
-| 1000 | 25.075 | 1.0000 | 3.86% |
-| 1001 | 26.398 | 1.0528 | 5.28% |
-| 1010 | 27.789 | 1.1082 | 5.27% |
-| 1011 | 29.206 | 1.1647 | 5.10% |
-| 1100 | 30.748 | 1.2263 | 5.28% |
-| 1101 | 32.340 | 1.2897 | 5.17% |
-| 1110 | 34.046 | 1.3578 | 5.28% |
-| 1111 | 35.841 | 1.4293 | 5.27% |
+| 0000 | 18.720 | 0.7471 |  |
+| 0001 | 19.420 | 0.7751 | 3.74% |
+| 0010 | 20.159 | 0.8045 | 3.80% |
+| 0011 | 20.869 | 0.8329 | 3.53% |
+| 0100 | 21.668 | 0.8648 | 3.82% |
+| 0101 | 22.420 | 0.8948 | 3.47% |
+| 0110 | 23.226 | 0.9270 | 3.60% |
+| 0111 | 24.024 | 0.9588 | 3.44% |
+| 1000 | 25.056 | 1.0000 | 4.30% |
+| 1001 | 26.378 | 1.0528 | 5.28% |
+| 1010 | 27.770 | 1.1083 | 5.28% |
+| 1011 | 29.187 | 1.1649 | 5.10% |
+| 1100 | 30.726 | 1.2263 | 5.27% |
+| 1101 | 32.317 | 1.2898 | 5.18% |
+| 1110 | 34.022 | 1.3578 | 5.27% |
+| 1111 | 35.816 | 1.4294 | 5.27% |
 
-The table is attempt 10's run (trim_span at tt, extracted). The margins are 0.03% on the top
-ratio and 0.02% on the step. Any change that moves the cells' excess phase or the first
+The table is attempt 12's run (trim_span at tt, both biquads extracted). The margins are 0.03%
+on the top ratio and 0.02% on the step. Any change that moves the cells' excess phase or either
 biquad's wiring moves the steps above code 1000 by about as much, so the span rows are worth
-rerunning after every change to the cells, the CMFBs or the biquad's drawing.
+rerunning after every change to the cells, the CMFBs or the biquads' drawings.
 
 ## The model's error against the trim codes
 
