@@ -157,6 +157,10 @@ were copied into the first biquad's four cells of a schematic bank. They moved f
 code 0000 to +0.03% at code 1111, a small part of the extracted bank's -1.50% to -0.71% against
 the schematic bank. The rest lies in the biquad's own level and is not traced yet.
 
+On attempt 12's ladder with both biquads extracted the model bench gives 0.39% at tt (code
+1000, model 24.958 MHz, transistors 25.056 MHz). The model fits each cell from its own block
+run at the code, so no ladder value is written into it.
+
 ## After the vcm driver
 
 The vcm driver's replica first left ncas 19 mV low, which took 0.8% off the cells' Gm and the
