@@ -58,15 +58,20 @@ build/layout/%.gds: layout/%.tcl $(LAYOUT_PARTS)
 	@test -s build/layout/$*/$*.gds || { echo "$@: Magic wrote no GDS; see build/layout/$*/magic.log"; exit 1; }
 	mv build/layout/$*/$*.gds $@
 
-# The first biquad drawn by the scripts at XOR_REF against the present scripts, every layer
-# and label XORed by KLayout; XOR_REF is the last revision with the single script.
-XOR_REF ?= ea1ff48
-layout-xor: build/layout/pielo_lp_bq1.gds
-	rm -rf build/xor && mkdir -p build/xor
-	git archive $(XOR_REF) layout | tar -x -C build/xor
-	cd build/xor && magic -dnull -noconsole -rcfile $(MAGICRC) layout/pielo_lp_bq1.tcl > magic.log 2>&1 \
-		|| { tail -20 magic.log; exit 1; }
-	$(PYTHON) layout/xor.py build/xor/pielo_lp_bq1.gds build/layout/pielo_lp_bq1.gds
+# The first biquad drawn by the layout scripts at two revisions, every layer and label XORed by
+# KLayout: by default the last single script against the split into one file a cell, which
+# must print "0 differ". Later changes to the drawing are the design's, each in the review.
+XOR_BEFORE ?= ea1ff48
+XOR_AFTER ?= 65ac339
+layout-xor:
+	rm -rf build/xor && mkdir -p build/xor/before build/xor/after
+	git archive $(XOR_BEFORE) layout | tar -x -C build/xor/before
+	git archive $(XOR_AFTER) layout | tar -x -C build/xor/after
+	for side in before after; do \
+		(cd build/xor/$$side && magic -dnull -noconsole -rcfile $(MAGICRC) layout/pielo_lp_bq1.tcl > magic.log 2>&1) \
+			|| { tail -20 build/xor/$$side/magic.log; exit 1; }; \
+	done
+	$(PYTHON) layout/xor.py build/xor/before/pielo_lp_bq1.gds build/xor/after/pielo_lp_bq1.gds
 
 layout-png: layout
 	for block in $(DRAWN); do \
