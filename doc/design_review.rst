@@ -244,7 +244,10 @@ The first biquad was drawn by ``layout/pielo_lp_bq1.tcl`` and judged by
 ``signoff run signoff/pielo_lp_bq1.toml`` (DRC in the kit's KLayout deck and Magic's full
 rules, LVS with netgen, extraction with capacitance only). L6 to L10 came with the second
 biquad, drawn by ``layout/pielo_lp_bq2.tcl`` from the same parts and judged by ``signoff run
-signoff/pielo_lp_bq2.toml``. Each case below came up on the way, and its result names the run.
+signoff/pielo_lp_bq2.toml``. L11 to L17 came with the split of the drawing into one file a
+cell, the all-pass (``layout/pielo_ap.tcl``, judged by ``signoff run signoff/pielo_ap.toml``)
+and the bank with all three blocks extracted. Each case below came up on the way, and its
+result names the run.
 
 .. list-table::
    :header-rows: 1
@@ -355,6 +358,90 @@ signoff/pielo_lp_bq2.toml``. Each case below came up on the way, and its result 
        longer and the low bits' series parts shorter by as much.
      - trim_step, trim_span_high
      - 0.7471, 1.4294 and 5.28% at tt, all met (trim_span bench, both biquads extracted)
+   * - L11
+     - The drawing was one script of 1,100 lines holding the helpers, the gm cell, the CMFB, the
+       MIM arrays and the biquad's top, which the second biquad and the all-pass could only copy.
+     - minor
+     - One file a cell in ``layout/``: ``draw.tcl`` (helpers), ``pielo_gm.tcl``,
+       ``pielo_cmfb.tcl``, ``caparray.tcl``, ``biquad.tcl`` (a biquad's top) and a top file for
+       each drawn block that sources what it uses. ``make layout-xor`` draws the first biquad
+       at the last single script and at the split, each from its own revision, and XORs them
+       in KLayout.
+     - ``make layout-xor``; lvs of ``signoff/pielo_lp_bq1.toml``
+     - 30 layers and 94 labels, 0 differ; ``signoff run signoff/pielo_lp_bq1.toml`` passed on
+       the split. The drawing changed after that only by L10's ladder.
+   * - L12
+     - The all-pass's lean and linear gm cells and lean CMFB had no drawing, and the linear
+       cell's rows (1.3 times as wide) do not fit the unit cell's frame.
+     - blocking
+     - The gm and CMFB drawings take their sizes (each row's finger width and length, the
+       ladder and branch strips, the switches, RS), and each leaf file gives its own. The
+       lean cell and lean CMFB keep the unit frames; the linear cell is 17 um taller with the
+       same width and pins. The lean CMFB's 0.25 um gates need their pads grown to met1's
+       minimum area.
+     - lvs and drc of ``signoff/pielo_ap.toml``
+     - Each leaf DRC and LVS clean alone at first; in the drawn all-pass, see L13
+   * - L13
+     - The all-pass's capacitors both float (node 1 to the crossed input, node 2's feed-forward
+       from the input), so their bottom plates cannot share a plate on vss, and node 2's
+       capacitance to ground is what its high-frequency gain loses.
+     - major
+     - ``layout/floatarray.tcl``: columns A B B A of equal units in a ring of dummies, each
+       side's bottom plates on met3 strips of their own, all on the input side, and each
+       top-plate track over its own side's plate only. Node 2's tracks lie lowest in the
+       channel over a met1 shield on their own side's input, with met3 rails of that input
+       beside them. Node 1's units were cut for the 2 MHz residue on the extraction, node 2's
+       by its extracted wiring.
+     - ap_f0, split, residue
+     - ``signoff run signoff/pielo_ap.toml`` passed (2026-12-21), ap_f0 23.26 to 26.22 MHz;
+       see the README's results for the bank
+   * - L14
+     - The all-pass output still sits 0.88 dB (tt) to 0.95 dB (ff_hot) under the input on the
+       extraction, against our own 0.85 dB. The top level now adds little to node 2; outp to
+       outn couples 29 fF inside the leaf cells, and the drawn cells' output fingers carry
+       drain junctions the schematic's ``ad`` and perimeters leave out (about 0.06 dB at
+       100 MHz in a copy of the extracted netlist).
+     - minor
+     - Open: ap_gain stays in ``signoff/pending`` with its attempts record; the split's own
+       1 dB holds at every corner.
+     - ap_gain, split
+     - see the README's results
+   * - L15
+     - cmfb_loop breaks every common-mode loop in copies of schematic cells, and an extracted
+       block is flat, so nothing showed the drawn blocks' loops. A signal on the CMFBs'
+       reference cannot stand in: on vcm it rings the vcm driver, and held off vcm it drops the
+       all-pass nodes' path through their MIMs and the input legs to vcm.
+     - major
+     - ``benches/cm_loops.sp``: in the whole bank, an AC current into each loop's cmc net and
+       then into its node's two sides, each through the net's own name, gives each half of the
+       loop, and T is minus their product. Our own row cmfb_extracted holds it to the
+       specification's 45 degrees at every corner. ``benches/dev/cm_break.py`` breaks each
+       loop by double injection in the same bank on the schematic.
+     - cmfb_extracted; ``tests/test_cmfb.py``
+     - At tt on the schematic the two readings agree within 0.5 degrees on all six loops
+       (71.6/71.6, 89.6/89.5, 82.3/82.2, 91.1/91.0, 72.6/72.2, 84.1/83.6 degrees, cm_loops
+       and cm_break). cmfb_loop's own copies, each with its own bias cell and vcm, read the
+       biquads' loops within 3 degrees of that and the all-pass's 8 and 18 degrees lower
+       (64.6 and 65.8), so the specification's row keeps the lower figure.
+   * - L16
+     - The headroom bench judged the extracted all-pass's MOS capacitors and switches, and the
+       model bench took its cells for unit cells (SNDR 38.5 against 40.0 dB at tt).
+     - major
+     - The drawn all-pass takes the biquads' drawn kinds in the headroom bench; an extracted
+       block's cells come from its own SPICE in the model bench, and its leaves' wiring
+       estimates come off its nodes.
+     - headroom, model_agreement, model_sndr
+     - 84.8 mV and 40.02 dB at tt (single benches, three blocks extracted)
+   * - L17
+     - A slip in the all-pass's drawing that the benches alone might pass: the feed-forward
+       array's plates turned round, which puts its bottom plates on node 2.
+     - major
+     - The planted fault ``tests/faults/ap_feedforward_plates_swapped.patch``, which maps the
+       array's pins the wrong way round in ``layout/pielo_ap.tcl``, listed in
+       ``signoff/pielo_ap.toml``.
+     - faults of ``signoff/pielo_ap.toml`` (lvs)
+     - LVS fails on the patched copy (the input pins carry a bottom plate fewer and a top
+       plate more); passes without it
 
 Findings on the plan beyond the specification
 ---------------------------------------------

@@ -12,14 +12,16 @@ the delay and the low-pass track over process, supply and temperature, and one 4
 them together.
 
 ```
-            +------- pielo_lpf: bq1 (Q 0.541, drawn) -> bq2 (Q 1.307) ---+--[580 ohm]--> lop/lon
- inp/inn ---+                                                             |
+            +------- pielo_lpf: bq1 (Q 0.541) -> bq2 (Q 1.307) -----------+--[580 ohm]--> lop/lon
+            |                   [drawn]           [drawn]                 |
+ inp/inn ---+                   103,142 um2       90,895 um2              |
  (CM = vcm) |                                                   +---------v---------+
             +--- pielo_ap: 2nd-order all-pass, tau(0) = ------->| pielo_sub: AP-LPF |--> hip/hin
                  tau_LPF(0), no feed-forward cell               | zero on its pole  |
-                                                                +-------------------+
+                 [drawn] 105,202 um2                            +-------------------+
  t3..t0 -----> every gm cell (degeneration trim)     pielo_bias: constant-gm, start-up, vcm driver, pd
  pd ---------> pielo_bias -> nbias, pcas, ncas, vcm; one CMFB on every node; pins to vss
+ [drawn]: Magic layout, signed off alone and simulated from its extraction in every bench
 ```
 
 ## Ports
@@ -36,58 +38,72 @@ them together.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/pielo.toml` and one of
-`signoff run signoff/pielo_lp_bq1.toml` on 2026-12-21, at the five corners tt (1.8 V, 27 C),
-ss_cold and ss_hot (ss, 1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (ff, 1.98 V,
--40 and 85 C, low R and C). The first biquad is drawn, and every bench of the bank simulates
-its extracted netlist (capacitance only) with the other blocks as schematics; the Netlist
-column says which. The bank's run took 18 minutes on 8 cores and the biquad's 1 minute. Every
-row of the specification is met. The biquad's run ended `SIGNOFF PASS`. The bank's ends
-`SIGNOFF OPEN`, because our own all-pass gain row (ap_gain) is missed and stands in
-`signoff/pending`, which CI prints, with the stretch row that is missed (model_sndr; it gates
-nothing), the finding of the crossings and the blocks not yet drawn. The datasheet, `doc/datasheet.md`, gives every figure with its
-minimum, typical and maximum, the trim table and the plots.
+Every figure below comes from one run of `signoff run signoff/pielo.toml` on 2026-12-21, at the
+five corners tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 85 C, high R and C) and
+ff_cold and ff_hot (ff, 1.98 V, -40 and 85 C, low R and C). Both biquads and the all-pass are
+drawn, and every bench of the bank but cmfb_loop simulates their three extracted netlists
+(capacitance only), with the bias cell, the subtractor and its CMFB as schematics; the Netlist
+column says which. signoff's own table marks every row 'on the schematic', which is wrong for
+these benches (`tool_netlist_label` in `signoff/pending`); each run's `cells.spice` names the
+extracted blocks. The bank's run took 38 minutes with six jobs at once, beside the blocks' own runs and the trim table. Every row of
+the specification is met. The bank's run ends `SIGNOFF OPEN`, because our own all-pass gain row
+(ap_gain) is missed and stands in `signoff/pending`, which CI prints, with the stretch row that
+is missed (model_sndr; it gates nothing), the finding of the crossings and the tool's label. The
+three drawn blocks' own configurations end `SIGNOFF PASS` (Layout, below). The datasheet,
+`doc/datasheet.md`, gives every figure with its minimum, typical and maximum, the trim table
+and the plots.
 
 | Row | Limit | Figure (worst) | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| split_typical, chirp split at tt | at most -20 dB | -43.2 dB | tt | extracted first biquad | met |
-| split, chirp split at every corner | at most -20 dB | -32.8 dB (the low band over 75 to 100 MHz, before trim) | ff_cold | extracted first biquad | met |
-| lp_corner, -3 dB corner after trim | 22.5 to 27.5 MHz | 23.54 to 26.17 MHz | ss_hot | extracted first biquad | met |
-| bq1_f0, first biquad's pole after its own trim | 22.5 to 27.5 MHz | 23.96 to 26.03 MHz | ff_hot | extracted first biquad | met |
-| residue, 2 MHz | at most -20 dB | -37.5 dB | ss_cold | extracted first biquad | met |
-| residue_mismatch, 30 samples | at most -20 dB | -37.3 dB | tt sample 10 | extracted first biquad | met |
-| thd, 5 MHz, at code 1000 and the held code | at most -34 dBc | -35.6 dBc | ss_cold | extracted first biquad | met |
-| noise, 1 to 25 MHz, at code 1000 and the held code | at most 400 uVrms | 344 uVrms | ff_hot | extracted first biquad | met |
-| wakeup | at most 1000 ns | 134 ns | ss_hot | extracted first biquad | met |
-| wakeup_fast (stretch) | at most 300 ns | 134 ns (77 to 120 ns at the other corners) | ss_hot | extracted first biquad | met |
-| pd_current | at most 1 uA | 0.74 uA | ff_hot | extracted first biquad | met |
-| supply_current | at most 4 mA | 3.91 mA | tt | extracted first biquad | met |
-| cmfb_stability, all eight loops | at least 45 deg | 62.9 deg (all-pass node 1) | ff_cold | schematic (each loop's cells) | met |
-| bias_startup | at most 1000 ns | 0 ns | all | extracted first biquad | met |
-| headroom (own row), smallest Vds - Vdsat | at least 50 mV | 51.2 mV (the subtractor's tails) | ss_cold | extracted first biquad | met |
-| headroom_supply (own row), the same at 1.62 and 1.98 V | at least 50 mV | 51.2 mV | ss_cold, 1.62 V | extracted first biquad | met |
-| model_agreement, at code 1000 and the held code | at most 5 % | 0.54 % | ss_hot | model against the extracted first biquad | met |
-| model_sndr (stretch), 100 mVpp chirp | at least 40 dB | 38.97 dB (39.5 to 40.6 dB at the other corners) | ss_hot | model | missed, gates nothing |
-| recombination (own row), the split's sum against the all-pass output | at most -38 dB | -43.5 dB | ss_cold | extracted first biquad | met |
+| split_typical, chirp split at tt | at most -20 dB | -43.1 dB | tt | three blocks extracted | met |
+| split, chirp split at every corner | at most -20 dB | -32.8 dB (the low band over 75 to 100 MHz, before trim) | ff_cold | three blocks extracted | met |
+| lp_corner, -3 dB corner after trim | 22.5 to 27.5 MHz | 23.50 to 26.05 MHz | ss_hot | three blocks extracted | met |
+| bq1_f0, first biquad's pole after its own trim | 22.5 to 27.5 MHz | 23.88 to 25.99 MHz | ss_hot | extracted first biquad, its own configuration | met |
+| bq2_f0, second biquad's pole after its own trim | 22.5 to 27.5 MHz | 23.84 to 25.98 MHz | ff_hot | extracted second biquad, its own configuration | met |
+| ap_f0, all-pass's -180 degree frequency after its own trim | 22.5 to 27.5 MHz | 23.15 to 26.17 MHz | ss_hot | extracted all-pass, its own configuration | met |
+| residue, 2 MHz | at most -20 dB | -38.1 dB | ss_cold | three blocks extracted | met |
+| residue_mismatch, 30 samples | at most -20 dB | -36.2 dB | tt sample 19 | three blocks extracted | met |
+| thd, 5 MHz, at code 1000 and the held code | at most -34 dBc | -35.6 dBc | ss_cold | three blocks extracted | met |
+| noise, 1 to 25 MHz, at code 1000 and the held code | at most 400 uVrms | 344 uVrms | ff_hot | three blocks extracted | met |
+| wakeup | at most 1000 ns | 142 ns | ss_hot | three blocks extracted | met |
+| wakeup_fast (stretch) | at most 300 ns | 142 ns (81 to 139 ns at the other corners) | ss_hot | three blocks extracted | met |
+| pd_current | at most 1 uA | 0.78 uA | ff_hot | three blocks extracted | met |
+| supply_current | at most 4 mA | 3.91 mA | tt | three blocks extracted | met |
+| cmfb_stability, all eight loops | at least 45 deg | 62.7 deg (all-pass node 1) | ff_cold | schematic (each loop's cells) | met |
+| cmfb_extracted (own row), the drawn blocks' six loops in the whole bank | at least 45 deg | 70.9 deg (first biquad's node 1) | ff_cold | three blocks extracted | met |
+| bias_startup | at most 1000 ns | 0 ns | all | three blocks extracted | met |
+| headroom (own row), smallest Vds - Vdsat | at least 50 mV | 51.4 mV (the bias core's diode cascodes) | ff_hot | three blocks extracted | met |
+| headroom_supply (own row), the same at 1.62 and 1.98 V | at least 50 mV | 51.4 mV | ff_hot, 1.98 V | three blocks extracted | met |
+| model_agreement, at code 1000 and the held code | at most 5 % | 0.87 % | ss_hot | model against the bank with three blocks extracted | met |
+| model_sndr (stretch), 100 mVpp chirp | at least 40 dB | 39.02 dB (39.5 to 40.6 dB at the other corners) | ss_hot | model | missed, gates nothing |
+| recombination (own row), the split's sum against the all-pass output | at most -38 dB | -43.4 dB | ss_cold | three blocks extracted | met |
 | model_recombination (own row), the same chirp on the linear model | at least 44 dB | 46.5 dB | ss_hot | model | met |
-| trim_span_low (own row), fc at code 0000 over code 1000 | at most 0.769 | 0.7495 | tt | extracted first biquad | met |
-| trim_span_high (own row), fc at code 1111 over code 1000 | at least 1.429 | 1.4300 | tt | extracted first biquad | met |
-| trim_step (own row), largest step between adjacent codes | at most 5.3 % | 5.2999 % | tt | extracted first biquad | met |
-| ap_gain (own row), the all-pass output against the input, with node 2's wiring as drawn | at most 0.85 dB | 0.97 dB | ff_hot | extracted first biquad | missed, pending |
+| trim_span_low (own row), fc at code 0000 over code 1000 | at most 0.769 | 0.7468 | tt | three blocks extracted | met |
+| trim_span_high (own row), fc at code 1111 over code 1000 | at least 1.429 | 1.4292 | tt | three blocks extracted | met |
+| trim_step (own row), largest step between adjacent codes | at most 5.3 % | 5.28 % | tt | three blocks extracted | met |
+| ap_gain (own row), the all-pass output against the input | at most 0.85 dB | 0.96 dB | ff_hot | three blocks extracted | missed, pending |
 
-The drawn biquad passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction,
-and covers 102,890 um2 (`pielo_lp_bq1.area_um2`). The bank's trim search holds code 1000 at tt,
-1100 at ss and 0001 at ff (25.17 MHz at trim), so ff no longer sits on the bottom code. The
-biquad's own search holds 1001 at tt, 1110 at ss and 0010 at ff. Its pole is read where the
-phase turns 90 degrees, which the cells' excess phase brings a few percent under the biquad's
-nominal omega0. The trim spans 0.750 to 1.430 times fc at code 1000 at tt, in steps of 3.4 to
-3.9% below code 1000 and 5.1 to 5.30% above it (the trim_span bench's log). Each bit shorts a
-series segment of the degeneration, and bits 2 to 0 also close a branch resistor across a fixed
-segment, which evens the steps above code 1000 (`doc/attempts/trim_span.md`). The top ratio and
-the largest step are met by 0.07% and 0.0001 points, so any change to the cells or to the drawn
-biquad must rerun the trim_span bench. The common-mode loops' worst is the all-pass's node 1 or
-node 2 (62.9 to 66.0 deg), and the vcm driver's own loop, broken at its sense pin, has 67.7 to
-69.7 deg (each cmfb_loop run's log).
+The bank's trim search holds code 1000 at tt, 1100 at ss and 0001 at ff (lp_corner's log). Each
+drawn block's own search holds the codes in the Layout section's table; a pole is read where the
+phase turns 90 degrees (180 for the all-pass), which the cells' excess phase brings a few
+percent under the block's nominal omega0. The trim spans 0.747 to 1.429 times fc at code 1000 at
+tt, in steps of 3.4 to 4.4% below code 1000 and 5.1 to 5.28% above it (the trim_span bench's
+table). Each bit shorts a series segment of the degeneration, and bits 2 to 0 also close a
+branch resistor across a fixed segment, which evens the steps above code 1000. The ladder was
+retuned on the bank with both biquads extracted, whose cells turn about 0.7% more of fc over
+the upper codes than their schematics (`doc/attempts/trim_span.md`). The top ratio and the
+largest step are met by 0.02% and 0.02 points, so any change to the cells or to a drawing must
+rerun the trim_span bench.
+
+cmfb_loop breaks each common-mode loop in copies of its node's schematic cells, and its worst is
+the all-pass's node 1 (62.7 to 66.1 deg, the vcm driver's own loop among the eight). The drawn
+blocks' six loops are read on their extractions by the cm_loops bench, inside the whole bank
+with nothing cut: an AC current into each loop's cmc net, then into its node, gives each half
+of the loop. They have 70.9 to 73.4 deg at the worst loop of each corner (the first biquad's
+node 1). On the schematic at tt that reading agrees with a double-injection break of the same
+loops in the same bank within 0.5 deg (`benches/dev/cm_break.py`); cmfb_loop's separate copies
+read the all-pass's two loops 8 and 18 deg lower than the whole bank does, so the
+specification's row keeps the lower figure (`doc/design_review.rst`, L15).
 
 vcm comes from a unity-gain OTA on the bias cell's replica (80 uA, lvt mirror), which sources
 and sinks what the inputs' MIMs throw at it after power-down. The bias core runs at three
@@ -95,8 +111,9 @@ times the unit current, and the consumers hang on a second mirror line with a fo
 so the reference peaks at four times its value for about 10 ns and is within 2% of it 78 ns
 after pd falls, where it peaked at nine times and took about 200 ns before (wakeup bench at tt,
 with the reference copy's current saved). In power-down both bands' pins and the all-pass's nodes are held at vss, the level of
-the inputs and vcm then, so they rise together at release. The wake-up is 77 to 134 ns (from
-302 to 408 ns), and the stretch row is met; its attempts are in `doc/attempts/wakeup.md`. The
+the inputs and vcm then, so they rise together at release. The wake-up is 81 to 142 ns with
+the three blocks extracted (302 to 408 ns before the driver), and the stretch row is met; its
+attempts are in `doc/attempts/wakeup.md`. The
 reference current spreads with a sigma of 4.6% over the residue bench's 30 mismatch draws at tt
 (7.6% before the core was resized). Copies made with `m=` are left as they are: the kit scales
 each device's mismatch by 1/sqrt(l*w*mult), so an `m=10` device varies like the average of ten
@@ -105,20 +122,21 @@ units (1.07% against 0.94% for ten separate units and 3.27% for one, over 40 see
 
 The split error is set by the bands themselves before trim: the low band over 75 to 100 MHz
 at ff (its corner sits near 31 MHz at code 1000) and the high band over 1 to 5 MHz at ss_hot
-(-37.8 dB). The bands' sum misses the all-pass output by -43.5 dB at ss_cold and -52.2 dB at tt,
-with a fitted gain of 0.990 to 1.004. The recombination row holds that sum figure (the split
-post script's sum_error_db), not split_error_db, whose band errors before trim are a property
-of the filters rather than of the sum. The all-pass output is 0.84 to 0.97 dB under the input at
-97.5 MHz, with node 2's wiring estimated as it will be drawn (its routes over a shield driven
-from the input counted as feed-forward, 100 fF a side more to ground). That misses our own 0.85
-dB at tt and ff, and the branched trim ladder on the all-pass's cells costs 0.07 dB of it at
-ff_hot; the split's own 1 dB holds at every corner, and the attempts are in
-`doc/attempts/ap_gain.md`.
+and ff_cold (-38.3 and -37.5 dB). The bands' sum misses the all-pass output by -43.4 dB at
+ss_cold and -52.1 dB at tt, with a fitted gain of 0.990 to 1.004 (each split run's log). The
+recombination row holds that sum figure (the split post script's sum_error_db), not
+split_error_db, whose band errors before trim are a property of the filters rather than of the
+sum. The drawn all-pass's output is 0.83 to 0.96 dB under the input at 97.5 MHz, about 0.013 dB
+better than the schematic with node 2's wiring estimated. That still misses our own 0.85 dB at
+tt and ff; the top level now adds little to node 2, and what is left is inside the lean and
+linear cells (`doc/design_review.rst`, L14, and `doc/attempts/ap_gain.md`). The split's own
+1 dB holds at every corner.
 
 The crossings of the specification's ranges beyond the five corners (supply against
 temperature, and passives against transistors) were run once outside CI with `make crossings`
-on 2026-12-21, on this design with the first biquad extracted; their table is
-`doc/corners.md`. Every row is met there but headroom at ss devices with low R and C, 1.62 V
+on 2026-12-21, with the first biquad extracted and the rest of the bank as schematics, before
+the second biquad and the all-pass were drawn and the ladder retuned; they were not rerun
+since. Their table is `doc/corners.md`. Every row is met there but headroom at ss devices with low R and C, 1.62 V
 (the CMFB's sense devices, 28 and 34 mV) and at ff devices with high R and C, 85 C (the bias
 core's diode cascodes, 48.4 mV), which stay in `signoff/pending` with their attempts. The alive
 check now takes its nominal from a probe of the bias core in every bench, so residue_mismatch
@@ -137,14 +155,16 @@ whole run above. The commit after it changes only this paragraph.
 |---|---|---|
 | pielo_gm | leaf, xschem | `xschem/pielo_gm.sch`: degenerated lvt NMOS pair with lvt NMOS cascodes on `ncas`, 4-bit poly trim (series segments and three branch resistors), regular-Vt PMOS loads on `cmc` with source resistors, lvt cascodes on `pcas` |
 | pielo_gm_lean | leaf, xschem | `xschem/pielo_gm_lean.sch`: pielo_gm with its input pair at L=0.35 and the same W/L, half the gate area, for the cells whose input is on the all-pass output |
-| pielo_gm_lin | leaf, xschem | `xschem/pielo_gm_lin.sch`: pielo_gm at 1.3 times every device and 1.18 times its degeneration, the same Gm with about half the third-order current, for the all-pass's input and integrator |
+| pielo_gm_lin | leaf, xschem | `xschem/pielo_gm_lin.sch`: pielo_gm with its pair, tails, loads and cascodes 1.3 times as wide and 1.18 times its degeneration (its trim switches 1/1.18 as wide), the same Gm with about half the third-order current, for the all-pass's input and integrator |
 | pielo_cmfb | leaf, xschem | `xschem/pielo_cmfb.sch`: differential-difference amplifier whose cascoded diode is the master of the node's loads, a dummy diode that evens the sense pairs' drains, and a MOS capacitor on vcm |
 | pielo_cmfb_lean | leaf, xschem | `xschem/pielo_cmfb_lean.sch`: pielo_cmfb with its sense devices at W=2 L=0.25, on the all-pass output |
 | pielo_sub | leaf, xschem | `xschem/pielo_sub.sch`: dual degenerated pair with a floating poly load and a MIM across each pair's degeneration, whose zero sits on the output pole (7% under it at tt); its source gate line is pulled to vdd in power-down |
 | pielo_bias | leaf, xschem | `xschem/pielo_bias.sch`: constant-gm beta multiplier at three times the unit, a second mirror line for the consumers, static start-up, cascode replicas, the vcm replica and its unity-gain driver (sense pin `vcms`), pd |
 | pielo_lp_bq1, pielo_lp_bq2, pielo_lpf, pielo_ap, pielo_bank | SPICE | `spice/` |
-| pielo_lp_bq1 | layout, Magic Tcl | `layout/pielo_lp_bq1.tcl`: four gm cells and two CMFBs in one row, the two MIM arrays above, bias and trim tracks below |
+| pielo_lp_bq1 | layout, Magic Tcl | `layout/pielo_lp_bq1.tcl`: four gm cells and two CMFBs in one row (`layout/biquad.tcl`), the two MIM arrays above, bias and trim tracks below |
 | pielo_lp_bq2 | layout, Magic Tcl | `layout/pielo_lp_bq2.tcl`: the same parts as the first biquad, with its own two arrays |
+| pielo_ap | layout, Magic Tcl | `layout/pielo_ap.tcl`: the linear, lean and unit cells and both CMFBs in one row, the two floating MIM arrays above, node 2 over input-driven shields |
+| leaf drawings and helpers | layout, Magic Tcl | `layout/draw.tcl`, `pielo_gm.tcl` (with `pielo_gm_lean.tcl`, `pielo_gm_lin.tcl`), `pielo_cmfb.tcl` (with `pielo_cmfb_lean.tcl`), `caparray.tcl`, `floatarray.tcl` |
 
 The cell's Gm is the current into each output per volt of differential input,
 (gm/2)/(1 + gm*Rs/2), 310 uS at code 1000 with gm*Rs/2 near 1.3 and a cell gain of 217
@@ -186,88 +206,90 @@ resistors, and `model_spread.sp`). It then compares the model's low-band corner 
 transistors' at code 1000 and at the held code, and prints the worse error. It also prints the
 recombined chirp's SNDR (model_sndr) and the same chirp on the linear model
 (model_recombination), and logs the SNDR without the noise and without the cubics, with the
-model's noise, HD3, residue and mismatch. In the whole run it agrees within 0.28 to 0.54%,
-predicts the noise at tt within 0.3% and HD3 at tt 0.5 dB under the transistors' THD (on the
-optimistic side), and its worst
-residue over 30 mismatch draws is -36.4 dB at tt against the transistors' -37.3 dB. The
+model's noise, HD3, residue and mismatch. In the whole run it agrees within 0.10 to 0.87%,
+predicts the noise at tt within 0.2% and HD3 at tt 0.4 dB under the transistors' THD (on the
+optimistic side), and its worst residue over 30 mismatch draws is -36.8 dB at tt against the
+transistors' -36.2 dB. An extracted block's cells are those of its own SPICE, which LVS holds the
+drawing to. The
 mismatch draws give the lean and linear cells the unit cell's Gm spread. The second circuit
 fault, the drawn biquads' damping cell with its trim bus reversed, fails model_agreement.
 
 The records too long for CI run on the model and on the transistors as make targets, and
 each writes its record with the command, the date and any failed run into `doc/sweeps/`. The
-trim table was rerun on the branched ladder before the vcm driver went in (which leaves fc at
-code 1000 within 0.01% at tt); the other records were made before the subtractor, the
+trim table was rerun on the retuned ladder with the three blocks extracted; the other records were made before the subtractor, the
 all-pass and the cells changed for the recombination, and were not rerun:
 
 | Target | Record | What it gave |
 |---|---|---|
-| `make trim-table` | fc at all 16 codes at tt, ss and ff (27 C, 1.8 V), 2026-12-21 | model within -0.84 to +0.08% at every code |
+| `make trim-table` | fc at all 16 codes at tt, ss and ff (27 C, 1.8 V), three blocks extracted, 2026-12-21 | model within -1.98 to +0.25% at every code (low at the top codes, L10) |
 | `make thd-sweep` | THD against amplitude at tt, 50 to 400 mVpp, 2026-12-20 | -43.1 dBc at 200 mVpp, model within 1 dB |
 | `make noise-spectrum` | low-band noise density at tt, 1 to 100 MHz, 2026-12-20 | 246.5 uVrms (model 245.7 uVrms) over 1 to 25 MHz |
 | `make model-mismatch` | 200 mismatch draws on the model at tt, 2026-12-20 | residue worst -33.8 dB, SNDR 28.9 to 31.3 dB |
-| `make datasheet-plots` | the datasheet's bands, noise and wake-up plots | |
+| `make datasheet-plots` | the datasheet's bands, noise and wake-up plots | drawn this time by `pielo.datasheet_plots` from the whole run's model, noise and wakeup folders |
 
 ## Layout
 
-The first biquad is drawn by one Magic script from the kit's device generators, and `make
-layout` writes `build/layout/pielo_lp_bq1.gds`. Its four gm cells and two CMFBs stand in one
-row on shared vdd and vss rails, with the signal tracks (met3) above the row and the bias,
-trim and vcm tracks below it. Each gm cell has its input pair, tails, loads and both cascode
-pairs interdigitated in ABBA order with a dummy finger at each end of every row, its trim
-ladder as a row of 6 um strips between dummies with the branch resistors' 0.69 um strips in a
-row under RB and their switches under them (each branch switch's gate meets its bit's series
-switch over a met3 bridge), a p+ ring around the NMOS half and an n+ ring around the PMOS well. Each
-CMFB has its sense pairs and tails in common-centroid rows. Each node's capacitor is one
-array of equal MIM units, p and n on a checkerboard inside a ring of dummies on vss: 4 + 4
-units of 14.92 um for node 1 and 8 + 8 units of 20.53 um for node 2, netlisted with `m=`.
-The units hold what the schematic's squares held, less the extra wiring that the extraction
-found (`doc/design_review.rst`, L2 and L3).
+Three blocks are drawn from the kit's device generators in Magic Tcl, one file a cell in
+`layout/`: the shared helpers (`draw.tcl`), the gm cell and its lean and linear resizings
+(`pielo_gm.tcl`, which takes each cell's sizes, and `pielo_gm_lean.tcl`, `pielo_gm_lin.tcl`),
+the CMFB and its lean resizing, the biquads' checkerboard MIM array (`caparray.tcl`) and the
+all-pass's floating one (`floatarray.tcl`), a biquad's top (`biquad.tcl`), and one top file
+for each block, which sources what it uses. `make layout` writes every block into
+`build/layout/`. The first biquad's drawing is the same after the split into these files as
+before it: `make layout-xor` draws it at both revisions and XORs every layer and label in
+KLayout (30 layers and 94 labels, 0 differ). It has changed since only by the retuned trim
+ladder.
+
+| Block | Top file | Area (um2) | Node capacitors |
+|---|---|---|---|
+| pielo_lp_bq1 | `layout/pielo_lp_bq1.tcl` | 103,142 | 4 + 4 units of 14.92 um, 8 + 8 of 20.53 um, to vss |
+| pielo_lp_bq2 | `layout/pielo_lp_bq2.tcl` | 90,895 | 4 + 4 units of 24.16 um, 2 + 2 of 23.08 um, to vss |
+| pielo_ap | `layout/pielo_ap.tcl` | 105,202 | node 1: 4 + 4 units of 24.85 um to the crossed input; feed-forward: 2 + 2 units of 26.42 um from the input |
+
+In each biquad the four gm cells and two CMFBs stand in one row on shared vdd and vss rails,
+with the signal tracks (met3) above the row and the bias, trim and vcm tracks below it. Each gm
+cell has its input pair, tails, loads and both cascode pairs interdigitated in ABBA order with a
+dummy finger at each end of every row, its trim ladder as a row of 6 um strips between dummies
+with the branch resistors' 0.69 um strips in a row under RB and their switches under them, a p+
+ring around the NMOS half and an n+ ring around the PMOS well. Each CMFB has its sense pairs
+and tails in common-centroid rows. Each node's capacitor is one array of equal MIM units, p and
+n on a checkerboard inside a ring of dummies on vss, netlisted with `m=`. The units hold what
+the schematic's squares held in the kit's model, less the wiring that each extraction found
+over the estimates (`doc/design_review.rst`, L2, L3, L6 and L7).
 
 ![first biquad, drawn](doc/pielo_lp_bq1_layout.png)
 
-The second biquad is drawn from the same parts by `layout/pielo_lp_bq2.tcl`, with its own
-arrays: 4 + 4 units of 24.16 um for node 1 and 2 + 2 units of 23.08 um for node 2. Its
-extraction holds 182 and 106 fF a side more than the schematic's wiring estimates, and the
-units are that much under what the schematic's squares held, so at code 1000 and tt the
-extraction reads 24.69 MHz with Q 1.327, as the schematic does (`doc/design_review.rst`, L6
-and L7). `signoff run signoff/pielo_lp_bq2.toml` (2026-12-21) ends `SIGNOFF PASS`: DRC, LVS,
-extraction, 90,644 um2 (`pielo_lp_bq2.area_um2`), and bq2_f0 at 23.86 (ff_hot) to 26.12 MHz
-(ss_cold) on the extraction, with the search holding 1000 at tt, 1101 at ss and 0001 at ff.
-With both biquads extracted in the bank (single benches at tt), lp_corner (25.06 MHz), the
-split (-43.18 dB), residue (-50.40 dB), noise, thd and headroom stay within 0.1 dB or 0.1% of
-their typical figures, and model_agreement reads 0.39%. The residue row's worst mismatch
-sample reads -31.7 dB, from draws that the extraction's longer netlist reshuffles (L9), and
-the trim_span bench reads a largest step of 5.48% against the trim_step row's 5.3% (L10).
-
 ![second biquad, drawn](doc/pielo_lp_bq2_layout.png)
+
+The all-pass's six cells (xin, xfb, xcm1, xint, xdamp, xcm2) stand in one row hanging from the
+vdd rail, as the linear cells are 17 um taller than the others. Both its capacitors float, so
+each is an array of columns A B B A in a ring of dummies, with each side's bottom plates on met3
+strips of their own, all on the input side, and each top-plate track over its own side's plate.
+Node 2's tracks lie lowest in the channel, each over a met1 shield on its own side's input with
+met3 rails of that input beside it, so that their fringe counts as feed-forward. Node 1's units
+were cut until the 2 MHz residue was back at its best on the extraction, and node 2's by its
+extracted wiring. The four power-down switches stand in pairs at the row's ends (L12 to L14).
+
+![all-pass, drawn](doc/pielo_ap_layout.png)
+
+Each block passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction with
+capacitance only in its own configuration, which also judges its pole frequency after its own
+trim search on the extraction, fed and loaded as in the bank (each configuration's
+`signoff run`, 2026-12-21, with the retuned trim ladder):
+
+| Configuration | Row | Figure, five corners | Held codes (tt, ss, ff) | Verdict |
+|---|---|---|---|---|
+| `signoff/pielo_lp_bq1.toml` | bq1_f0, phase -90 degrees | 23.88 (ss_hot) to 25.99 MHz (ff_cold) | 1001, 1110, 0010 | SIGNOFF PASS, 103,142 um2 |
+| `signoff/pielo_lp_bq2.toml` | bq2_f0, phase -90 degrees | 23.84 (ff_hot) to 25.98 MHz (ss_cold) | 1000, 1101, 0001 | SIGNOFF PASS, 90,895 um2 |
+| `signoff/pielo_ap.toml` | ap_f0, phase -180 degrees | 23.15 (ss_hot) to 26.17 MHz (ff_cold) | 1000, 1100, 0010 | SIGNOFF PASS, 105,202 um2 |
+
+Three planted layout faults must each fail a check that passes without them: the first
+biquad's p units without their via (LVS, in its configuration), the damping cell's trim bus
+reversed in both biquads (model_agreement, in the bank's), and the all-pass's feed-forward array
+with its plates turned round (LVS, in its configuration).
 
 The pictures are drawn by `make layout-png` (`layout/plot.py`, KLayout's Python module with the
 kit's layer colours).
-
-The all-pass is drawn by `layout/pielo_ap.tcl` and written to `build/layout/pielo_ap.gds`.
-Its six cells (xin, xfb, xcm1, xint, xdamp, xcm2) stand in one row and hang from the vdd rail,
-so that every top pin meets the channel at one height, and a shorter cell's vss rail drops to
-the row's on met1 straps. Node 2's tracks lie lowest in the channel, each over a met1 shield
-on the input of its own side with met3 rails of the same input beside it (outp's within inp,
-outn's within inn), so that their fringe goes to the input, where it counts as feed-forward.
-Node 1, cmc and the inputs lie above, and the bias, trim, vcm and pd lines below the row on
-1.2 um met3. Both capacitors float, so each is an array of columns A B B A inside a ring of
-dummies, with each side's bottom plates on met3 strips of their own, all on the input side
-(`layout/floatarray.tcl`), and every top-plate track runs over its own side's plate: 4 + 4
-units of 24.85 um for node 1 and 2 + 2 units of 26.42 um for the feed-forward. The units held
-what the schematic's squares held in the kit's model at 25.11 and 26.52 um. Node 1's were cut
-until the 2 MHz residue was back at its best on the extraction, since the residue follows
-node 1's capacitance over the cells' Gm, and node 2's by its extracted wiring over the
-estimates. The four power-down switches stand in pairs at the row's ends on vss straps.
-`signoff run signoff/pielo_ap.toml` ends `SIGNOFF PASS` (DRC, LVS, extraction and ap_f0 at
-the five corners: 23.26 MHz at ss_hot to 26.22 MHz at ff_cold, code 1000 at tt, 1100 at ss and
-0010 at ff), on 104,893 um2.
-
-In the bank with both blocks extracted the split bench reads the all-pass output 0.876 dB
-under the input at tt and 0.955 dB at ff_hot, the residue -52.8 dB and the bands' sum -52.1 dB
-at tt (`signoff sim signoff/pielo.toml split --corner tt,ff_hot` and `residue --corner tt`).
-That is better than the schematic's 0.89 and 0.97 dB, but our own 0.85 dB is still missed; the
-attempts and what is left on node 2 are in the ap_gain attempts record.
 
 ## Using it
 
@@ -283,10 +305,12 @@ From a fresh clone, two commands do all the set-up:
     make test           # pytest, then signoff run on each configuration in signoff/
 
 `make netlist` writes each leaf twice: with its estimated wire capacitors in `build/`, and
-bare in `build/bare/` for the layout's LVS, with each drawn biquad's SPICE less its wire
-capacitors. `make layout` draws both biquads, and `signoff/pielo_lp_bq1.toml` and
-`signoff/pielo_lp_bq2.toml` judge each alone (DRC, LVS, extraction and its pole frequency,
-bq1_f0 and bq2_f0). `make crossings` runs the benches at the crossed
+bare in `build/bare/` for the layout's LVS, with each drawn block's SPICE less its wire
+capacitors. `make layout` draws the three blocks, and `signoff/pielo_lp_bq1.toml`,
+`signoff/pielo_lp_bq2.toml` and `signoff/pielo_ap.toml` judge each alone (DRC, LVS, extraction
+and its pole frequency, bq1_f0, bq2_f0 and ap_f0). `make layout-xor` shows the first biquad
+unchanged by the split of the drawing into one file a cell, and `make layout-png` draws the
+pictures. `make crossings` runs the benches at the crossed
 corners of `signoff/crossings/pielo_crossed.toml`, several at once, and writes
 `build/crossings.md`. It is not part of CI, and neither are the sweeps and the datasheet's
 plots of the Model section.
@@ -294,9 +318,9 @@ plots of the Model section.
 While designing, one bench at one corner is
 `signoff sim signoff/pielo.toml BENCH --corner tt`.
 
-The plot below is the split bench at tt with the extracted first biquad, drawn by `pielo.plot`
-(the `make split-plot` script) from the whole run of the bank above (-43.2 dB split error,
--52.2 dB sum error).
+The plot below is the split bench at tt with the three blocks extracted, drawn by `pielo.plot`
+(the `make split-plot` script) from the whole run of the bank above (-43.1 dB split error,
+-52.1 dB sum error).
 
 ![chirp split at tt](doc/split_tt.png)
 

@@ -6,80 +6,80 @@ Run on 2026-12-21 by `signoff sim -j 1 --out build/sweeps/trim-table signoff/swe
 
 | Corner | Process | Supply (V) | Temperature (C) | R and C | Netlist |
 | --- | --- | --- | --- | --- | --- |
-| tt | tt | 1.8 | 27 | typical | first biquad extracted, the other blocks schematic |
-| ss_trim | ss | 1.8 | 27 | high | first biquad extracted, the other blocks schematic |
-| ff_trim | ff | 1.8 | 27 | low | first biquad extracted, the other blocks schematic |
+| tt | tt | 1.8 | 27 | typical | pielo_lp_bq1, pielo_lp_bq2, pielo_ap extracted, pielo_gm, pielo_gm_lean, pielo_gm_lin, pielo_cmfb, pielo_cmfb_lean, pielo_sub, pielo_bias schematic |
+| ss_trim | ss | 1.8 | 27 | high | pielo_lp_bq1, pielo_lp_bq2, pielo_ap extracted, pielo_gm, pielo_gm_lean, pielo_gm_lin, pielo_cmfb, pielo_cmfb_lean, pielo_sub, pielo_bias schematic |
+| ff_trim | ff | 1.8 | 27 | low | pielo_lp_bq1, pielo_lp_bq2, pielo_ap extracted, pielo_gm, pielo_gm_lean, pielo_gm_lin, pielo_cmfb, pielo_cmfb_lean, pielo_sub, pielo_bias schematic |
 
 ## tt
 
 | Code | Transistors (MHz) | Model (MHz) | Error (%) |
 | --- | --- | --- | --- |
-| 0000 | 18.804 | 18.803 | -0.01 |
-| 0001 | 19.512 | 19.491 | -0.11 |
-| 0010 | 20.254 | 20.228 | -0.12 |
-| 0011 | 20.965 | 20.918 | -0.22 |
-| 0100 | 21.778 | 21.739 | -0.18 |
-| 0101 | 22.527 | 22.467 | -0.27 |
-| 0110 | 23.348 | 23.275 | -0.31 |
-| 0111 | 24.143 | 24.046 | -0.40 |
-| 1000 | 25.075 | 25.007 | -0.27 |
-| 1001 | 26.398 | 26.302 | -0.36 |
-| 1010 | 27.789 | 27.673 | -0.42 |
-| 1011 | 29.206 | 29.053 | -0.52 |
-| 1100 | 30.748 | 30.587 | -0.53 |
-| 1101 | 32.340 | 32.127 | -0.66 |
-| 1110 | 34.046 | 33.802 | -0.72 |
-| 1111 | 35.841 | 35.541 | -0.84 |
+| 0000 | 18.719 | 18.760 | +0.22 |
+| 0001 | 19.418 | 19.425 | +0.04 |
+| 0010 | 20.156 | 20.149 | -0.03 |
+| 0011 | 20.864 | 20.816 | -0.23 |
+| 0100 | 21.664 | 21.630 | -0.16 |
+| 0101 | 22.414 | 22.334 | -0.36 |
+| 0110 | 23.220 | 23.121 | -0.43 |
+| 0111 | 24.015 | 23.862 | -0.64 |
+| 1000 | 25.068 | 24.958 | -0.44 |
+| 1001 | 26.388 | 26.211 | -0.67 |
+| 1010 | 27.781 | 27.558 | -0.80 |
+| 1011 | 29.197 | 28.890 | -1.05 |
+| 1100 | 30.739 | 30.413 | -1.06 |
+| 1101 | 32.330 | 31.896 | -1.34 |
+| 1110 | 34.034 | 33.522 | -1.51 |
+| 1111 | 35.827 | 35.187 | -1.79 |
 
 ## ss_trim
 
 | Code | Transistors (MHz) | Model (MHz) | Error (%) |
 | --- | --- | --- | --- |
-| 0000 | 15.045 | 15.037 | -0.05 |
-| 0001 | 15.614 | 15.595 | -0.12 |
-| 0010 | 16.221 | 16.193 | -0.17 |
-| 0011 | 16.791 | 16.753 | -0.23 |
-| 0100 | 17.450 | 17.414 | -0.20 |
-| 0101 | 18.056 | 18.006 | -0.28 |
-| 0110 | 18.720 | 18.660 | -0.32 |
-| 0111 | 19.365 | 19.287 | -0.40 |
-| 1000 | 20.088 | 20.036 | -0.26 |
-| 1001 | 21.165 | 21.091 | -0.35 |
-| 1010 | 22.301 | 22.207 | -0.42 |
-| 1011 | 23.457 | 23.332 | -0.53 |
-| 1100 | 24.705 | 24.581 | -0.50 |
-| 1101 | 25.996 | 25.838 | -0.61 |
-| 1110 | 27.394 | 27.205 | -0.69 |
-| 1111 | 28.867 | 28.628 | -0.83 |
+| 0000 | 14.979 | 15.014 | +0.23 |
+| 0001 | 15.545 | 15.555 | +0.06 |
+| 0010 | 16.143 | 16.142 | -0.01 |
+| 0011 | 16.710 | 16.684 | -0.16 |
+| 0100 | 17.362 | 17.341 | -0.13 |
+| 0101 | 17.960 | 17.912 | -0.27 |
+| 0110 | 18.619 | 18.550 | -0.37 |
+| 0111 | 19.253 | 19.153 | -0.52 |
+| 1000 | 20.077 | 20.009 | -0.34 |
+| 1001 | 21.147 | 21.032 | -0.55 |
+| 1010 | 22.282 | 22.128 | -0.69 |
+| 1011 | 23.434 | 23.216 | -0.93 |
+| 1100 | 24.679 | 24.454 | -0.91 |
+| 1101 | 25.964 | 25.666 | -1.15 |
+| 1110 | 27.354 | 26.994 | -1.31 |
+| 1111 | 28.818 | 28.358 | -1.60 |
 
 ## ff_trim
 
 | Code | Transistors (MHz) | Model (MHz) | Error (%) |
 | --- | --- | --- | --- |
-| 0000 | 24.276 | 24.295 | +0.08 |
-| 0001 | 25.181 | 25.174 | -0.03 |
-| 0010 | 26.129 | 26.114 | -0.06 |
-| 0011 | 27.041 | 26.997 | -0.16 |
-| 0100 | 28.072 | 28.038 | -0.12 |
-| 0101 | 29.034 | 28.972 | -0.21 |
-| 0110 | 30.081 | 30.002 | -0.26 |
-| 0111 | 31.103 | 30.990 | -0.36 |
-| 1000 | 32.308 | 32.238 | -0.22 |
-| 1001 | 33.996 | 33.887 | -0.32 |
-| 1010 | 35.760 | 35.625 | -0.38 |
-| 1011 | 37.568 | 37.384 | -0.49 |
-| 1100 | 39.502 | 39.308 | -0.49 |
-| 1101 | 41.528 | 41.270 | -0.62 |
-| 1110 | 43.696 | 43.385 | -0.71 |
-| 1111 | 45.980 | 45.597 | -0.83 |
+| 0000 | 24.148 | 24.208 | +0.25 |
+| 0001 | 25.047 | 25.057 | +0.04 |
+| 0010 | 25.989 | 25.981 | -0.03 |
+| 0011 | 26.902 | 26.833 | -0.25 |
+| 0100 | 27.914 | 27.866 | -0.17 |
+| 0101 | 28.880 | 28.766 | -0.40 |
+| 0110 | 29.911 | 29.769 | -0.48 |
+| 0111 | 30.938 | 30.718 | -0.71 |
+| 1000 | 32.293 | 32.137 | -0.48 |
+| 1001 | 33.985 | 33.732 | -0.74 |
+| 1010 | 35.755 | 35.437 | -0.89 |
+| 1011 | 37.571 | 37.134 | -1.16 |
+| 1100 | 39.505 | 39.043 | -1.17 |
+| 1101 | 41.543 | 40.931 | -1.47 |
+| 1110 | 43.713 | 42.983 | -1.67 |
+| 1111 | 46.010 | 45.100 | -1.98 |
 
 ## Recorded figures
 
 | Row | Figure | Corner | Value | Unit | About |
 | --- | --- | --- | --- | --- | --- |
-| trim_model_error | trim_table.model_error_pct | tt | 0.836989 | % | Model against transistors on fc, worst \|model - transistors\| / transistors of the 16 trim codes |
-| trim_model_error | trim_table.model_error_pct | ss_trim | 0.826638 | % | Model against transistors on fc, worst \|model - transistors\| / transistors of the 16 trim codes |
-| trim_model_error | trim_table.model_error_pct | ff_trim | 0.834228 | % | Model against transistors on fc, worst \|model - transistors\| / transistors of the 16 trim codes |
+| trim_model_error | trim_table.model_error_pct | tt | 1.78675 | % | Model against transistors on fc, worst \|model - transistors\| / transistors of the 16 trim codes |
+| trim_model_error | trim_table.model_error_pct | ss_trim | 1.59866 | % | Model against transistors on fc, worst \|model - transistors\| / transistors of the 16 trim codes |
+| trim_model_error | trim_table.model_error_pct | ff_trim | 1.97828 | % | Model against transistors on fc, worst \|model - transistors\| / transistors of the 16 trim codes |
 
 ## Failed runs
 
