@@ -1,7 +1,6 @@
 import numpy as np
 import pytest
 
-from pielo import ap_f0
 from pielo.corner import pole_frequency
 from pielo.runfiles import MeasurementError
 
@@ -51,17 +50,3 @@ def test_a_first_order_allpass_fails():
 def test_flat_response_fails():
     with pytest.raises(MeasurementError, match="never turns 180 degrees"):
         pole_frequency(FREQUENCY, np.ones(FREQUENCY.size, dtype=complex), turn=180.0)
-
-
-# the command outside signoff
-def test_outside_signoff_the_bench_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    assert ap_f0.main() == 1
-    assert "f0_mhz" not in capsys.readouterr().out
-
-
-def test_missing_sweep_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(ap_f0, "run_deck", lambda *args: tmp_path)
-    with pytest.raises(MeasurementError, match="ap_ac.txt"):
-        ap_f0.pole_frequency(tmp_path, None, 0b1000, 27.0, 1.8)

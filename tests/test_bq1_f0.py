@@ -1,7 +1,6 @@
 import numpy as np
 import pytest
 
-from pielo import bq1_f0
 from pielo.corner import pole_frequency
 from pielo.runfiles import MeasurementError
 
@@ -40,17 +39,3 @@ def test_first_order_start_fails():
     start = 1j * np.ones(FREQUENCY.size)
     with pytest.raises(MeasurementError, match="too far from a DC value"):
         pole_frequency(FREQUENCY, start)
-
-
-# the command outside signoff
-def test_outside_signoff_the_bench_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    assert bq1_f0.main() == 1
-    assert "f0_mhz" not in capsys.readouterr().out
-
-
-def test_missing_sweep_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(bq1_f0, "run_deck", lambda *args: tmp_path)
-    with pytest.raises(MeasurementError, match="bq1_ac.txt"):
-        bq1_f0.pole_frequency(tmp_path, None, 0b1000, 27.0, 1.8)

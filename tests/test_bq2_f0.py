@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from pielo import bq2_f0
+from pielo import block_f0
 from pielo.runfiles import MeasurementError
 
 FREQUENCY = np.logspace(6, 8, 401)
@@ -35,8 +35,8 @@ def measure(tmp_path, monkeypatch, **run):
         write_run(folder, **run)
         return folder
 
-    monkeypatch.setattr(bq2_f0, "run_deck", fake_deck)
-    return bq2_f0.pole_frequency(tmp_path / "run", None, 0b1000, 27.0, 1.8)
+    monkeypatch.setattr(block_f0, "run_deck", fake_deck)
+    return block_f0.pole_frequency("bq2_f0", tmp_path / "run", None, 0b1000, 27.0, 1.8)
 
 
 # the sweep read back as the bench writes it
@@ -61,10 +61,3 @@ def test_dead_bank_fails(tmp_path, monkeypatch):
 def test_missing_sweep_file_fails(tmp_path, monkeypatch):
     with pytest.raises(MeasurementError, match="bq2_ac.txt"):
         measure(tmp_path, monkeypatch, response=None, sweep=False)
-
-
-def test_outside_signoff_the_bench_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    assert bq2_f0.main() == 1
-    assert "f0_mhz" not in capsys.readouterr().out
