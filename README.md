@@ -144,10 +144,15 @@ gives a figure at every crossing. The sweeps of the Model section other than the
 were not rerun.
 
 The whole CI run (`bash .ci/run` from a fresh clone with an empty HOME and shared/ beside it,
-which installs the Python packages and runs `make test`) took 18 minutes on 8 cores on
-2026-12-21, on commit ca29e84: 472 pytest cases passed, the bank's configuration ended
-`SIGNOFF OPEN` (ap_gain pending) and the biquad's `SIGNOFF PASS`, with values identical to the
-whole run above. The commit after it changes only this paragraph.
+which installs the Python packages and runs `make test`) took 35 minutes on 8 cores on
+2026-12-21, on commit 707317e: 512 pytest cases passed, the bank's configuration ended
+`SIGNOFF OPEN` (ap_gain pending) in 26.6 minutes of spec runs and 5.2 of fault runs, and the
+three blocks' configurations `SIGNOFF PASS` in about 3.5 minutes together, with values
+identical to the whole run above. With three blocks extracted that is past the 18 minutes of
+the run with one, and past 30: the bank's benches take about 200 CPU-minutes, so the order
+cannot bring them under about 25 minutes on 8 cores. The longest benches now start first
+(split, about 10 minutes a corner, then thd, bias_start and model), and no bench was shortened
+or taken out of CI. The commit after it changes only this paragraph.
 
 ## How it is built
 
