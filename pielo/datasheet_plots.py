@@ -28,7 +28,8 @@ GRID = 0.3
 CORNER_COLOURS = {"tt": "tab:green", "ss_hot": "tab:blue", "ff_cold": "tab:red"}
 OTHER_COLOURS = ("tab:purple", "tab:orange", "tab:brown", "tab:gray")
 EXTRACTED_MARKS = {"first biquad": "* pielo_lp_bq1, extracted by magic",
-                   "second biquad": "* pielo_lp_bq2, extracted by magic"}
+                   "second biquad": "* pielo_lp_bq2, extracted by magic",
+                   "all-pass": "* pielo_ap, extracted by magic"}
 WAKE_VIEW_S = (-100e-9, 400e-9)
 FREQUENCY_TICKS_MHZ = (1, 2, 5, 10, 20, 50, 100)
 
@@ -50,9 +51,9 @@ class Run:
         lines = [line.strip().lower() for line in path.read_text(errors="replace").splitlines()]
         drawn = [block for block, mark in EXTRACTED_MARKS.items() if mark in lines]
         if len(drawn) == len(EXTRACTED_MARKS):
-            return "both biquads extracted, the rest schematic"
+            return "three blocks extracted, the rest schematic"
         if drawn:
-            return f"{drawn[0]} extracted, the rest schematic"
+            return f"{' and '.join(drawn)} extracted, the rest schematic"
         if any(line.startswith(".subckt pielo_lp_bq1 ") for line in lines):
             return "schematic"
         raise MeasurementError(f"{path}: no pielo_lp_bq1 subcircuit, so the run's netlist is unknown")

@@ -61,11 +61,13 @@ def test_bands_gain_is_relative_to_the_input(tmp_path):
     assert bands.netlist == "first biquad extracted, the rest schematic"
 
 
-def test_both_biquads_extracted(tmp_path):
+def test_drawn_blocks_extracted(tmp_path):
     run = datasheet_plots.Run(model_run(tmp_path))
     cells = run.folder / "cells.spice"
     cells.write_text(CELLS + "* pielo_lp_bq2, extracted by Magic\n.subckt pielo_lp_bq2 vdd vss\n.ends\n")
-    assert run.netlist() == "both biquads extracted, the rest schematic"
+    assert run.netlist() == "first biquad and second biquad extracted, the rest schematic"
+    cells.write_text(cells.read_text() + "* pielo_ap, extracted by Magic\n.subckt pielo_ap vdd vss\n.ends\n")
+    assert run.netlist() == "three blocks extracted, the rest schematic"
 
 
 def test_missing_file_fails(tmp_path):
