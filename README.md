@@ -134,13 +134,15 @@ linear cells (`doc/design_review.rst`, L14, and `doc/attempts/ap_gain.md`). The 
 
 The crossings of the specification's ranges beyond the five corners (supply against
 temperature, and passives against transistors) were run once outside CI with `make crossings`
-on 2026-12-21, with the first biquad extracted and the rest of the bank as schematics, before
-the second biquad and the all-pass were drawn and the ladder retuned; they were not rerun
-since. Their table is `doc/corners.md`. Every row is met there but headroom at ss devices with low R and C, 1.62 V
-(the CMFB's sense devices, 28 and 34 mV) and at ff devices with high R and C, 85 C (the bias
-core's diode cascodes, 48.4 mV), which stay in `signoff/pending` with their attempts. The alive
-check now takes its nominal from a probe of the bias core in every bench, so residue_mismatch
-gives a figure at every crossing. The sweeps of the Model section other than the trim table
+on 2026-12-21, with the three drawn blocks extracted, in 63 minutes with eight runs at once.
+Their table is `doc/corners.md`. Every row is met there but headroom at ss devices with low R
+and C, 1.62 V (the sense devices of the drawn all-pass's node 1 CMFB, 29.3 and 34.9 mV, and
+the drawn first biquad's 0.7 mV behind) and at ff devices with high R and C, 85 C (the bias
+core's diode cascodes, 48.4 mV), which stay in `signoff/pending` with their attempts, and
+supply_current at the two low-R crossings at 85 C (5.4 mA), a row the specification sets at tt
+alone. The alive check takes its nominal from a probe of the bias core in every bench, so
+residue_mismatch gives a figure at every crossing (-30.2 dB worst, ss devices with low R and C,
+-40 C). The sweeps of the Model section other than the trim table
 were not rerun.
 
 The whole CI run (`bash .ci/run` from a fresh clone with an empty HOME and shared/ beside it,

@@ -23,3 +23,9 @@ loads raise cmc by about 40 mV and the CMFB diode's cascode keeps over 400 mV at
 needs the subtractor's loads scaled with the master and the first biquad's loads redrawn, so
 it is left for the redraw of the cells with the rest of the bank, and the row stays in
 signoff/pending.
+
+With all three blocks drawn and extracted, `make crossings` (2026-12-21) gives 34.9 mV at
+ss_lowrc_cold and 29.3 mV at ss_lowrc_hot, on the vcm-side sense devices of the drawn
+all-pass's node 1 CMFB, with the drawn first biquad's 0.7 mV behind them. Nothing was changed
+for this: it is the same design as attempt 0, with the cells now drawn. Attempt 5 would now need
+all three drawn blocks' loads redrawn.
