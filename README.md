@@ -146,15 +146,18 @@ residue_mismatch gives a figure at every crossing (-30.2 dB worst, ss devices wi
 were not rerun.
 
 The whole CI run (`bash .ci/run` from a fresh clone with an empty HOME and shared/ beside it,
-which installs the Python packages and runs `make test`) took 35 minutes on 8 cores on
-2026-12-21, on commit 707317e: 512 pytest cases passed, the bank's configuration ended
-`SIGNOFF OPEN` (ap_gain pending) in 26.6 minutes of spec runs and 5.2 of fault runs, and the
-three blocks' configurations `SIGNOFF PASS` in about 3.5 minutes together, with values
-identical to the whole run above. With three blocks extracted that is past the 18 minutes of
-the run with one, and past 30: the bank's benches take about 200 CPU-minutes, so the order
-cannot bring them under about 25 minutes on 8 cores. The longest benches now start first
-(split, about 10 minutes a corner, then thd, bias_start and model), and no bench was shortened
-or taken out of CI. The commit after it changes only this paragraph.
+which installs the Python packages and runs `make test`) took 71 minutes on 8 cores on
+2026-12-21, on commit 508dbfb: 515 pytest cases passed, the bank's configuration ended
+`SIGNOFF OPEN` (ap_gain pending) in 54.4 minutes of spec runs and 9.6 of fault runs, and the
+three blocks' configurations `SIGNOFF PASS` in about 8 minutes together, with values
+identical to the whole run above. Earlier the same day the same benches ran in 35 minutes on
+commit 707317e (spec 26.6 minutes, split about 10 minutes a corner); on the machine of this
+run each bench took about twice as long (split about 20 minutes a corner), with identical
+values, and a run on commit d962921 between the two took 63 minutes. With three blocks
+extracted the bank's benches take about 200 CPU-minutes on the faster machine, so the order
+cannot bring them under about 25 minutes on 8 cores. The longest benches start first (split,
+then thd, bias_start and model), and no bench was shortened or taken out of CI. The commit
+after it changes only this paragraph.
 
 ## How it is built
 
