@@ -152,12 +152,13 @@ which installs the Python packages and runs `make test`) took 71 minutes on 8 co
 three blocks' configurations `SIGNOFF PASS` in about 8 minutes together, with values
 identical to the whole run above. Earlier the same day the same benches ran in 35 minutes on
 commit 707317e (spec 26.6 minutes, split about 10 minutes a corner); on the machine of this
-run each bench took about twice as long (split about 20 minutes a corner), with identical
+run each bench took about twice as long (split 22 minutes a corner in this run), with identical
 values, and a run on commit d962921 between the two took 63 minutes. With three blocks
 extracted the bank's benches take about 200 CPU-minutes on the faster machine, so the order
 cannot bring them under about 25 minutes on 8 cores. The longest benches start first (split,
-then thd, bias_start and model), and no bench was shortened or taken out of CI. The commit
-after it changes only this paragraph.
+then thd, bias_start and model), and no bench was shortened or taken out of CI. The commits
+after it change only documents (this paragraph, the crossed corners' and the datasheet's
+wording).
 
 ## How it is built
 

@@ -130,19 +130,22 @@ margin next, so the project's own row `headroom_supply` now runs the headroom be
 
 The results above that are not met:
 
-- headroom at ss devices with low R and C (29.3 mV at 85 C, 34.9 mV at -40 C): the CMFB's sense
-  devices on the vcm side, first in the drawn all-pass's CMFBs and 0.7 mV behind them in the
-  drawn first biquad's (28.3 and 34.2 mV with the first biquad alone drawn). The cells' regular-Vt loads need a large Vsg at these currents, so `cmc` sits low
-  against vcm minus the sense devices' lvt Vgs. The attempts, and the fix that works (wider
-  loads, which the subtractor and the three drawn blocks must follow), are in the crossed_headroom
-  attempts record. Every other row is met there. It is listed in `signoff/pending`.
-- headroom at ff devices with high R and C, 85 C (48.4 mV at 1.98 V, as before): the bias core's diode cascode
-  (MP2C) and the second line's (MP2DC). The limiter there was the second biquad's input
-  devices at 51.4 mV before the driver; widening MP2C and MP2DC is the mend, and it waits
-  for the next change to the bias cell, since the trim span's rows hold by 0.0002 (1.4292 against
-  1.429) and 0.02 points (5.28% against 5.3%) and move with the cells' bias. It is listed in `signoff/pending` with the other.
-- supply_current at the two low-R crossings at 85 C (5.4 mA), where the row does not hold (it is set at
-  tt alone).
+- headroom at ss devices with low R and C (29.3 mV at 85 C, 34.9 mV at -40 C): the CMFB's
+  sense devices on the vcm side, first in the drawn all-pass's node 1 CMFB and 0.7 mV behind
+  it in the drawn first biquad's (28.3 and 34.2 mV with the first biquad alone drawn). The
+  cells' regular-Vt loads need a large Vsg at these currents, so `cmc` sits low against vcm
+  minus the sense devices' lvt Vgs. The attempts, and the fix that works (wider loads, which
+  the subtractor and the three drawn blocks must follow), are in the crossed_headroom attempts
+  record. Every other row that holds at every corner is met there. It is listed in
+  `signoff/pending`.
+- headroom at ff devices with high R and C, 85 C (48.4 mV at 1.98 V, as before): the bias
+  core's diode cascode (MP2C) and the second line's (MP2DC). The limiter there was the second
+  biquad's input devices at 51.4 mV before the driver; widening MP2C and MP2DC is the mend, and
+  it waits for the next change to the bias cell, since the trim span's rows hold by 0.0002
+  (1.4292 against 1.429) and 0.02 points (5.28% against 5.3%) and move with the cells' bias. It
+  is listed in `signoff/pending` with the other.
+- supply_current at the two low-R crossings at 85 C (5.4 mA), where the row does not hold (it
+  is set at tt alone).
 
 wakeup_fast is met at every crossing (99 to 123 ns). residue_mismatch gives a figure at every
 crossing, and the reference reads 0.936 to 1.126 of the probe's nominal over the 30 samples at

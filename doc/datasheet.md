@@ -262,7 +262,7 @@ biquads makes model_agreement fail in the whole run's fault check.
 |---|---|---|---|
 | ap_gain (own row) | 0.96 dB at ff_hot, 0.95 dB at ff_cold, 0.88 dB at tt, 0.83 dB at ss, on the drawn and extracted all-pass | at most 0.85 dB | The drawing took about 0.013 dB off the schematic's figure: node 2's tracks run over shields and beside rails of its own input, and the feed-forward array's bottom plates sit on the input. What is left is inside the lean and linear cells (29 fF from outp to outn, and the drawn output fingers' drain junctions, about 0.06 dB at 100 MHz in a copy of the extracted netlist). The split's own 1 dB is met at every corner (the ap_gain attempts record; design review L14). |
 | model_sndr (stretch, gates nothing) | 39.02 dB at ss_hot, 39.46 dB at ff_hot, 39.93 dB at ss_cold, 40.02 dB at tt, 40.61 dB at ff_cold | at least 40 dB | The hot corners are limited by the all-pass cells' and the subtractor's noise. Halving it needs about 0.4 mA more, past what the supply row leaves (3.91 of 4 mA at tt; the model_sndr attempts record). |
-| Headroom at the crossings (outside CI) | 29.3 mV at 85 C and 34.9 mV at -40 C on the sense devices of the drawn all-pass's node 1 CMFB (ss devices with low R and C, 1.62 V); 48.4 mV on the bias core's diode cascodes (ff devices with high R and C, 85 C) | at least 50 mV | These crossings are not among the five corners, and every other row is met there (`make crossings`, 2026-12-21, three blocks extracted). The crossed_headroom attempts record has the CMFB's five attempts. |
+| Headroom at the crossings (outside CI) | 29.3 mV at 85 C and 34.9 mV at -40 C on the sense devices of the drawn all-pass's node 1 CMFB (ss devices with low R and C, 1.62 V); 48.4 mV on the bias core's diode cascodes (ff devices with high R and C, 85 C) | at least 50 mV | These crossings are not among the five corners, and every other row that holds at every corner is met there (`make crossings`, 2026-12-21, three blocks extracted). The crossed_headroom attempts record has the CMFB's five attempts. |
 
 ## Plots
 
