@@ -551,9 +551,10 @@ Findings of the vcm driver, power-down state and trim span
 
 The plan's next step (a vcm driver for the wake-up, a defined power-down state, the trim's
 full span, and the crossings on the drawn biquad) was worked from the waveforms of the last
-whole run. V1 to V6 are the cases met on the way. The runs named are the whole run of this
-change (``signoff run signoff/pielo.toml``, 2026-12-21, first biquad extracted), single
-``signoff sim`` benches, and the crossings (``make crossings``, 2026-12-21).
+whole run. V1 to V6 are the cases met on the way, and V7 a correction to the documents. The
+runs named are the whole run of this change (``signoff run signoff/pielo.toml``, 2026-12-21,
+first biquad extracted), single ``signoff sim`` benches, and the crossings (``make
+crossings``, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -620,6 +621,13 @@ change (``signoff run signoff/pielo.toml``, 2026-12-21, first biquad extracted),
        drawn biquad's loads must follow.
      - the crossings' headroom
      - open (signoff/pending, crossed_headroom)
+   * - V7
+     - The documents claimed 80 uA of vcm drive and equal trim steps for the all-pass and the
+       low-pass.
+     - minor
+     - Withdrawn. vcm carries no DC load, and the residue is quoted at code 1000.
+     - README, datasheet
+     - no run
 
 Changes to the plan since the review
 ------------------------------------

@@ -133,8 +133,9 @@ N -700 -50 -700 -30 {lab=s1}
 C {devices/lab_pin.sym} -700 -30 0 1 {name=l301 lab=s1}
 C {devices/lab_pin.sym} -720 -80 0 0 {name=l302 lab=vss}
 T {every part of Rs 1.18 times the unit cell's,
-the switches 1/1.18 as wide, so the trim
-steps stay those of the unit cell} -590 -100 0 0 0.25 0.25 {}
+the switches 1/1.18 as wide: each bit moves
+Rs by the unit cell's fraction, Gm by more
+since gm*Rs is larger} -590 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} -350 -80 0 0 {name=R2 W=6 L=5.73 model=res_high_po spiceprefix=X mult=1}
 N -350 -110 -350 -130 {lab=r2}
 C {devices/lab_pin.sym} -350 -130 0 1 {name=l303 lab=r2}

@@ -8,8 +8,8 @@ all-pass, minus the low band, so the two bands sum back to the delayed input. Th
 reaches its pins through a poly resistor that gives it the subtractor's output response, so the
 sum holds to about -44 dB or better over the whole chirp. Every filter element is one
 transconductor design (a unit cell, and a lean and a linear resizing of it on the all-pass), so
-the delay and the low-pass track over process, supply and temperature, and one 4-bit trim moves
-them together.
+the delay and the low-pass track over process, supply and temperature. One 4-bit trim moves
+both in the same direction, the all-pass by somewhat larger steps.
 
 ```
             +------- pielo_lpf: bq1 (Q 0.541) -> bq2 (Q 1.307) -----------+--[580 ohm]--> lop/lon
@@ -31,7 +31,7 @@ them together.
 | inp, inn | in | Differential input, 200 mVpp full scale, common mode vcm +/- 50 mV |
 | lop, lon | out | Low band, 1 to 25 MHz, 500 fF sampler on each pin |
 | hip, hin | out | High band, 25 to 100 MHz, 500 fF sampler on each pin |
-| vcm | out | Common mode of the outputs, from an on-chip unity-gain driver that sources and sinks 80 uA; the input's driver and the sampler take theirs from it; no DC load |
+| vcm | out | Common mode of the outputs, from an on-chip unity-gain driver. It carries no DC load. The input's driver and the sampler take their common mode from it |
 | t3..t0 | in | Corner trim, static CMOS levels; 1000 is the nominal code, 1111 the highest Gm |
 | pd | in | Power-down, active high; both bands' pins and vcm are then held at vss |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -157,8 +157,8 @@ values, and a run on commit d962921 between the two took 63 minutes. With three 
 extracted the bank's benches take about 200 CPU-minutes on the faster machine, so the order
 cannot bring them under about 25 minutes on 8 cores. The longest benches start first (split,
 then thd, bias_start and model), and no bench was shortened or taken out of CI. The commits
-after it change only documents (this paragraph, the crossed corners' and the datasheet's
-wording).
+after it change only documents and one text note in a schematic, which leaves its netlist as it
+was.
 
 ## How it is built
 

@@ -9,8 +9,8 @@ the delayed input. The low band reaches its pins through a poly resistor that gi
 subtractor's own output response, so the sum holds to -44 dB or better along the whole chirp.
 Every filter element is one transconductor design (the unit cell, and a lean and a linear
 resizing of it in the all-pass), so the low-pass and the delay track over process, supply and
-temperature, and one 4-bit trim moves them together. The bank sleeps between pulses on its pd
-pin and needs no clock and no logic.
+temperature. One 4-bit trim moves both in the same direction, the all-pass by somewhat larger
+steps. The bank sleeps between pulses on its pd pin and needs no clock and no logic.
 
 ```
             +------ low-pass: bq1 (Q 0.541, drawn) -> bq2 (Q 1.307) ----+--[580 ohm]--> lop/lon
@@ -41,9 +41,9 @@ The subcircuit is `pielo_bank inp inn lop lon hip hin vcm t3 t2 t1 t0 pd vdd vss
 The driving stage must take its common mode from vcm. Every testbench drives the inputs from vcm
 through 25 ohm a leg, and the all-pass output's common-mode loop closes through that path, so the
 phase margins below hold for it. vcm comes from a unity-gain driver on the bias cell's replica,
-which sources and sinks up to 80 uA and carries 6.2 pF of MOS capacitance inside the bank (its
-dominant pole), and the all-pass's MIMs reach it through the input legs. It sets a common mode
-and should carry no steady current. The
+which carries 6.2 pF of MOS capacitance inside the bank (its dominant pole), and the all-pass's
+MIMs reach it through the input legs. The driver is a five-transistor OTA whose tail bounds the
+current it can deliver, and its output is soft at DC, so vcm sets a common mode only. The
 testbenches drive pd and the trim pins through 1 kohm, as from a static CMOS output.
 
 ## Operating conditions
@@ -143,18 +143,17 @@ band's differential offset stays within 2 mV. At tt this takes 105.8 ns from the
 whole run, where the low band's common mode is the last to settle. On the way the high band's
 common mode overshoots to about 1.14 V, and the offsets reach 11 mV (low band) and 15 mV (high
 band) (the tt run's waveforms). The slowest corner is ss_hot at 141.7 ns, and the 300 ns
-stretch row is metat every corner.
+stretch row is met at every corner.
 
 ## Trim
 
 The code on t3..t0 sets the poly degeneration in every gm cell of the low-pass and the all-pass
-(the linear cell's resistances are 1.18 times the unit cell's and its switches 1/1.18 as wide,
-so its steps are the same). Each bit shorts a series segment of the ladder between the pair's
-sources, and bits 2 to 0 also switch a branch resistor across a fixed segment, so the
-degeneration falls by less at each step as the code rises and the steps in fc come out even.
-A higher code lowers the degeneration, which raises the cell's Gm and every corner frequency
-with it. The subtractor is not trimmed. Code 1000 is nominal, and every row taken before trim
-uses it.
+(the linear cell's resistances are 1.18 times the unit cell's and its switches 1/1.18 as wide).
+Each bit shorts a series segment of the ladder between the pair's sources, and bits 2 to 0 also
+switch a branch resistor across a fixed segment, so the degeneration falls by less at each step
+as the code rises and the steps in fc come out even. A higher code lowers the degeneration,
+which raises the cell's Gm and every corner frequency with it. The subtractor is not trimmed.
+Code 1000 is nominal, and every row taken before trim uses it.
 
 At tt and the trim conditions, code 0000 gives 0.747 and code 1111 1.429 times fc at code
 1000, which covers the specification's 30% of process spread either way. The steps are 3.4 to
@@ -171,6 +170,13 @@ bank, after which the neighbouring code is tried and the one nearer 25 MHz is ke
 ladder (lp_corner at each corner, three blocks extracted) the search held 1000 at tt
 (25.07 MHz at the trim conditions), 1100 at ss (24.68 MHz) and 0001 at ff (25.05 MHz), so code
 0000 is left below the fast corner for a process faster still.
+
+Each bit shifts the all-pass's pole further than the biquads'. The all-pass's linear cells run
+at gm*Rs/2 near 2 against the unit cell's 1.3, and the larger gm*Rs/2 is, the more closely a
+cell's Gm follows its degeneration. Away from code 1000 the delay therefore no longer tracks the low-pass as closely. The residue
+figures in the table above are for code 1000, and at other codes, the held codes 1100 (ss) and
+0001 (ff) among them, the low band's residue in the high band is worse. No bench of the project
+measures the residue at another code.
 
 The table below is the low band's -3 dB corner at every code at the trim conditions (27 C,
 1.8 V) for each process with its passives, on the transistors with the three blocks extracted

@@ -310,8 +310,8 @@ its inputs and its outputs at ground, every cell of the all-pass was off and its
 reference, so it stayed there until vcm's replica had charged the MIMs with its own 51 uA, near
 350 ns (dev decks from the whole run's wakeup folders). The fix has three parts: the consumers
 moved to a second mirror line with a four-unit diode, the all-pass nodes and both bands' pins
-sit at vss in power-down, so that at release they rise with the inputs, and vcm has a driver
-that sources and sinks 80 uA.
+sit at vss in power-down, so that at release they rise with the inputs, and vcm has a
+unity-gain driver, a five-transistor OTA with an 80 uA tail at tt.
 
 ## Power-down current with the high band's pins at vss
 Holding hip and hin at vss in power-down raised pd_current at ff_hot from 0.63 to 1.13 uA.
