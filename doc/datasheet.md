@@ -171,12 +171,14 @@ ladder (lp_corner at each corner, three blocks extracted) the search held 1000 a
 (25.07 MHz at the trim conditions), 1100 at ss (24.68 MHz) and 0001 at ff (25.05 MHz), so code
 0000 is left below the fast corner for a process faster still.
 
-Each bit shifts the all-pass's pole further than the biquads'. The all-pass's linear cells run
-at gm*Rs/2 near 2 against the unit cell's 1.3, and the larger gm*Rs/2 is, the more closely a
-cell's Gm follows its degeneration. Away from code 1000 the delay therefore no longer tracks the low-pass as closely. The residue
-figures in the table above are for code 1000, and at other codes, the held codes 1100 (ss) and
-0001 (ff) among them, the low band's residue in the high band is worse. No bench of the project
-measures the residue at another code.
+Each bit shifts the all-pass's pole further than the biquads'. A cell's Gm is (gm/2)/(1 +
+gm*Rs/2), so a small fractional change in Rs moves Gm by gm*Rs/2 / (1 + gm*Rs/2) times that
+fraction. The unit cell runs at gm*Rs/2 near 1.3 at code 1000 (`benches/dev/gm_tt.sp` at tt),
+which gives 0.57, and the all-pass's linear cells, with 1.3 times its gm and 1.18 times its Rs,
+near 2, which gives 0.67. Away from code 1000 the delay therefore no longer tracks the low-pass
+as closely. The residue figures in the table above are for code 1000, and at other codes, the
+held codes 1100 (ss) and 0001 (ff) among them, the low band's residue in the high band is worse.
+No bench of the project measures the residue at another code.
 
 The table below is the low band's -3 dB corner at every code at the trim conditions (27 C,
 1.8 V) for each process with its passives, on the transistors with the three blocks extracted
